@@ -1,0 +1,1 @@
+"""tesmo: power-gating QA decks and power-gated eFPGA slices for IHP SG13G2."""
