@@ -1,0 +1,126 @@
+"""Ioff(L) study: off current and on-resistance of the kit NMOS against L.
+
+Choice rule for the L of the lv footer: the least off current per um of W at
+the footer's on-resistance, i.e. the least Ioff_per_um(L) * Ron_um(L) (for a
+fixed on-resistance the width needed scales with Ron_um).  The product is in
+A*ohm = V; in nV it is the off current in pA of a footer sized to 1 kohm.
+
+    python3 -m tesmo.ioff      # exit 0 ok, 2 could not run
+"""
+from __future__ import annotations
+
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from tesmo.spice import CORNERS, SpiceError, run
+
+REPO = Path(__file__).resolve().parent.parent
+BENCH = REPO / "benches" / "ioff_l.sp"
+BUILD = REPO / "build" / "ioff"
+LV_L = (0.13, 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0)  # um, sg13_lv_nmos
+HV_L = (0.45, 0.6, 1.0)  # um, sg13_hv_nmos
+
+
+@dataclass(frozen=True)
+class Row:
+    flavour: str  # "lv" or "hv"
+    l_um: float
+    ioff: float  # A per um of W (Vgs = 0, Vds = VDD)
+    ron: float  # ohm*um (Vgs = VDD, Vds = 50 mV)
+
+    @property
+    def product(self) -> float:  # A*ohm
+        return self.ioff * self.ron
+
+
+def _nm(l_um: float) -> int:
+    return int(round(l_um * 1000))
+
+
+def deck(corner: str, temp: float | None = None, lv=LV_L, hv=HV_L) -> str:
+    """The bench filled for one corner; temp overrides the corner's temperature."""
+    c = CORNERS[corner]
+    subs = {
+        "@SECTION@": c.section,
+        "@VDD@": f"{c.vdd:g}",
+        "@TEMP@": f"{c.temp if temp is None else temp:g}",
+        "@LV_LNM@": " ".join(str(_nm(l)) for l in lv),
+        "@HV_LNM@": " ".join(str(_nm(l)) for l in hv),
+    }
+    text = BENCH.read_text()
+    for key, value in subs.items():
+        text = text.replace(key, value)
+    return text
+
+
+def run_corner(corner: str, run_dir: str | Path, temp: float | None = None,
+               lv=LV_L, hv=HV_L) -> list[Row]:
+    """One ngspice session for one corner; rows for every lv and hv L."""
+    names = [(f, l) for f, ls in (("lv", lv), ("hv", hv)) for l in ls]
+    expect = [f"{q}_{f}_l{_nm(l)}" for f, l in names for q in ("ioff", "ron")]
+    fig = run(deck(corner, temp, lv, hv), run_dir, expect)
+    rows = []
+    for f, l in names:
+        row = Row(f, l, fig[f"ioff_{f}_l{_nm(l)}"], fig[f"ron_{f}_l{_nm(l)}"])
+        if not (row.ioff > 0 and row.ron > 0):
+            raise SpiceError(f"non-positive figure for {f} L={l} um: {row}")
+        rows.append(row)
+    return rows
+
+
+def choose_l(rows) -> float:
+    """L (um) with the least Ioff*Ron; an exact tie goes to the shorter L."""
+    if not rows:
+        raise ValueError("no rows to choose from")
+    seen = set()
+    for r in rows:
+        if r is None or r.l_um in seen:
+            raise ValueError(f"missing or repeated row: {r}")
+        seen.add(r.l_um)
+        for v in (r.l_um, r.ioff, r.ron):
+            if v is None or not math.isfinite(v) or v <= 0:
+                raise ValueError(f"bad value in row {r}")
+    return min(rows, key=lambda r: (r.product, r.l_um)).l_um
+
+
+def table(results: dict[str, list[Row]]) -> str:
+    """Markdown table: one line per flavour and L, typ and slow side by side."""
+    corners = list(results)
+    head = ["flavour", "L um"]
+    for c in corners:
+        head += [f"{c} Ioff pA/um", f"{c} Ron ohm*um", f"{c} Ioff*Ron nV"]
+    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    keys = [(r.flavour, r.l_um) for r in results[corners[0]]]
+    for f, l in keys:
+        cells = [f, f"{l:g}"]
+        for c in corners:
+            r = next(r for r in results[c] if (r.flavour, r.l_um) == (f, l))
+            cells += [f"{r.ioff * 1e12:.3g}", f"{r.ron:.4g}", f"{r.product * 1e9:.4g}"]
+        lines.append("| " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None) -> int:
+    try:
+        results = {c: run_corner(c, BUILD / c) for c in ("typ", "slow")}
+    except (SpiceError, OSError) as e:
+        print(f"ioff: could not run: {e}", file=sys.stderr)
+        return 2
+    chosen = {c: choose_l([r for r in rows if r.flavour == "lv"])
+              for c, rows in results.items()}
+    text = table(results)
+    text += "\n" + "\n".join(
+        f"chosen lv L at {c} (least Ioff*Ron): {l:g} um" for c, l in chosen.items()) + "\n"
+    for c, k in CORNERS.items():
+        text += f"\n{c}: {k.section}, {k.vdd:.2f} V, {k.temp:g} C; W = 1 um; Ron at Vds = 50 mV"
+    text += "\nIoff*Ron in nV = off current in pA of a footer sized to 1 kohm.\n"
+    print(text, end="")
+    BUILD.mkdir(parents=True, exist_ok=True)
+    (BUILD / "ioff_l.md").write_text("# Ioff(L) of sg13_lv_nmos and sg13_hv_nmos\n\n" + text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

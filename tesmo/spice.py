@@ -1,0 +1,151 @@
+"""The ngspice runner every tesmo measurement uses.
+
+One run = one run folder (under build/), one deck, one ``ngspice -b``.  The
+folder gets tesmo's own ``.spiceinit`` with absolute $PDK_ROOT/ihp-sg13g2
+paths (the kit's own spiceinit builds its paths from $PDK, which is not set
+to this kit on every machine).  Figures are read from the lines the deck
+prints as ``name = value``; anything that looks like a failed run raises
+SpiceError, never a partial or zero result.
+"""
+from __future__ import annotations
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+# Hang guard only: a run that reaches it FAILS.  The limits that bound a run
+# are ngspice's iteration counts (itl1/itl2/itl4) set in the spiceinit.
+HANG_GUARD_S = 1800
+
+
+class SpiceError(RuntimeError):
+    """An ngspice run that could not run, or whose figures cannot be trusted."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    section: str  # .LIB section in cornerMOSlv.lib and cornerMOShv.lib
+    vdd: float  # V
+    temp: float  # C
+
+
+CORNERS = {
+    "typ": Corner("typ", "mos_tt", 1.20, 25.0),
+    "slow": Corner("slow", "mos_ss", 1.08, 125.0),
+}
+
+# Lines that mean the run (or part of it) did not do what the deck asked.
+_BAD = re.compile(
+    r"Error|ERROR|error:|could not find a valid modelname|no such vector"
+    r"|is not available or has zero length|meas.*\bfailed\b"
+    r"|[Tt]imestep too small|simulation\(s\) aborted"
+)
+# name = value [anything after], one identifier before the '='.
+_FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
+
+
+def kit_dir(kit: str = KIT) -> Path:
+    """$PDK_ROOT/<kit>; SpiceError if PDK_ROOT is unset or the kit is not there."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    path = Path(root) / kit
+    if not (path / "libs.tech" / "ngspice" / "models").is_dir():
+        raise SpiceError(f"no ngspice models for kit {kit!r} under {path}")
+    return path
+
+
+def spiceinit_text(kit: str = KIT) -> str:
+    """tesmo's spiceinit: model and cell spice paths and OSDI lines, all absolute."""
+    root = kit_dir(kit)
+    ng = root / "libs.tech" / "ngspice"
+    spice = [ng / "models"] + [root / "libs.ref" / lib / "spice"
+                               for lib in ("sg13g2_stdcell", "sg13g2_io")]
+    lines = [
+        f"* tesmo spiceinit for {kit}: absolute paths only",
+        f"setcs sourcepath = ( $sourcepath {' '.join(str(p) for p in spice)} )",
+        "option itl1=100 itl2=50 itl4=10",
+    ]
+    for name in OSDI:
+        osdi = ng / "osdi" / name
+        if not osdi.is_file():
+            raise SpiceError(f"missing OSDI model {osdi}")
+        lines.append(f"osdi '{osdi}'")
+    return "\n".join(lines) + "\n"
+
+
+def write_spiceinit(run_dir: str | Path, kit: str = KIT) -> Path:
+    path = Path(run_dir) / ".spiceinit"
+    path.write_text(spiceinit_text(kit))
+    return path
+
+
+def check_log(text: str) -> None:
+    """Raise SpiceError on the first line that reports an error."""
+    for line in text.splitlines():
+        if _BAD.search(line):
+            raise SpiceError(f"ngspice reported: {line.strip()}")
+
+
+def parse_figures(text: str, expect=()) -> dict[str, float]:
+    """Figures printed as ``name = value``.  Raises SpiceError on a value that
+    is not a finite number, a name printed twice, an expected figure missing,
+    or no figure at all."""
+    figures: dict[str, float] = {}
+    for line in text.splitlines():
+        m = _FIGURE.match(line)
+        if not m:
+            continue
+        name, raw = m.groups()
+        try:
+            value = float(raw)
+        except ValueError:
+            raise SpiceError(f"unparsed value for {name}: {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise SpiceError(f"non-finite value for {name}: {line.strip()!r}")
+        if name in figures:
+            raise SpiceError(f"figure {name} printed twice")
+        figures[name] = value
+    missing = [n for n in expect if n not in figures]
+    if missing:
+        raise SpiceError(f"expected figures missing: {', '.join(missing)}")
+    if not figures:
+        raise SpiceError("no figures printed")
+    return figures
+
+
+def run(deck: str, run_dir: str | Path, expect=(), *, kit: str = KIT,
+        ngspice: str = "ngspice", timeout: float = HANG_GUARD_S) -> dict[str, float]:
+    """Run one deck (text) with ``ngspice -b`` in run_dir; return its figures.
+
+    run_dir is created; it gets deck.sp, .spiceinit and ngspice.log.
+    Raises SpiceError if ngspice is missing, hangs past the guard, exits
+    non-zero, reports an error, or a figure is missing or unparsed.
+    """
+    exe = shutil.which(ngspice)
+    if exe is None:
+        raise SpiceError(f"ngspice not found: {ngspice}")
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(run_dir, kit)
+    (run_dir / "deck.sp").write_text(deck)
+    env = dict(os.environ, PDK=kit, OMP_NUM_THREADS="1")
+    try:
+        proc = subprocess.run([exe, "-b", "deck.sp"], cwd=run_dir, env=env,
+                              capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice still running after {timeout:g} s (hang guard) "
+                         f"in {run_dir}") from None
+    (run_dir / "ngspice.log").write_text(proc.stdout + "\n--- stderr ---\n" + proc.stderr)
+    if proc.returncode != 0:
+        raise SpiceError(f"ngspice exited {proc.returncode} in {run_dir}: "
+                         f"{(proc.stderr or proc.stdout).strip()[-400:]}")
+    check_log(proc.stdout + "\n" + proc.stderr)
+    return parse_figures(proc.stdout, expect)
