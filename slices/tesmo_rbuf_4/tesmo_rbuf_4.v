@@ -1,0 +1,20 @@
+// tesmo_rbuf_4: gated routing buffer, A to X.
+// VGND is the tile's virtual ground: X follows A while the tile's footer
+// holds VGND low (active mode); with VGND not low (drowsy or sleep) the
+// output is unknown, so a simulation that reads a sleeping tile sees x.
+`timescale 1ns/1ps
+`celldefine
+module tesmo_rbuf_4 (A, X, VGND);
+	input A;
+	output X;
+	inout VGND;
+
+	// Function
+	assign X = (VGND === 1'b0) ? A : 1'bx;
+
+	// Timing
+	specify
+		(A => X) = (0.0, 0.0);
+	endspecify
+endmodule
+`endcelldefine

@@ -1,0 +1,28 @@
+"""tesmo command line. Each command prints one table and exits 0 (clean),
+1 (a finding) or 2 (it could not run)."""
+from __future__ import annotations
+
+import sys
+
+USAGE = """usage: tesmo COMMAND [ARGS]
+
+commands:
+  build [slices/]   Magic Tcl per slice, Magic in batch: GDS, .mag and LEF under build/
+"""
+
+
+def main(argv: list[str] | None = None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] in ("-h", "--help", "help"):
+        print(USAGE)
+        return 0 if argv else 2
+    cmd, rest = argv[0], argv[1:]
+    if cmd == "build":
+        from . import build
+        return build.main(rest)
+    print(f"tesmo: unknown command {cmd!r}\n{USAGE}", file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
