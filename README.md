@@ -1,0 +1,54 @@
+# tesmo
+
+tesmo is a cell library and a set of power-gating QA decks for IHP SG13G2.
+It draws pitch-matched, power-gated slices for eFPGA fabric (routing
+buffers, configuration latches, routing muxes, and the footers that gate
+them) on the kit's `CoreSite` rows, and it ships the checks that such a
+fabric needs beside the kit's own: net-aware power-gating rules, pitch
+checks, LVS and leakage. Layout is Magic Tcl written by Python and run with
+`magic -dnull -noconsole`.
+
+## Two commands
+
+On a fresh machine with the tools below, from the repository's root:
+
+    make          # set-up, every slice through Magic (GDS, LEF), and signoff run
+    make test     # set-up, build, the project's tests, and signoff run, whole
+
+Both install the Python package (`pip install -e '.[test]'`) first. CI runs
+`.ci/run`, which checks the tools, installs the Python packages and calls
+`make test`.
+
+## Tools it needs
+
+- Magic 8.3 (layout, GDS, LEF, extraction), Netgen (LVS), KLayout 0.30
+  (DRC, the implant step, the template's measuring script), ngspice 45 with
+  the kit's OSDI models
+- the IHP SG13G2 kit at `$PDK_ROOT/ihp-sg13g2`
+- Python 3.11 with PyYAML and the `klayout` module
+- `signoff`, the project's sign-off command. It judges what tesmo builds
+  (the kit's DRC, LVS, extraction, LEF, abutment, originality, Liberty
+  against ngspice, the specification's rows and the planted faults).
+  Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
+  that all that failed is on the open list, `signoff/pending`, which CI
+  prints.
+
+The kit's ngspice `.spiceinit` builds its paths from `$PDK`: the Makefile
+and CI export `PDK=ihp-sg13g2`, and every tesmo ngspice run gets the
+project's own spiceinit in its run folder.
+
+## Layout of the repository
+
+    template/sg13g2.yaml   the row template: rails, taps, wells, the VGND track, every pin
+    tesmo/                 the package: cli, template, magic/ (Tcl writer), build, spice, ioff
+    slices/<cell>/         layout.py (generator), <cell>.cdl (schematic), <cell>.v (model)
+    benches/               ngspice decks
+    lef/                   committed LEF, as `tesmo build` writes it (signoff compares it with build/)
+    signoff/               tesmo.toml, tesmo.limits.toml, pending
+    tests/                 pytest; cases/ (inputs written here), fixtures/, faults/
+    docs/                  template.md, review.md, ...
+
+`tesmo build slices/` writes `build/tcl/<cell>.tcl`, runs Magic per slice
+in its own run folder, and leaves `build/gds/<cell>.gds`,
+`build/mag/<cell>.mag` and `build/lef/<cell>.lef`. GDS, extraction output
+and waveforms are never committed.
