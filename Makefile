@@ -15,7 +15,7 @@ all: signoff
 
 setup: build/.setup
 build/.setup: pyproject.toml
-	$(PYTHON) -m pip install -q --no-build-isolation -e '.[test]'
+	$(PYTHON) -m pip install -q -e '.[test]'
 	@mkdir -p build && touch $@
 
 build: setup
