@@ -1,0 +1,184 @@
+# Row template
+
+`template/sg13g2.yaml` holds every number a slice is drawn from. Each value
+below names where it comes from: the kit cells it was measured on, a rule of
+the kit's DRC deck, or a choice of the plan (tesmo architecture, section 1,
+Template).
+
+Measured values come from `template/kit_measured.yaml`, which
+`template/measure_kit.py` (KLayout Python, `klayout.db`) writes from the
+kit's files: `sg13g2_stdcell.gds`, `sg13g2_tech.lef`, `sg13g2_stdcell.lef`,
+the ORFS platform's `make_tracks.tcl` and the deck's value table
+`sg13g2_tech_default.json`. It measures every core row cell (LEF `CLASS
+CORE`, any subclass, on `SITE CoreSite`): 84 cells of sg13g2_stdcell
+rev0.1.4 (12 Jan 2026), none skipped. "all 84" below means every one of them.
+
+```
+python3 template/measure_kit.py                  # rewrites template/kit_measured.yaml
+python3 -m pytest tests/test_template_kit.py -q  # file == fresh run; sg13g2.yaml == kit; load() limits
+```
+
+The test fails (it does not skip) when the kit is missing.
+
+## Row
+
+| key | value | source |
+|---|---|---|
+| `row.height` | 3.78 | `SITE CoreSite` `SIZE 0.48 BY 3.78` (defined in `sg13g2_stdcell.lef`; `sg13g2_tech.lef` has no SITE); LEF SIZE height of all 84 |
+| `row.site` | 0.48 | CoreSite width; every kit cell's width is a whole number of sites (all 84) |
+| `row.bit_pitch_sites` | 10 (4.80 um) | plan's proposal, a multiple of 0.48 um; fixed when the latch (`tesmo_cfglat_1`) is drawn |
+| boundary | 189/4 box = LEF SIZE | measured: one 189/4 box from (0, 0) to the LEF SIZE in all 84; tesmo writes `FIXED_BBOX` the same way |
+
+## Rails
+
+| key | value | source |
+|---|---|---|
+| `rails.layer` | Metal1 | all 84: full-width Metal1, also drawn as pin 8/2 over the same band |
+| `rails.width` | 0.44 | all 84: VSS y -0.22..0.22, VDD y 3.56..4.00 |
+| `rails.vss_y` / `rails.vdd_y` | 0.0 / 3.78 | centres, all 84 |
+
+The VSS rail of `sg13g2_nor3_2` reaches 0.005 um past its right side (GDS
+and LEF); same net as any neighbour's rail, so it only merges.
+
+## Rail taps
+
+| key | value | source |
+|---|---|---|
+| `taps.ptap.activ` | [-0.15, 0.15] | full-width Activ under VSS, all 84 |
+| `taps.ptap.psd` | [-0.18, 0.18] | full-width pSD over it, all 84 |
+| `taps.ntap.activ` | [3.63, 3.93] | full-width Activ under VDD, all 84; NWell top 4.17 keeps NW.e (0.24) above it |
+| `taps.cont_y` | [-0.08, 0.08] | Cont row in the ptap strip, all 84; the ntap row is y 3.70..3.86 (3.78 -/+ 0.08), all 84 |
+| `taps.cont_size` | 0.16 | all 84 (Cnt.a) |
+| `taps.cont_first_x` | 0.16, one per site | first cut at x 0.16 in all 84 (VSS); pitch 0.48 (fill_1 has one cut). Exceptions: `sg13g2_einvn_8` has 21 cuts for 22 sites in each row, `sg13g2_a21oi_1` one VDD cut (x 2.08) for 5 sites |
+
+Painted in Magic as `psd`/`psc` and `nsd`/`nsc`, never as `ptap`/`ntap`
+(design review DR6: those grow nBuLay 32/0). The kit's cells hold no 32/0
+and no ThickGateOx 44/0 (all 84).
+
+## NWell
+
+| key | value | source |
+|---|---|---|
+| `nwell.y0` | 1.75 | lower edge at both sides of all 84; highest of the cells' lowest NWell (72 cells at 1.75). The plan asks for 1.75 or higher |
+| `nwell.y1` | 4.17 | top, all 84 |
+| `nwell.overhang` | 0.24 | past each side in 79 cells, over y 1.75..4.17; never less in any cell |
+
+Measured range of the lowest NWell in a cell: 1.595 (`sg13g2_dlhq_1`) to
+1.75; also 1.615 (`mux4_1`), 1.62 (`dllr_1`), 1.65 (`dfrbp_2`, `dfrbpq_2`,
+`sdfrbp_1`, `sdfrbp_2`), 1.67 (`slgcp_1`), 1.74 (`dfrbp_1`, `dfrbpq_1`,
+`sdfrbpq_1`, `sdfrbpq_2`). These dips are inside the cells; at the sides
+every cell is at 1.75. Inside, the flip-flops (`dfrbp*`, `sdfrbp*`) raise
+the full-width edge to 2.215, `dlhrq_1` to 1.87, `lgcp_1` to 1.89.
+
+Wider overhangs: `sg13g2_slgcp_1` 0.30 both sides, `sg13g2_dlhq_1` 0.25 /
+0.30, `sg13g2_o21ai_1` 0.29 right, `sg13g2_nor2b_1` and `sg13g2_nor2b_2`
+0.27 left, each over y 1.75..4.17 (see Footer profile).
+
+## pSD
+
+| key | value | source |
+|---|---|---|
+| `psd.pmos_band` | [1.76, 3.60] | band at both sides of all 84; full width in 73 (the flip-flops, `dlhrq_1`, `lgcp_1`, `dllr_1` notch it up inside) |
+| `psd.overhang` | 0.07 | past each side in 71 cells; least 0.065 (`buf_1`, `inv_16` left), most 0.16 (`buf_8`, `slgcp_1`, `buf_2` right, `decap_4` left) |
+| ptap band | `taps.ptap.psd`, same overhang | as above |
+
+Magic grows pSD only around each diffusion. `tesmo build` therefore adds
+both bands after Magic, full width and `psd.overhang` past each side, as
+the kit draws them; a slice with its own profile lists `psd_bands` in its
+`cells` entry. With the band at every side, two abutted slices' pSD
+overlaps instead of leaving a gap under pSD.b (0.31).
+
+## What may lie near a side
+
+Least distance from either side of a kit cell (Activ outside the two tap
+strips, GatPoly, Metal1 outside the rails). A slice keeps each layer at
+least max(rule - kit least, rule / 2) from its sides: then it abuts every
+kit cell and a mirrored copy of itself.
+
+| layer | kit least | cells | rule | slice keeps at least |
+|---|---|---|---|---|
+| Activ | 0.11 | `nand2b_2`, `o21ai_1`, `xor2_1` | Act.b 0.21 | 0.105 |
+| GatPoly | 0.105 | `and2_1`, `and2_2` | Gat.b 0.18 | 0.09 |
+| Metal1 | 0.105 | `and2_1`, `and2_2` | M1.b 0.18 | 0.09 |
+| Metal2 | 1.645 | `sdfbbp_1` (the only kit cell with Metal2) | M2.b 0.21 | 0.105 |
+
+`activ_margin` 0.215 is the device Activ distance of `sg13g2_buf_4`
+(measured 0.215), above the 0.105 bound.
+
+## VGND track
+
+| key | value | source |
+|---|---|---|
+| `vgnd.layer` | Metal2 | plan: its own track, never on the shared rails |
+| `vgnd.y` | [0.64, 1.04] | 0.40 wide, centred on the Metal2 routing track y = 0.84 (2 x 0.42) |
+| `vgnd.side_gap` | 0.12 | stops 0.12 short of each side, so that abutted slices on different VGND nets never short (design review DR1); two abutted tracks are 0.24 apart, above M2.b 0.21. `tesmo.template.load` refuses 0 |
+
+## Track grid
+
+| layer | x pitch / offset | y pitch / offset | source |
+|---|---|---|---|
+| Metal1 | 0.48 / 0.0 | 0.48 / 0.0 | `make_tracks.tcl` |
+| Metal2 | 0.42 / 0.0 | 0.42 / 0.0 | `make_tracks.tcl` |
+
+The tech LEF gives other pitches: Metal1 HORIZONTAL 0.42, Metal2 VERTICAL
+0.48. The ORFS floorplan step sources the platform's `make_tracks.tcl`
+(when `MAKE_TRACKS` is not set), so the template takes those.
+
+## Footer profile (the plan's proposal; proved by the footer issue)
+
+| key | value | source |
+|---|---|---|
+| `footer_profile.tgo_inside` | 0.43 | ThickGateOx at least 0.43 inside both sides: TGO.b (0.27) beside a neighbour's Activ at its edge (the kit's tap strips reach the side), and two footers abutted are 0.86 apart = TGO.e, so ThickGateOx never merges across a cell edge |
+| `footer_profile.hv_clear_side` | 0.86 | hv fingers 0.86 from a side where a neighbour's NWell overhang can reach: NW.d1 0.62 + 0.24 |
+| `footer_profile.nwell_strip_y0` | 3.10 | NWell lowered to a strip over the ntap1 under VDD; NW.e holds (3.63 - 3.10 = 0.53 >= 0.24) |
+
+With the kit's wider overhangs (NWell section), NW.d1 + overhang is 0.92
+beside `sg13g2_slgcp_1` (either side) and `sg13g2_dlhq_1` (its right side),
+0.91 beside `o21ai_1`, 0.89 beside `nor2b_1`/`nor2b_2`. 0.86 holds beside
+tesmo slices and every other kit cell.
+
+## Rules used
+
+Values from `sg13g2_tech_default.json`; names and sections as the kit's
+KLayout deck gives them.
+
+| rule | value | meaning |
+|---|---|---|
+| grid | 0.005 | manufacturing grid; pins and shapes on it |
+| NW.c (5.1) | 0.31 | NWell enclosure of P+Activ not inside ThickGateOx |
+| NW.d (5.1) | 0.31 | NWell space to external N+Activ not inside ThickGateOx |
+| NW.d1 (5.1) | 0.62 | NWell space to external N+Activ inside ThickGateOx |
+| NW.e (5.1) | 0.24 | NWell enclosure of NWell tie in N+Activ |
+| TGO.a (5.7) | 0.27 | ThickGateOx extension over Activ |
+| TGO.b (5.7) | 0.27 | ThickGateOx space to Activ outside it |
+| TGO.e (5.7) | 0.86 | ThickGateOx space (merge if less) |
+| pSD.b (5.10) | 0.31 | pSD space or notch |
+| Act.b (5.5) | 0.21 | Activ space or notch |
+| Gat.b (5.8) | 0.18 | GatPoly space or notch |
+| Cnt.a / Cnt.b / Cnt.c (5.14) | 0.16 / 0.18 / 0.07 | Cont width, space, Activ enclosure (all Cnt.* in the measured file) |
+| M1.b (5.16) | 0.18 | Metal1 space or notch |
+| M2.b (5.17, `Mn_b`) | 0.21 | Metal2 space or notch |
+| V1.a / V1.b / V1.c (5.19) | 0.19 / 0.22 / 0.01 | Via1 width, space, Metal1 enclosure (all V1.* in the measured file) |
+| LU.a | 20 | P+Activ in NWell to an nSD-NWell tie, at most; the continuous ntap1 strip holds it anywhere |
+
+## Pins
+
+From the `cells` section; rectangles in the slice's own coordinates. VDD
+and VSS are the rails (Metal1, full width, `rails`). Tracks through each
+pin are from the grid above.
+
+| slice | sites (um) | gated | pin | layer | rect [x0, y0, x1, y1] | tracks through it |
+|---|---|---|---|---|---|---|
+| `tesmo_rbuf_4` | 8 (3.84) | yes | A | Metal1 | [0.20, 1.52, 0.62, 1.84] | Metal1 x 0.48; Metal2 x 0.42, y 1.68 |
+| | | | X | Metal1 | [1.84, 1.52, 3.02, 1.84] | Metal1 x 1.92, 2.40, 2.88; Metal2 x 2.10, 2.52, 2.94, y 1.68 |
+| | | | VGND | Metal2 | [0.12, 0.64, 3.72, 1.04] | Metal2 y 0.84 |
+| | | | VDD | Metal1 | [0, 3.56, 3.84, 4.00] | rail |
+| | | | VSS | Metal1 | [0, -0.22, 3.84, 0.22] | rail |
+
+## Limits of `tesmo.template.load`
+
+Refused with `TemplateError` (cases in `tests/cases/template/`): a file that
+is not YAML, a missing section, a kit other than `ihp-sg13g2`, a cell
+`width_sites` that is not a whole number, `vgnd.side_gap` 0, a pin off the
+0.005 um grid. `check_width` refuses any width that is not a whole number of
+0.48 um sites (3.845, 3.60) and accepts 3.84.
