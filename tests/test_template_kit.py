@@ -131,7 +131,8 @@ def test_vgnd_band(t, kit):
 def test_footer_profile(t, kit):
     f, rules = t["footer_profile"], kit["rules"]
     assert f["tgo_inside"] >= rules["TGO.b"] and 2 * f["tgo_inside"] >= rules["TGO.e"]
-    assert f["hv_clear_side"] == round(rules["NW.d1"] + t["nwell"]["overhang"], 3)
+    widest = max(max(o["value"]) for o in [kit["nwell"]["overhang"]] + kit["nwell"]["overhang"].get("other", []))
+    assert f["hv_clear_side"] == round(rules["NW.d1"] + widest, 3)   # beside any kit cell
     assert t["taps"]["ntap"]["activ"][0] - f["nwell_strip_y0"] >= rules["NW.e"]
 
 

@@ -129,13 +129,13 @@ The tech LEF gives other pitches: Metal1 HORIZONTAL 0.42, Metal2 VERTICAL
 | key | value | source |
 |---|---|---|
 | `footer_profile.tgo_inside` | 0.43 | ThickGateOx at least 0.43 inside both sides: TGO.b (0.27) beside a neighbour's Activ at its edge (the kit's tap strips reach the side), and two footers abutted are 0.86 apart = TGO.e, so ThickGateOx never merges across a cell edge |
-| `footer_profile.hv_clear_side` | 0.86 | hv fingers 0.86 from a side where a neighbour's NWell overhang can reach: NW.d1 0.62 + 0.24 |
+| `footer_profile.hv_clear_side` | 0.92 | hv fingers 0.92 from a side where a neighbour's NWell overhang can reach: NW.d1 0.62 + 0.30, the widest overhang of a kit cell (the plan proposed 0.86 = 0.62 + 0.24, which fails beside the cells below) |
 | `footer_profile.nwell_strip_y0` | 3.10 | NWell lowered to a strip over the ntap1 under VDD; NW.e holds (3.63 - 3.10 = 0.53 >= 0.24) |
 
 With the kit's wider overhangs (NWell section), NW.d1 + overhang is 0.92
 beside `sg13g2_slgcp_1` (either side) and `sg13g2_dlhq_1` (its right side),
-0.91 beside `o21ai_1`, 0.89 beside `nor2b_1`/`nor2b_2`. 0.86 holds beside
-tesmo slices and every other kit cell.
+0.91 beside `o21ai_1`, 0.89 beside `nor2b_1`/`nor2b_2`. A footer may meet any
+of them in a routed block, so the template takes 0.92.
 
 ## Rules used
 
