@@ -8,6 +8,7 @@ USAGE = """usage: tesmo COMMAND [ARGS]
 
 commands:
   build [slices/]   Magic Tcl per slice, Magic in batch: GDS, .mag and LEF under build/
+  ioff              Ioff(L) of sg13_lv_nmos and sg13_hv_nmos at typ and slow; the lv footer's L
 """
 
 
@@ -20,6 +21,9 @@ def main(argv: list[str] | None = None) -> int:
     if cmd == "build":
         from . import build
         return build.main(rest)
+    if cmd == "ioff":
+        from . import ioff
+        return ioff.main(rest)
     print(f"tesmo: unknown command {cmd!r}\n{USAGE}", file=sys.stderr)
     return 2
 
