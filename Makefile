@@ -8,6 +8,9 @@ JOBS    ?= $(shell nproc)
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export OMP_NUM_THREADS := 1
+# tesmo runs from this checkout (no install of its own, so that two clones never
+# share one installed copy); set-up installs only the packages it imports.
+export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 .PHONY: all setup build signoff pytest test pending clean
 
@@ -15,7 +18,7 @@ all: signoff
 
 setup: build/.setup
 build/.setup: pyproject.toml
-	$(PYTHON) -m pip install -q -e '.[test]'
+	$(PYTHON) -m pip install -q 'PyYAML>=6' 'klayout>=0.30' 'pytest>=7'
 	@mkdir -p build && touch $@
 
 build: setup

@@ -15,9 +15,10 @@ On a fresh machine with the tools below, from the repository's root:
     make          # set-up, every slice through Magic (GDS, LEF), and signoff run
     make test     # set-up, build, the project's tests, and signoff run, whole
 
-Both install the Python package (`pip install -e '.[test]'`) first. CI runs
-`.ci/run`, which checks the tools, installs the Python packages and calls
-`make test`.
+Both install the Python packages tesmo imports (PyYAML, klayout, pytest)
+first and run tesmo from the checkout (`PYTHONPATH`); `pip install .` gives
+the `tesmo` command for use elsewhere. CI runs `.ci/run`, which checks the
+tools, installs the Python packages and calls `make test`.
 
 ## Tools it needs
 
