@@ -4,7 +4,7 @@
 # Every step writes only under build/; jobs run in parallel by count.
 
 PYTHON  ?= python3
-JOBS    ?= $(shell nproc)
+JOBS    ?= $(shell env -u OMP_NUM_THREADS nproc)
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export OMP_NUM_THREADS := 1
