@@ -1,0 +1,11 @@
+* tesmo review case 2: a sleeping pass-gate mux between awake data drivers, slow
+* corner (mos_ss, 1.08 V, 125 C). Data pins D0=1, D1=0, bit selects D0. Prints the
+* mux's VDD current, the current into its D0 pin, and the sleep ratio with and
+* without the pin current, for three first-level topologies.
+.lib cornerMOSlv.lib mos_ss
+.lib cornerMOShv.lib mos_ss
+.include sg13g2_stdcell.spice
+.temp 125
+.param vdd=1.08
+.include case2_body.inc
+.end

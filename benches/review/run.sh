@@ -1,0 +1,54 @@
+#!/bin/sh
+# benches/review/run.sh -- run the issue-5 review decks (doc/design_review.rst)
+#
+# usage: sh benches/review/run.sh [deck.sp ...]     (default: every *.sp here)
+#
+# Each deck runs in its own folder build/review/<deck>/ with a .spiceinit
+# written there (absolute kit paths: the kit's own .spiceinit builds them
+# from $PDK, which is not ihp-sg13g2 on these machines). One ngspice
+# thread per run. The figures a deck prints (`name = value`) are copied to
+# build/review/<deck>/figures.txt and to standard output.
+# Exit status: 0 all decks ran, 2 a deck could not run (ngspice error or
+# no figure printed).
+set -u
+here=$(cd "$(dirname "$0")" && pwd)
+root=$(cd "$here/../.." && pwd)
+PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+kit=$PDK_ROOT/ihp-sg13g2
+export PDK_ROOT PDK=ihp-sg13g2 OMP_NUM_THREADS=1
+
+command -v ngspice >/dev/null 2>&1 || { echo "run.sh: ngspice not found" >&2; exit 2; }
+[ -d "$kit/libs.tech/ngspice/models" ] || { echo "run.sh: no kit at $kit" >&2; exit 2; }
+
+if [ $# -eq 0 ]; then
+    set -- "$here"/*.sp
+fi
+
+status=0
+for deck in "$@"; do
+    case $deck in /*) ;; *) deck=$(pwd)/$deck ;; esac
+    name=$(basename "$deck" .sp)
+    run=$root/build/review/$name
+    mkdir -p "$run"
+    cat > "$run/.spiceinit" <<SPICEINIT
+* written by benches/review/run.sh
+setcs sourcepath = ( \$sourcepath $kit/libs.tech/ngspice/models $kit/libs.ref/sg13g2_stdcell/spice )
+osdi '$kit/libs.tech/ngspice/osdi/psp103.osdi'
+osdi '$kit/libs.tech/ngspice/osdi/psp103_nqs.osdi'
+osdi '$kit/libs.tech/ngspice/osdi/r3_cmc.osdi'
+osdi '$kit/libs.tech/ngspice/osdi/mosvar.osdi'
+SPICEINIT
+    echo "== $name  (cd build/review/$name && ngspice -b ../../../benches/review/$name.sp)"
+    start=$(date +%s)
+    ( cd "$run" && ngspice -b "$deck" ) > "$run/$name.log" 2>&1
+    rc=$?
+    end=$(date +%s)
+    grep -E '^[a-z][a-z0-9_]* = ' "$run/$name.log" > "$run/figures.txt"
+    cat "$run/figures.txt"
+    if [ $rc -ne 0 ] || grep -qiE '^(error|.*fatal)' "$run/$name.log" || [ ! -s "$run/figures.txt" ]; then
+        echo "run.sh: $name could not run (ngspice exit $rc); see build/review/$name/$name.log" >&2
+        status=2
+    fi
+    echo "   ($((end - start)) s)"
+done
+exit $status

@@ -1,0 +1,398 @@
+=====================================
+Second design review: cases 1 to 6
+=====================================
+
+The second review of the plan (``architecture.md``, chiefly sections 2 and 6)
+filed six cases as issue 5. They were found by reading the plan and the
+specification; nothing was simulated then. Each case was checked here with
+the shortest schematic-level ngspice run that would show it: one block, run
+at both corners because each deck takes seconds (typ = ``mos_tt``, 1.20 V,
+25 C; slow = ``mos_ss``, 1.08 V, 125 C). Where a case is about leakage at
+125 C, the slow figure is the one that decides and is named so below.
+
+How the runs were made
+======================
+
+* Decks: ``benches/review/``, one body per case (``caseN_body.inc``) and one
+  deck per corner (``caseN_<name>_typ.sp``, ``caseN_<name>_slow.sp``): ngspice
+  cannot load two ``.lib`` corners in one session. Each deck prints its
+  figures as ``name = value``, the unit in the name (``_pa`` pA, ``_mv`` mV,
+  ``_us`` us, ``_v`` V; ngspice prints vector names in lower case).
+* Cells: ``benches/review/review_cells.inc``. ``rv_rbuf_4`` is
+  ``slices/tesmo_rbuf_4/tesmo_rbuf_4.cdl`` device for device (ngspice cannot
+  read that file's ``M`` lines: the kit's devices are subcircuits; an ``.op``
+  run on the CDL stopped with "could not find a valid modelname"). The footers follow the foot1 description
+  (one NMOS VGND to VSS, hv always-on driver); the latch core, the pass-gate
+  muxes and the LPMS footer are stand-ins for parts not built, sized in the
+  decks. Kit cells (``sg13g2_inv_1``) are read from the kit's
+  ``sg13g2_stdcell.spice``.
+* Pre-layout only: no extracted parasitics. Capacitances that set a time are
+  stated in each deck (20 fF on VGND, 5 fF on a tile output).
+* Command line (all decks, about 45 s in sequence on this machine)::
+
+      sh benches/review/run.sh
+      sh benches/review/run.sh benches/review/case6_footer_ratio_slow.sp
+
+  Each deck runs in ``build/review/<deck>/`` with a ``.spiceinit`` the runner
+  writes there (absolute kit paths; ``$PDK`` is not ``ihp-sg13g2`` on these
+  machines, DR2), ``PDK=ihp-sg13g2``, ``OMP_NUM_THREADS=1``, ngspice-45 with
+  the kit's PSP models. The figures are copied to
+  ``build/review/<deck>/figures.txt``. Every figure below comes from those
+  files; the deck is named with each.
+
+All six cases held. Two carried a figure that the runs do not bear out
+(case 6's "VGND about 20 mV at equal width"; noted there); the conclusion of
+each still stands. Every case touches a part that is not built, so each
+entry ends with the rule proposed for that part's description and the
+pending rows; both are collected in ``doc/review_pending.txt`` for the lead
+engineer to merge into ``signoff/pending`` and the parts' descriptions.
+
+Case 1: no isolation between a sleeping or drowsy tile and awake logic
+======================================================================
+
+**The case.** A gated slice's output low level is its VGND. When the tile
+goes drowsy that level is VGND's operating point, not 0; when it sleeps the
+output is held by nothing and drifts up. Logic that stays awake reads it.
+Nothing in the plan clamps such an output, the tile bench holds one tile,
+and PG.SNEAK looks inside one slice. *Power Reduction In Logic Circuits
+Using Power Gating For Deep Sub-Micron CMOS VLSI* (section III) names the
+same need: the outputs of a powered-off block float and induce crowbar
+current in the block they feed, so they are isolated.
+
+**Runs.** ``case1_isolation_typ.sp`` and ``case1_isolation_slow.sp``, in
+two parts. Part a: an awake ``sg13g2_inv_1`` (the size of
+``tesmo_rbuf_4``'s first stage) with its input held at 0 to 0.3 V. Part b:
+``rv_rbuf_4`` with A = 0 (X = 0) on a 2 um hv footer, SLEEP rising at 10 ns,
+X driving an awake ``sg13g2_inv_1``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow
+   * - a: VDD current, input 0 V
+     - 33.9 pA
+     - 123 pA
+   * - a: input 0.1 / 0.2 / 0.3 V, over input 0 V
+     - 7.5 / 113 / 1810
+     - 9.3 / 93 / 942
+   * - a: VDD current, input 0.3 V
+     - 61.3 nA
+     - 116 nA
+   * - b: X passes 10 / 50 / 90 % of VDD after SLEEP
+     - 23 / 157 / 375 us
+     - 3.1 / 16 / 33 us
+   * - b: awake inverter's output flips (reads a 1)
+     - 160 us
+     - 16.3 us
+   * - b: awake inverter's VDD current, peak on the way
+     - 13.5 uA
+     - 6.2 uA
+   * - b: X and VGND at the end of the run
+     - 1.187 V, 1.145 V
+     - 1.079 V, 1.029 V
+
+The input of an awake tile held at a drowsy tile's low level leaks 1810
+times (typ) its figure at 0 V when that level is 0.3 V; case 4's drowsy
+VGND is 0.33 V. A sleeping tile's output rises through mid-supply, where
+the reader draws microamperes, and stays at a false 1.
+
+**What the project does.** An isolation slice, always on, between every
+gated output and any logic that can be in another mode; asserted before the
+tile goes drowsy or to sleep, released after its footer is on again (and,
+after sleep, after the rewrite of case 3). A tesmo pg rule that finds a
+gated net read across an island boundary without it, and a bench with a
+sleeping or drowsy tile driving an awake one. Rules and rows:
+``doc/review_pending.txt``, case 1.
+
+Case 2: a sleeping pass-gate mux shorts its awake data drivers
+==============================================================
+
+**The case.** If the mux's data pins reach pass devices, the select line
+that should be 0 is held at VGND by the sleeping tile and rises with it; the
+unselected pass gate turns on, and two awake drivers at different levels
+are joined through the mux. The current flows pin to pin, so a ratio of VDD
+currents does not see it, and PG.SNEAK, which looks for VDD-to-VSS paths
+inside one slice, does not either.
+
+**Runs.** ``case2_mux_sleep_typ.sp`` and ``case2_mux_sleep_slow.sp``: the
+first level of a 4:1 mux (the level that shows the short), D0 = 1 and D1 = 0
+from awake ``sg13g2_inv_1`` drivers, bit selecting D0, the select chain on
+VGND, 2 um hv footer, each beside its ungated twin. Three topologies: NMOS
+pass gates (n), transmission gates (t), and data pins into gated input
+inverters with the pass gates behind them (b).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow
+   * - VGND; the unselected select line S0 (should be 0)
+     - 1.160 V; 1.185 V
+     - 1.024 V; 1.079 V
+   * - n: current from D0 through the mux to D1
+     - 101 uA
+     - 55.5 uA
+   * - n: ratio of VDD currents only
+     - 0.125
+     - 0.098
+   * - n: ratio counting the current into the D0 pin
+     - 3.96e5
+     - 3.55e4
+   * - t: current from D0 to D1
+     - 100 uA
+     - 55.5 uA
+   * - b: current into the D0 pin
+     - 0.0004 pA
+     - 0.0003 pA
+   * - b: ratio counting pin current
+     - 0.054
+     - 0.015
+
+At the slow corner the NMOS pass-gate mux passes the plan's ratio (0.098)
+while it draws 55 uA from the data drivers. With the data pins on gates
+only, the pin current is gone and the ratio with pins counted is 0.054 and
+0.015.
+
+**What the project does.** ``tesmo_rmux4_1``'s description: D0..D3 reach
+transistor gates only. The ratio (plan section 2, ``tesmo leak``, tile
+bench) counts current entering through signal pins, with unequal data in
+the states. PG.SNEAK also looks for paths between pins of a sleeping or
+drowsy slice, with every gated net at X. Rows: ``doc/review_pending.txt``,
+case 2.
+
+Case 3: sleep erases the configuration bits, and nothing says so
+================================================================
+
+**The case.** In a sleeping foot1 tile the latches' ground rises towards
+VDD; the bit is not held, while the plan's models and procedures treat the
+tile as configured on wake. The lead paper, *Low leakage power gating
+technique for subnanometer CMOS circuits*, calls plain power gating state
+destructive (section 1) and keeps data only in the drowsy mode (section 3);
+*Comparative Study of Different Modes for Reducing Leakage and Dynamic Power
+through Layout Implementation* (section III) says the same of the sleep
+approach.
+
+**Runs.** ``case3_latch_sleep_typ.sp`` (sleep 2 ms) and
+``case3_latch_sleep_slow.sp`` (200 us): gated latch cores (cross-coupled
+pair, transmission-gate write, output inverter) on a 2 um hv footer, 20 fF on
+VGND. Each core starts holding the opposite bit, is written at 2 ns, then
+sleeps; D is held opposite to the bit (two cores) or at the bit (two more);
+one core on real VSS stays awake.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow
+   * - written 1, D then 0: Q / QN 1 ns before wake
+     - 1.015 / 1.200 V
+     - 0.907 / 1.080 V
+   * - written 0, D then 1: Q / QN 1 ns before wake
+     - 1.198 / 1.200 V
+     - 1.079 / 1.079 V
+   * - read after wake (written 1 / written 0, D opposite)
+     - 0 / 1
+     - 0 / 1
+   * - D kept at the bit: nodes before wake (bit 1: Q / QN)
+     - 1.198 / 1.200 V
+     - 1.079 / 1.079 V
+   * - D kept at the bit: read after wake (bit 1 / bit 0)
+     - 1 / 0
+     - 1 / 0
+   * - awake reference, written 1, D then 0
+     - 1
+     - 1
+
+Both bits are lost at both corners. After wake each latch holds what its
+data line leaked into it: the stored value only where D still carried it.
+Even then the latch held nothing during sleep: for bit 1 the two storage
+nodes sat within 1.2 mV (typ) and 0.6 mV (slow) of each other, for bit 0 the
+low node sat at 85% (typ) and 84% (slow) of VDD, and by the plan's own DR13
+rule a storage node between 10% and 90% of VDD is no stored bit.
+
+**What the project does.** ``tesmo_cfglat_1``'s and ``tesmo_rmux4_1``'s
+descriptions and the datasheet state that sleep erases the bits and the tile
+is rewritten after it; the Verilog models make stored bits x in sleep; a
+bench runs write, sleep, wake, rewrite, read. Rows: ``doc/review_pending.txt``,
+case 3.
+
+Case 4: the retention bench can pass without reaching drowsy VGND
+=================================================================
+
+**The case.** In drowsy mode the LPMS footer's MS works as a diode-connected
+clamp, and VGND climbs to where the gated logic's leakage meets the clamp's
+current. How high, and how fast, depend on the load hung on VGND. The plan's
+retention bench does not fix the load, the D input or the interval, so a
+short interval or a light load tests a VGND far below the real one. The
+lead paper estimates drowsy power over 50 ns after the switch (section 5.3).
+
+**Runs.** ``case4_drowsy_settle_typ.sp`` (drowsy 10 ms) and
+``case4_drowsy_settle_slow.sp`` (1 ms): ``rv_footmm_hv`` (MD, MS 4 um hv,
+MS1, MS2; a stand-in) under four ``rv_rbuf_4`` and two latch cores (bits 1
+and 0, D opposite), 20 fF on VGND; the same footer under ten times the
+buffer load beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow
+   * - VGND 50 ns after entering drowsy
+     - 53.9 mV
+     - 51.0 mV
+   * - VGND at the end of the interval (its operating point)
+     - 334 mV
+     - 325 mV
+   * - time to 50 / 90 / 99 % of it
+     - 12 / 33 / 48 us
+     - 1.9 / 4.8 / 7.2 us
+   * - VGND under ten times the load; shift
+     - 402 mV; +68 mV
+     - 420 mV; +95 mV
+   * - bits after wake, both loads
+     - kept
+     - kept
+
+A wake-up 50 ns after entry tests VGND at one sixth of its operating value;
+the settle is slowest at typ, not at slow; a tenfold load moves VGND by 95
+mV at 125 C (the case said at least 79 mV). The stand-in latch kept its bits
+here; that says nothing yet about the drawn latch under the rated tile.
+
+**What the project does.** The retention bench's description fixes the full
+rated tile on VGND, D held opposite to the stored bit, both bits at each
+corner, and a wake-up only after VGND has reached its drowsy operating point
+(measured by the bench and printed with the VGND at wake). Rows:
+``doc/review_pending.txt``, case 4.
+
+Case 5: Liberty leakage double counts in every mode
+===================================================
+
+**The case.** The plan (section 7, after DR5) gives gated slices their
+active leakage and puts a tile's sleep and drowsy figures on its footer,
+measured with the tile's slices attached. Gated slices have no SLEEP pin, so
+a power tool adds their active figure in every mode; in active mode the
+footer's own entry, measured with the slices attached, adds the slices once
+more.
+
+**Runs.** ``case5_liberty_sum_typ.sp`` and ``case5_liberty_sum_slow.sp``:
+four ``rv_rbuf_4`` on one 24 um hv footer, each buffer and the driver on its
+own VDD source, active and sleeping.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow
+   * - tile, sleeping (the footer's planned sleep entry)
+     - 38.9 pA
+     - 104 pA
+   * - what a tool sums in sleep (slices active + footer)
+     - 1041 pA (26.8x)
+     - 5735 pA (55.4x)
+   * - tile, active; what a tool sums in active
+     - 1002 pA; 2004 pA (2.0x)
+     - 5634 pA; 11265 pA (2.0x)
+   * - per-mode view, sleep: slices' own + footer's own
+     - 38.87 + 0.04 pA
+     - 95.6 + 8.0 pA
+
+**What the project does.** One Liberty view per mode and corner; in each, a
+gated slice carries its own current in that mode, measured in the rated
+tile, and a footer only its own. Rows: ``doc/review_pending.txt``, case 5.
+
+Case 6: the lv footers cannot reach 0.1, so the first release cannot be cut
+===========================================================================
+
+**The case.** The lowest lv NMOS leakage per um is at the shortest L, which
+is the gated pull-downs' own device; longer L leaks more (DR7). A footer
+that holds VGND bounce to 5% must conduct about as well as the pull-downs,
+so it leaks about as much as they do, and the ratio cannot fall near 0.1;
+both lv footers are in the first release and in the fabric, and no release
+is cut while a ratio row is pending. The lead paper shows the sleep
+transistor's threshold as the lever (section 5.7); SG13G2 offers no higher
+threshold lv device, only ``sg13_hv_nmos``.
+
+**Runs.** ``case6_footer_ratio_typ.sp`` and ``case6_footer_ratio_slow.sp``:
+device figures per um; one ``rv_rbuf_4`` (pull-down width 3.70 um) on each
+footer, sleeping, ratio = VDD current over the ungated twin's, mean of A = 0
+and A = 1 (worst state beside), footer driver included; the active VGND
+bounce of the same buffer with X falling into 20 fF; and a rated tile of
+four buffers on the footer widths the foot1 schematics carried in the work
+tree at this run (hv 30.26 um, lv 69.3 um at L 0.13 um).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow
+   * - Ioff per um: lv L 0.13 / lv L 0.5 / hv L 0.45 um
+     - 23.9 / 219 / 0.038 pA
+     - 176 / 3080 / 4.3 pA
+   * - Ioff over on-conductance: lv L 0.13 / 0.25 / 0.5 / 5 um
+     - 0.017 / 0.11 / 0.38 / 2.1 pA/uS
+     - 0.20 / 2.4 / 9.6 / 57 pA/uS
+   * - Ioff over on-conductance: hv L 0.45 um
+     - 0.00018 pA/uS
+     - 0.045 pA/uS
+   * - ratio, lv L 0.13: 3.70 um / 7.40 um
+     - 0.33 / 0.55
+     - 0.48 / 0.77
+   * - ratio, lv L 0.5: 3.70 um / 7.40 um
+     - 0.94 / 0.98
+     - 0.99 / 1.00
+   * - ratio, hv L 0.45: 3.70 / 24 / 48 um
+     - 0.033 / 0.034 / 0.035
+     - 0.022 / 0.065 / 0.106
+   * - ratio, worst state, hv 24 / 48 um
+     - 0.065 / 0.066
+     - 0.084 / 0.139
+   * - bounce, % of VDD: lv L 0.13 at 3.70 / 7.40 um
+     - 7.1 / 3.7
+     - 6.8 / 3.5
+   * - bounce, % of VDD: hv at 3.70 / 24 / 48 um
+     - 27.7 / 7.8 / 4.3
+     - 30.3 / 9.6 / 5.4
+   * - rated tile of four buffers: hv 30.26 um / lv 69.3 um
+     - 0.033 / 0.96
+     - 0.023 / 0.98
+
+The best lv footer (L 0.13 um) needs more than 3.70 um to hold the bounce
+under 5%; at 7.40 um, which holds it, it gives 0.55 (typ) and 0.77 (slow),
+and between the two widths the ratio lies between those figures and 0.33 and
+0.48. Long L is worse at every width; the lv footer of the rated tile gives
+0.96 and 0.98. The case's
+"VGND about 20 mV at equal width" holds for L 0.5 um (16 to 24 mV typ), not
+for L 0.13 um, where VGND rises to 0.31 to 0.78 V because only part of the
+pull-down width is off; the ratio there is 0.33 and 0.48, and the
+conclusion stands. The hv footer meets 0.1 at every width to 24 um; at
+48 um, the width one buffer switching alone needs to come near 5% at slow,
+it misses (0.106, worst state 0.139). At typ the hv ratio has a floor of
+about 0.03 that no footer removes: 19.1 of the 19.3 pA the sleeping buffer
+draws with A = 0 leaves by the A pin (gate current of the first stage's
+PMOS, held on by A = 0).
+
+**What the project does.** Proposed: ``tesmo_foot1_lv`` and
+``tesmo_footmm_lv`` leave the released library and the fabric and stay as
+the comparison study (their benches and ``docs/study.md``), with their ratio
+rows in the study's list, not the release's; the fabric's rows use the two
+hv footers; every released tile is held to 0.1 at both corners. And a
+footer's width is at least what the tile's worst switching event needs for
+the bounce and at most what the ratio allows, the tile bench showing both at
+slow; a tile where the two cross is split or its switching bounded. Rows and figures: ``doc/review_pending.txt``, case 6.
+
+Resolution
+==========
+
+1. not built yet
+2. not built yet
+3. not built yet
+4. not built yet
+5. not built yet
+6. still open (and listed)
