@@ -232,11 +232,12 @@ footers have 30.26 um and 69.30 um):
 
 ## Verilog model
 
-`VGND = 0` when SLEEP = 0; `z` when SLEEP = 1; `x` when SLEEP is unknown. In
-sleep the footer is off and drives nothing: VGND floats up through the gated
-slices' leakage. `z` says exactly that and claims no value; the gated
-slices' models already read any VGND that is not 0 as not active
-(`tesmo_rbuf_4`: X is x unless VGND === 0).
+`VGND = 0` when SLEEP = 0, `x` otherwise. In sleep the footer is off and
+VGND rises through the gated slices' leakage until they hold nothing (second
+review, case 3, `doc/design_review.rst`): the model says so with `x`, and
+every gated model reads a VGND that is not 0 as not active (`tesmo_rbuf_4`:
+X is x unless VGND === 0). A drowsy footer (`tesmo_footmm_*`) will drive `z`
+in drowsy, where the latches keep their bits.
 
 ## Misses (for the pending list; no budget was eased)
 
