@@ -2,7 +2,7 @@
 Second design review: cases 1 to 6
 =====================================
 
-The second review of the plan (``architecture.md``, chiefly sections 2 and 6)
+The second review of the plan (tesmo architecture, chiefly sections 2 and 6)
 filed six cases as issue 5. They were found by reading the plan and the
 specification; nothing was simulated then. Each case was checked here with
 the shortest schematic-level ngspice run that would show it: one block, run
@@ -43,9 +43,9 @@ How the runs were made
 All six cases held. Two carried a figure that the runs do not bear out
 (case 6's "VGND about 20 mV at equal width"; noted there); the conclusion of
 each still stands. Every case touches a part that is not built, so each
-entry ends with the rule proposed for that part's description and the
-pending rows; both are collected in ``doc/review_pending.txt`` for the lead
-engineer to merge into ``signoff/pending`` and the parts' descriptions.
+entry ends with the rule for that part's description and its pending rows:
+the rules stand in ``docs/slices.md`` (descriptions of parts not built yet),
+the rows in ``signoff/pending`` (under ``plan:``).
 
 Case 1: no isolation between a sleeping or drowsy tile and awake logic
 ======================================================================
@@ -103,8 +103,7 @@ gated output and any logic that can be in another mode; asserted before the
 tile goes drowsy or to sleep, released after its footer is on again (and,
 after sleep, after the rewrite of case 3). A tesmo pg rule that finds a
 gated net read across an island boundary without it, and a bench with a
-sleeping or drowsy tile driving an awake one. Rules and rows:
-``doc/review_pending.txt``, case 1.
+sleeping or drowsy tile driving an awake one. Rows: ``signoff/pending`` (second review block); rule: ``docs/slices.md``.
 
 Case 2: a sleeping pass-gate mux shorts its awake data drivers
 ==============================================================
@@ -160,8 +159,7 @@ only, the pin current is gone and the ratio with pins counted is 0.054 and
 transistor gates only. The ratio (plan section 2, ``tesmo leak``, tile
 bench) counts current entering through signal pins, with unequal data in
 the states. PG.SNEAK also looks for paths between pins of a sleeping or
-drowsy slice, with every gated net at X. Rows: ``doc/review_pending.txt``,
-case 2.
+drowsy slice, with every gated net at X. Rows: ``signoff/pending`` (second review block); rule: ``docs/slices.md``.
 
 Case 3: sleep erases the configuration bits, and nothing says so
 ================================================================
@@ -217,8 +215,7 @@ rule a storage node between 10% and 90% of VDD is no stored bit.
 **What the project does.** ``tesmo_cfglat_1``'s and ``tesmo_rmux4_1``'s
 descriptions and the datasheet state that sleep erases the bits and the tile
 is rewritten after it; the Verilog models make stored bits x in sleep; a
-bench runs write, sleep, wake, rewrite, read. Rows: ``doc/review_pending.txt``,
-case 3.
+bench runs write, sleep, wake, rewrite, read. Rows: ``signoff/pending`` (second review block); rule: ``docs/slices.md``.
 
 Case 4: the retention bench can pass without reaching drowsy VGND
 =================================================================
@@ -266,8 +263,7 @@ here; that says nothing yet about the drawn latch under the rated tile.
 **What the project does.** The retention bench's description fixes the full
 rated tile on VGND, D held opposite to the stored bit, both bits at each
 corner, and a wake-up only after VGND has reached its drowsy operating point
-(measured by the bench and printed with the VGND at wake). Rows:
-``doc/review_pending.txt``, case 4.
+(measured by the bench and printed with the VGND at wake). Rows: ``signoff/pending`` (second review block); rule: ``docs/slices.md``.
 
 Case 5: Liberty leakage double counts in every mode
 ===================================================
@@ -304,7 +300,7 @@ own VDD source, active and sleeping.
 
 **What the project does.** One Liberty view per mode and corner; in each, a
 gated slice carries its own current in that mode, measured in the rated
-tile, and a footer only its own. Rows: ``doc/review_pending.txt``, case 5.
+tile, and a footer only its own. Rows: ``signoff/pending`` (second review block); rule: ``docs/slices.md``.
 
 Case 6: the lv footers cannot reach 0.1, so the first release cannot be cut
 ===========================================================================
@@ -378,14 +374,16 @@ about 0.03 that no footer removes: 19.1 of the 19.3 pA the sleeping buffer
 draws with A = 0 leaves by the A pin (gate current of the first stage's
 PMOS, held on by A = 0).
 
-**What the project does.** Proposed: ``tesmo_foot1_lv`` and
+**What the project does.** Decided: ``tesmo_foot1_lv`` and
 ``tesmo_footmm_lv`` leave the released library and the fabric and stay as
-the comparison study (their benches and ``docs/study.md``), with their ratio
-rows in the study's list, not the release's; the fabric's rows use the two
-hv footers; every released tile is held to 0.1 at both corners. And a
+the comparison study (their benches and ``docs/study.md``); the fabric's
+rows use the two hv footers; every released tile is held to 0.1 at both
+corners. The fabric and the release's cell list are not built yet, so until
+then the lv ratio rows stay on ``signoff/pending`` as expected misses, and so
+does ``plan:release:lv_footers_study_only``: the case is still open. And a
 footer's width is at least what the tile's worst switching event needs for
 the bounce and at most what the ratio allows, the tile bench showing both at
-slow; a tile where the two cross is split or its switching bounded. Rows and figures: ``doc/review_pending.txt``, case 6.
+slow; a tile where the two cross is split or its switching bounded. Rows: ``signoff/pending`` (second review block); rule: ``docs/slices.md``.
 
 Resolution
 ==========
