@@ -1,9 +1,12 @@
 """Ioff(L) study: off current and on-resistance of the kit NMOS against L.
 
-Choice rule for the L of the lv footer: the least off current per um of W at
-the footer's on-resistance, i.e. the least Ioff_per_um(L) * Ron_um(L) (for a
-fixed on-resistance the width needed scales with Ron_um).  The product is in
-A*ohm = V; in nV it is the off current in pA of a footer sized to 1 kohm.
+Choice rule for the L of each footer flavour (lv and hv alike): the least off
+current per um of W at the footer's on-resistance, i.e. the least
+Ioff_per_um(L) * Ron_um(L) (for a fixed on-resistance the width needed scales
+with Ron_um).  The product is in A*ohm = V; in nV it is the off current in pA
+of a footer sized to 1 kohm.  The rule is applied at each corner; where typ and
+slow choose different L, slow decides (DECIDES): the bounce budget and the
+worst ratio are at slow (the plan, section 2, "Footer size").
 
     python3 -m tesmo.ioff      # exit 0 ok, 2 could not run
 """
@@ -20,7 +23,8 @@ REPO = Path(__file__).resolve().parent.parent
 BENCH = REPO / "benches" / "ioff_l.sp"
 BUILD = REPO / "build" / "ioff"
 LV_L = (0.13, 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0)  # um, sg13_lv_nmos
-HV_L = (0.45, 0.6, 1.0)  # um, sg13_hv_nmos
+HV_L = (0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.8, 1.0)  # um, sg13_hv_nmos
+DECIDES = "slow"  # the corner whose choice stands where typ and slow disagree
 
 
 @dataclass(frozen=True)
@@ -85,6 +89,24 @@ def choose_l(rows) -> float:
     return min(rows, key=lambda r: (r.product, r.l_um)).l_um
 
 
+def choose_flavour(results: dict[str, list[Row]], flavour: str,
+                   decides: str = DECIDES) -> tuple[float, dict[str, float]]:
+    """(L, {corner: L}) for one flavour: choose_l at every corner of results;
+    where the corners choose different L, the corner `decides` stands.  A
+    corner with no rows of the flavour, or no `decides` corner, is refused."""
+    if not results or decides not in results:
+        raise ValueError(f"no {decides} rows to decide by")
+    per = {}
+    for corner, rows in results.items():
+        if rows is None:
+            raise ValueError(f"no rows at {corner}")
+        mine = [r for r in rows if r is None or r.flavour == flavour]
+        if not mine:
+            raise ValueError(f"no {flavour} rows at {corner}")
+        per[corner] = choose_l(mine)
+    return per[decides], per
+
+
 def table(results: dict[str, list[Row]]) -> str:
     """Markdown table: one line per flavour and L, typ and slow side by side."""
     corners = list(results)
@@ -108,11 +130,18 @@ def main(argv=None) -> int:
     except (SpiceError, OSError) as e:
         print(f"ioff: could not run: {e}", file=sys.stderr)
         return 2
-    chosen = {c: choose_l([r for r in rows if r.flavour == "lv"])
-              for c, rows in results.items()}
+    try:
+        chosen = {f: choose_flavour(results, f) for f in ("lv", "hv")}
+    except ValueError as e:
+        print(f"ioff: could not choose: {e}", file=sys.stderr)
+        return 2
     text = table(results)
-    text += "\n" + "\n".join(
-        f"chosen lv L at {c} (least Ioff*Ron): {l:g} um" for c, l in chosen.items()) + "\n"
+    text += "\n"
+    for f, (l, per) in chosen.items():
+        text += "".join(f"chosen {f} L at {c} (least Ioff*Ron): {x:g} um\n" for c, x in per.items())
+        how = ("typ and slow agree" if len(set(per.values())) == 1
+               else f"{DECIDES} decides")
+        text += f"chosen {f} L: {l:g} um ({how})\n"
     for c, k in CORNERS.items():
         text += f"\n{c}: {k.section}, {k.vdd:.2f} V, {k.temp:g} C; W = 1 um; Ron at Vds = 50 mV"
     text += "\nIoff*Ron in nV = off current in pA of a footer sized to 1 kohm.\n"

@@ -1,67 +1,72 @@
-"""tesmo.footsize: the W chooser, the row checks, the CDL rewrite, the bench, and one
-point of the sizing run against a hand calculation (bounce = Ipeak * Ron / W)."""
-import math
+"""tesmo.footsize: the slice-count chooser, the row checks, the CDL rewrite, the decks,
+and that the sized footer is the drawn one.  The runs against a hand calculation and a
+second simulation are in tests/test_footer_hand.py."""
+import re
 
 import pytest
 
-from tesmo import footsize, ioff
+from tesmo import footsize, template
 from tesmo.footsize import Row, SizeError
 from tesmo.spice import SpiceError
 
 LIMIT = 0.054  # 5% of 1.08 V
 
 
-def row(ng, bounce, fw=1.78):
-    return Row(ng, round(ng * fw, 4), bounce, bounce / 2, 1e-4 * ng, 1e-4, 2e-10)
+def row(k, bounce, slice_w=31.05, ratio=0.05):
+    return Row(k, round(k * slice_w, 4), bounce, bounce / 2, 1e-4 * k, 1e-4, 2e-10,
+               ratio, ratio)
 
 
 def sweep():
-    return [row(4, 0.40), row(17, 0.206), row(68, 0.0708), row(96, 0.0523), row(136, 0.038)]
+    return [row(1, 0.241), row(4, 0.0889), row(7, 0.0546), row(8, 0.0484), row(12, 0.0333)]
 
 
-def test_choose_met_within_bound():
-    r, met = footsize.choose(sweep(), LIMIT, max_ng=136)
-    assert (r.ng, met) == (96, True)
+def test_choose_least_k_that_meets():
+    r, met = footsize.choose(sweep(), LIMIT)
+    assert (r.k, met) == (8, True)
 
 
-def test_choose_miss_takes_widest_that_fits():
-    r, met = footsize.choose(sweep(), LIMIT, max_ng=17)
-    assert (r.ng, met) == (17, False)
+def test_choose_miss_takes_largest_k():
+    r, met = footsize.choose(sweep(), 0.02)
+    assert (r.k, met) == (12, False)
 
 
 def test_choose_just_past_limit():
-    at = [row(4, 0.40), row(17, LIMIT)]
-    assert footsize.choose(at, LIMIT, max_ng=17) == (at[1], True)
-    past = [row(4, 0.40), row(17, LIMIT + 1e-6)]
-    assert footsize.choose(past, LIMIT, max_ng=17) == (past[1], False)
+    at = [row(1, 0.40), row(2, LIMIT)]
+    assert footsize.choose(at, LIMIT) == (at[1], True)
+    past = [row(1, 0.40), row(2, LIMIT + 1e-6)]
+    assert footsize.choose(past, LIMIT) == (past[1], False)
 
 
 def test_choose_order_free():
     t = sweep()
-    assert footsize.choose(t, LIMIT, 136) == footsize.choose(t[::-1], LIMIT, 136)
+    assert footsize.choose(t, LIMIT) == footsize.choose(t[::-1], LIMIT)
+
+
+def test_ratio_is_the_mean_of_the_states():
+    r = Row(8, 248.4, 0.05, 0.02, 1e-3, 1e-4, 2e-10, 0.088, 0.174)
+    assert r.ratio == pytest.approx(0.131) and r.ratio_worst == 0.174
 
 
 @pytest.mark.parametrize("bad", [
     [], None, [None],
     [row(4, float("nan"))],
-    [row(4, 0.4), row(4, 0.3)],                    # repeated width
-    [row(4, 0.2), row(17, 0.3)],                   # a wider footer bounces more
-    [Row(4, 7.12, 0.4, 0.2, 0.0, 1e-4, 2e-10)],    # no current
-    [Row(4, 7.12, 0.4, 0.2, 1e-4, 1e-4, None)],
+    [row(4, 0.4), row(4, 0.3)],                               # repeated count
+    [row(4, 0.2), row(8, 0.3)],                               # more slices bounce more
+    [Row(4, 124.2, 0.4, 0.2, 0.0, 1e-4, 2e-10, 0.05, 0.05)],  # no current
+    [Row(4, 124.2, 0.4, 0.2, 1e-4, 1e-4, None, 0.05, 0.05)],
+    [Row(4, 124.2, 0.4, 0.2, 1e-4, 1e-4, 2e-10, 0.0, 0.05)],  # no sleep current
+    [Row(4, 124.2, 0.4, 0.2, 1e-4, 1e-4, 2e-10, 0.05, float("inf"))],
+    [Row(0, 0.0, 0.4, 0.2, 1e-4, 1e-4, 2e-10, 0.05, 0.05)],   # no slice
 ])
 def test_bad_rows_fail(bad):
     with pytest.raises(SizeError):
-        footsize.choose(bad, LIMIT, max_ng=17)
-
-
-def test_no_width_fits_fails():
-    with pytest.raises(SizeError):
-        footsize.choose(sweep(), LIMIT, max_ng=2)
+        footsize.choose(bad, LIMIT)
 
 
 def test_bad_limit_fails():
     with pytest.raises(SizeError):
-        footsize.choose(sweep(), 0.0, max_ng=17)
+        footsize.choose(sweep(), 0.0)
 
 
 def test_needed_w_between_rows():
@@ -99,57 +104,86 @@ def test_cdl_garbled_fails(bad):
 
 
 def test_deck_filled():
-    text = footsize.deck("slow", "hv", ngs=(1, 17))
+    text = footsize.deck("slow", "hv", ks=(1, 8))
     assert "@" not in text
     assert ".lib cornerMOSlv.lib mos_ss" in text and ".lib cornerMOShv.lib mos_ss" in text
     assert ".temp 125" in text and "vdd=1.08" in text
-    assert "sg13_hv_nmos w={ngf*fw} l={lf}" in text and "lf=450n" in text and "fw=1780n" in text
-    assert "foreach n 1 17" in text
-    lv = footsize.deck("typ", "lv", ngs=(30,))
-    assert "sg13_lv_nmos w={ngf*fw}" in lv and "lf=130n" in lv and "fw=2310n" in lv
+    assert "sg13_hv_nmos w={ng*fw} l={lf} ng={ng} m={ks}" in text
+    assert "lf=600n" in text and "fw=2070n" in text and "ng=15 " in text
+    assert "foreach k 1 8" in text
+    lv = footsize.deck("typ", "lv", ks=(8,))
+    assert "sg13_lv_nmos w={ng*fw}" in lv and "lf=130n" in lv and "fw=2410n" in lv and "ng=30 " in lv
+
+
+def test_bench_deck_runnable_text():
+    text, files = footsize.bench_deck("hv", "slow")
+    assert text.startswith("* tesmo: benches/foot_hv.sp")
+    assert ".lib cornerMOShv.lib mos_ss" in text and ".temp 125" in text and ".param vdd=1.08" in text
+    assert set(files) == {"tesmo_rbuf_4.spice", "tesmo_foot1_hv.spice"}
+    assert "XMF VGND G VSS VSS sg13_hv_nmos" in files["tesmo_foot1_hv.spice"]
 
 
 def test_missing_figure_fails(tmp_path, monkeypatch):
     def fake_run(deck, run_dir, expect):
         from tesmo.spice import parse_figures
-        return parse_figures("vpkf_n17 = 0.2\n", expect)   # the rest never printed
+        return parse_figures("vpkf_k8 = 0.2\n", expect)   # the rest never printed
     monkeypatch.setattr(footsize, "run", fake_run)
     with pytest.raises(SpiceError):
-        footsize.run_corner("slow", tmp_path, "hv", ngs=(17,))
+        footsize.run_corner("slow", tmp_path, "hv", ks=(8,))
 
 
 def test_garbled_figure_fails(tmp_path, monkeypatch):
     def fake_run(deck, run_dir, expect):
         from tesmo.spice import parse_figures
-        text = "".join(f"{k} = 1e-3\n" for k in expect).replace("vpkf_n17 = 1e-3", "vpkf_n17 = nan")
+        text = "".join(f"{k} = 1e-3\n" for k in expect).replace("vpkf_k8 = 1e-3", "vpkf_k8 = nan")
         return parse_figures(text, expect)
     monkeypatch.setattr(footsize, "run", fake_run)
     with pytest.raises(SpiceError):
-        footsize.run_corner("slow", tmp_path, "hv", ngs=(17,))
+        footsize.run_corner("slow", tmp_path, "hv", ks=(8,))
 
 
-def test_hand_check_slow(tmp_path):
-    """At the chosen hv W, slow: the peak VGND is the peak footer current times the
-    footer's on-resistance (the Ioff(L) bench's Ron at Vds = 50 mV), within 25%."""
-    f = footsize.FLAVOURS["hv"]
-    rows, twin = footsize.run_corner("slow", tmp_path / "size", "hv", ngs=(f.max_ng,))
-    r = rows[0]
-    ron = {x.l_um: x.ron for x in ioff.run_corner("slow", tmp_path / "ron", lv=(0.13,), hv=(0.45,))
-           if x.flavour == "hv"}[0.45]
-    hand = r.ipk * ron / r.w_um
-    assert 0.8 <= r.vpk_fall / hand <= 1.25, f"{r.vpk_fall:.4g} V vs hand {hand:.4g} V"
-    assert r.vpk_fall > r.vpk_rise          # X falling is the tile's worst event
-    assert twin.ipk > r.ipk and twin.tdf < r.tdf
-    assert math.isfinite(twin.ipk)
+def test_non_physical_ratio_fails(tmp_path, monkeypatch):
+    def fake_run(deck, run_dir, expect):
+        from tesmo.spice import parse_figures
+        text = "".join(f"{k} = 1e-3\n" for k in expect).replace("rat1_k8 = 1e-3", "rat1_k8 = -0.1")
+        return parse_figures(text, expect)
+    monkeypatch.setattr(footsize, "run", fake_run)
+    with pytest.raises(SizeError):
+        footsize.run_corner("slow", tmp_path, "hv", ks=(8,))
 
 
 @pytest.mark.parametrize("flavour", sorted(footsize.FLAVOURS))
 def test_flavour_is_the_drawn_footer(flavour):
-    """The sizing sweeps the finger that is drawn, and max_ng is what the cell holds."""
-    from tesmo import build, template
+    """The sizing sweeps the slice that is drawn: its finger, its L, its finger count,
+    the schematic's W, and a width of at most MAX_SITES sites."""
+    from tesmo import build
     f = footsize.FLAVOURS[flavour]
-    mod = build.load_layout(footsize.REPO / "slices" / f"tesmo_foot1_{flavour}" / "layout.py")
+    cell = f"tesmo_foot1_{flavour}"
+    mod = build.load_layout(footsize.REPO / "slices" / cell / "layout.py")
     assert round(mod.FOOT_Y[1] - mod.FOOT_Y[0], 3) == f.finger_w
-    assert mod.FOOT_NG == f.max_ng
+    assert mod.FOOT_NG == f.ng
+    assert (mod.L_FOOT if flavour == "hv" else mod.L_LV) == f.l_um
+    cdl = (footsize.REPO / "slices" / cell / f"{cell}.cdl").read_text()
+    w, l, ng = re.search(r"^MF VGND G VSS VSS \S+ w=([\d.]+)u l=([\d.]+)u ng=(\d+)", cdl, re.M).groups()
+    assert (float(w), float(l), int(ng)) == (round(f.ng * f.finger_w, 4), f.l_um, f.ng)
     t = template.load()
-    assert t.cell(mod.CELL)["width_sites"] <= footsize.MAX_SITES
+    assert t.cell(cell)["width_sites"] <= footsize.MAX_SITES
+
+
+def test_hv_l_is_the_ioff_choice():
+    """The hv footer's L is the Ioff(L) study's: 0.6 um (tests/test_ioff.py runs the study)."""
+    assert footsize.FLAVOURS["hv"].l_um == 0.6 and footsize.FLAVOURS["lv"].l_um == 0.13
+
+
+@pytest.mark.parametrize("flavour", sorted(footsize.FLAVOURS))
+def test_benches_hold_k_slices(flavour):
+    """benches/foot_<flavour>.sp instantiates the template's tile_footer_slices in each of
+    its five circuits, and the lv bench takes the hv count (equal-area tile footers)."""
+    t = template.load()
+    k = t.cell("tesmo_foot1_hv")["tile_footer_slices"]
+    assert t.cell(f"tesmo_foot1_{flavour}")["tile_footer_slices"] == k
+    deck = (footsize.REPO / "benches" / f"foot_{flavour}.sp").read_text()
+    for part in ("a", "s", "c", "d0_", "d1_"):
+        got = re.findall(rf"^xf{part}\d+ \S+ \S+ \S+ 0 tesmo_foot1_{flavour}$", deck, re.M)
+        assert len(got) == k, f"part {part}: {len(got)} slices"
+    assert f"k = {k} slices" in deck

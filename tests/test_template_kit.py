@@ -133,7 +133,8 @@ def test_footer_profile(t, kit):
     assert f["tgo_inside"] >= rules["TGO.b"] and 2 * f["tgo_inside"] >= rules["TGO.e"]
     widest = max(max(o["value"]) for o in [kit["nwell"]["overhang"]] + kit["nwell"]["overhang"].get("other", []))
     assert f["hv_clear_side"] == round(rules["NW.d1"] + widest, 3)   # beside any kit cell
-    assert t["taps"]["ntap"]["activ"][0] - f["nwell_strip_y0"] >= rules["NW.e"]
+    # NW.e on the 0.005 um grid (3.63 - 3.39 is 0.24 less a float's last bit)
+    assert round(t["taps"]["ntap"]["activ"][0] - f["nwell_strip_y0"], 3) >= rules["NW.e"]
 
 
 def test_grid_is_the_kits(kit):

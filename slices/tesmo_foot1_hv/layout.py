@@ -1,7 +1,8 @@
 """tesmo_foot1_hv: plain single-device footer, VGND to VSS, and its always-on driver.
 
 Devices (slices/tesmo_foot1_hv/tesmo_foot1_hv.cdl):
-  MF   sg13_hv_nmos, 17 fingers x 1.78/0.45 (W = 30.26 um), drain VGND, gate G, source VSS
+  MF   sg13_hv_nmos, 15 fingers x 2.07/0.60 (W = 31.05 um), drain VGND, gate G, source VSS
+       (L = 0.60 um: least Ioff*Ron at slow in the Ioff(L) study, tesmo.ioff)
   MDP  sg13_hv_pmos 0.50/0.45, G from VDD      } the driver: G = not SLEEP,
   MDN  sg13_hv_nmos 0.43/0.45, G to VSS        } so the footer is on when SLEEP = 0
 Bodies: NMOS on VSS (ptap1 strip), PMOS on VDD (ntap1 strip).
@@ -16,10 +17,12 @@ Footer profile (template footer_profile; the plan, section 1):
     mirrors this cell's ThickGateOx about y = 0 or y = 3.78; 0.43 um inside keeps the two
     0.86 um apart (TGO.e) and clear of the tap strips' Activ (TGO.b): hv Activ is y 0.70
     to 3.08 at most.
-  - Footer fingers: Activ y 0.70..2.48 (NW.d1: 0.62 um below the NWell strip at 3.10),
-    kept hv_clear_side (0.92 um) from the right side, where a neighbour's NWell
-    overhang (up to 0.30 um past its side, y >= 1.75) reaches, and 0.62 um from the
-    driver's NWell. 18 fingers would need 0.03 um more than 40 sites give.
+  - Footer fingers: Activ y 0.70..2.77 (NW.d1: 0.62 um below the NWell strip at 3.39,
+    which NW.e allows 0.24 um under the ntap1 Activ; the kit cells' NWell top, 4.17,
+    mirrored about VDD by the row above, is at 3.39 too), kept hv_clear_side (0.92 um)
+    from the right side, where a neighbour's NWell overhang (up to 0.30 um past its
+    side, y >= 1.75) reaches, and 0.62 um from the driver's NWell. 16 fingers would
+    need 0.77 um more than 40 sites give.
   - Driver NMOS: Activ 0.70 um from the left side (TGO), top at 1.13, 0.62 um below the
     kit's NWell edge at the sides (1.75) and 0.84 um below the driver's own NWell (1.96):
     NW.d1; a neighbour's overhang (x <= 0.30) is 0.74 um from its corner.
@@ -27,26 +30,28 @@ Footer profile (template footer_profile; the plan, section 1):
     template's ptap1 strip; the template entry gives psd_bands (no full-width PMOS band,
     which would put the footer under pSD).
 
-Columns (x of contact centres), hv gate pitch 0.83 um (Cnt.f 0.11 um each side of L 0.45):
-  driver: ds | gD | dd                      footer: f0 | gF0 | f1 | ... | gF16 | f17
-Footer columns f0, f2, .. f16 are sources (VSS, Metal1 down to the rail), f1, f3, .. f17
-drains (VGND, Via1 up to the Metal2 track). Gates gF0..gF16 meet in a poly strap above
+Columns (x of contact centres), footer gate pitch 0.98 um (Cnt.f 0.11 um each side of L 0.60):
+  driver: ds | gD | dd                      footer: f0 | gF0 | f1 | ... | gF14 | f15
+Footer columns f0, f2, .. f14 are sources (VSS, Metal1 down to the rail), f1, f3, .. f15
+drains (VGND, Via1 up to the Metal2 track). Gates gF0..gF14 meet in a poly strap above
 the Activ, contacted at its left end; G runs in Metal1 from the driver's drains to it.
 """
 from tesmo.magic.writer import Tcl
 
 CELL = "tesmo_foot1_hv"
 
-L_HV = 0.45               # GatPoly width = channel L (Gat.a3 0.45, Gat.a4 0.40)
-PITCH = 0.83              # contact column pitch: 0.16 cut + 2 x 0.11 (Cnt.f) + L
-FOOT_Y = (0.70, 2.48)     # footer Activ: TGO 0.43 inside the row (TGO.e), NW.d1 below the NWell strip
-FOOT_NG = 17              # footer fingers: what 40 sites hold (tesmo/footsize.py FLAVOURS max_ng)
+L_HV = 0.45               # driver GatPoly width = channel L (Gat.a3 0.45, Gat.a4 0.40)
+L_FOOT = 0.60             # footer channel L: least Ioff*Ron at slow (tesmo.ioff; Plain footers, The footers' L)
+PITCH = 0.98              # footer contact column pitch: 0.16 cut + 2 x 0.11 (Cnt.f) + L_FOOT
+NW_D1 = 0.62              # NW.d1: NWell space to N+Activ inside ThickGateOx
+FOOT_Y = (0.70, 2.77)     # footer Activ: TGO 0.43 inside the row (TGO.e), NW.d1 below the NWell strip
+FOOT_NG = 15              # footer fingers: what 40 sites hold (tesmo/footsize.py FLAVOURS max_ng)
 FOOT_X0 = 3.07            # footer Activ left edge: driver NWell edge 2.45 + NW.d1 0.62
 DRV_X = (0.85, 1.68)      # driver source and drain columns (Activ from 0.70, TGO 0.43 inside)
 DRVN_Y = (0.70, 1.13)     # driver NMOS Activ, W = 0.43
 DRVP_Y = (2.58, 3.08)     # driver PMOS Activ, W = 0.50 (TGO 0.43 under the row's top)
 DRV_NWELL = (2.45, 1.96)  # driver NWell: right edge and bottom (NW.c1 0.62 round the PMOS)
-STRAP_Y = (2.66, 2.96)    # footer gate strap (Gat.c 0.18 above the Activ)
+STRAP_Y = (2.95, 3.25)    # footer gate strap (Gat.c 0.18 above the Activ)
 STRAP_PC_X = 2.90         # the strap's poly contact, left of the first finger
 SLEEP_PC_Y = 1.92         # SLEEP poly contact on the driver gate, in the gap
 
@@ -65,6 +70,12 @@ def draw(t):
     if clear < prof["hv_clear_side"]:
         raise ValueError(f"{CELL}: last finger {clear} um from the right side, "
                          f"under hv_clear_side {prof['hv_clear_side']}")
+    if FOOT_Y[1] > round(prof["nwell_strip_y0"] - NW_D1, 3):
+        raise ValueError(f"{CELL}: footer Activ top {FOOT_Y[1]} is under NW.d1 ({NW_D1}) "
+                         f"from the NWell strip at {prof['nwell_strip_y0']}")
+    if FOOT_Y[1] > round(t.height - prof["tgo_inside"] - 0.27, 3):
+        raise ValueError(f"{CELL}: footer Activ top {FOOT_Y[1]}: ThickGateOx (TGO.a 0.27) "
+                         f"less than tgo_inside under the row's top")
 
     s.rails()
     s.taps()
@@ -76,13 +87,14 @@ def draw(t):
     s.device_row("hvndiff", "hvndc", [ds, dd], *DRVN_Y, "driver MDN, sg13_hv_nmos 0.43/0.45")
     s.device_row("hvpdiff", "hvpdc", [ds, dd], *DRVP_Y, "driver MDP, sg13_hv_pmos 0.50/0.45")
     s.device_row("hvndiff", "hvndc", cols, *FOOT_Y,
-                 f"footer MF, sg13_hv_nmos {FOOT_NG} x {FOOT_Y[1] - FOOT_Y[0]:.2f}/{L_HV}")
+                 f"footer MF, sg13_hv_nmos {FOOT_NG} x {FOOT_Y[1] - FOOT_Y[0]:.2f}/{L_FOOT}")
 
-    s.block(f"gates: GatPoly L = {L_HV}; driver gate across both rows, footer gates up to the strap")
+    s.block(f"gates: GatPoly L = {L_HV} (driver, across both rows), "
+            f"L = {L_FOOT} (footer, up to the strap)")
     s.gate(gd, round(DRVN_Y[0] - 0.18, 3), round(DRVP_Y[1] + 0.18, 3), L_HV)
     for xc in gates:
-        s.gate(xc, round(FOOT_Y[0] - 0.18, 3), STRAP_Y[1], L_HV)
-    s.paint("poly", round(STRAP_PC_X - 0.15, 3), STRAP_Y[0], round(gates[-1] + L_HV / 2, 3), STRAP_Y[1])
+        s.gate(xc, round(FOOT_Y[0] - 0.18, 3), STRAP_Y[1], L_FOOT)
+    s.paint("poly", round(STRAP_PC_X - 0.15, 3), STRAP_Y[0], round(gates[-1] + L_FOOT / 2, 3), STRAP_Y[1])
     s.contact("pc", STRAP_PC_X, round(sum(STRAP_Y) / 2, 3))
     s.contact("pc", gd, SLEEP_PC_Y)
 

@@ -1,10 +1,10 @@
 * tesmo_foot1_hv: plain single-device footer, VGND to VSS, with its always-on driver
 * (schematic, written apart from the layout). Footer on when SLEEP = 0.
-* MF: the footer, sg13_hv_nmos, 17 fingers of 1.78 um, L = 0.45 um, body on VSS.
+* MF: the footer, sg13_hv_nmos, 15 fingers of 2.07 um, L = 0.60 um (Ioff(L) study, slow), body on VSS.
 * MDP, MDN: the driver inverter G = not SLEEP, hv devices (design review DR10).
 .SUBCKT tesmo_foot1_hv SLEEP VGND VDD VSS
 *.PININFO SLEEP:I VGND:B VDD:B VSS:B
 MDP G SLEEP VDD VDD sg13_hv_pmos w=0.50u l=0.45u ng=1 m=1
 MDN G SLEEP VSS VSS sg13_hv_nmos w=0.43u l=0.45u ng=1 m=1
-MF VGND G VSS VSS sg13_hv_nmos w=30.26u l=0.45u ng=17 m=1
+MF VGND G VSS VSS sg13_hv_nmos w=31.05u l=0.6u ng=15 m=1
 .ENDS

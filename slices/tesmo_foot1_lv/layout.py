@@ -2,11 +2,11 @@
 
 Same width in sites as tesmo_foot1_hv (40), same hv driver in the same place; the
 footer device is sg13_lv_nmos at L = 0.13 um, the L of least Ioff*Ron in the Ioff(L)
-study (docs/footers.md: the kit's lv NMOS leaks more at long L, so the plan's "long-L"
+study (Plain footers, The footers' L: the kit's lv NMOS leaks more at long L, so the plan's "long-L"
 is not taken).
 
 Devices (slices/tesmo_foot1_lv/tesmo_foot1_lv.cdl):
-  MF   sg13_lv_nmos, 30 fingers x 2.31/0.13 (W = 69.30 um), drain VGND, gate G, source VSS
+  MF   sg13_lv_nmos, 30 fingers x 2.41/0.13 (W = 72.30 um), drain VGND, gate G, source VSS
   MDP  sg13_hv_pmos 0.50/0.45, G from VDD      } the driver, as in tesmo_foot1_hv:
   MDN  sg13_hv_nmos 0.43/0.45, G to VSS        } G = not SLEEP, footer on when SLEEP = 0
 Bodies: NMOS on VSS (ptap1 strip), PMOS on VDD (ntap1 strip).
@@ -15,8 +15,11 @@ Profile: the footer profile of tesmo_foot1_hv for the driver (its ThickGateOx gr
 Magic 0.27 um round the hv Activ, 0.43 um inside the sides and rails; its NWell widened
 locally from the strip at footer_profile.nwell_strip_y0). The lv fingers need no
 ThickGateOx and keep the thin-oxide rules:
-  - Activ y 0.48..2.79: pSD.j (0.30 um from the ptap1 strip's pSD at 0.18 to the NFET
-    gate) and NW.d (0.31 um below the NWell strip at 3.10);
+  - Activ y 0.48..2.89: pSD.j (0.30 um from the ptap1 strip's pSD at 0.18 to the NFET
+    gate) below; above, the gate strap (Gat.c 0.18 over the Activ, 0.30 tall for its
+    contact) and the Metal1 from the driver to the strap contact, which must stay M1.b
+    (0.18 um) under the VDD rail (3.56): Activ top 3.56 - 0.18 - 0.01 - 0.30 - 0.18 =
+    2.89. NW.d (0.31 um below the NWell strip at 3.39) alone would allow 3.08;
   - Activ from x 2.76: NW.d from the driver's NWell (right edge 2.45), which also keeps
     TGO.b (0.27 um) from the driver's ThickGateOx (right edge 2.10);
   - Activ 0.61 um short of the right side: NW.d from a neighbour's NWell overhang (up to
@@ -36,7 +39,9 @@ CELL = "tesmo_foot1_lv"
 L_HV = 0.45               # driver GatPoly width = channel L (Gat.a3 0.45, Gat.a4 0.40)
 L_LV = 0.13               # footer channel L (Ioff(L) study)
 PITCH = 0.51              # footer contact column pitch: 0.16 cut + 2 x 0.11 (Cnt.f) + L_LV
-FOOT_Y = (0.48, 2.79)     # footer Activ: pSD.j above the ptap1 strip, NW.d below the NWell strip
+FOOT_Y = (0.48, 2.89)     # footer Activ: pSD.j above the ptap1 strip; the strap and its Metal1 M1.b under the VDD rail
+NW_D = 0.31               # NW.d: NWell space to N+Activ outside ThickGateOx
+M1_B = 0.18               # M1.b: Metal1 space
 FOOT_NG = 30              # footer fingers: what 40 sites hold (tesmo/footsize.py FLAVOURS max_ng)
 FOOT_X0 = 2.76            # footer Activ left edge: driver NWell edge 2.45 + NW.d 0.31
 LV_CLEAR_SIDE = 0.61      # lv Activ from the right side: NW.d 0.31 + 0.30 kit overhang
@@ -44,7 +49,7 @@ DRV_X = (0.85, 1.68)      # driver source and drain columns (Activ from 0.70, TG
 DRVN_Y = (0.70, 1.13)     # driver NMOS Activ, W = 0.43
 DRVP_Y = (2.58, 3.08)     # driver PMOS Activ, W = 0.50 (TGO 0.43 under the row's top)
 DRV_NWELL = (2.45, 1.96)  # driver NWell: right edge and bottom (NW.c1 0.62 round the PMOS)
-STRAP_Y = (2.97, 3.27)    # footer gate strap (Gat.c 0.18 above the Activ)
+STRAP_Y = (3.07, 3.37)    # footer gate strap (Gat.c 0.18 above the Activ)
 STRAP_PC_X = 2.60         # the strap's poly contact, left of the first finger
 SLEEP_PC_Y = 1.92         # SLEEP poly contact on the driver gate, in the gap
 
@@ -63,6 +68,13 @@ def draw(t):
     if clear < LV_CLEAR_SIDE:
         raise ValueError(f"{CELL}: last finger {clear} um from the right side, "
                          f"under {LV_CLEAR_SIDE}")
+    if FOOT_Y[1] > round(prof["nwell_strip_y0"] - NW_D, 3):
+        raise ValueError(f"{CELL}: footer Activ top {FOOT_Y[1]} is under NW.d ({NW_D}) "
+                         f"from the NWell strip at {prof['nwell_strip_y0']}")
+    rail_bot = round(t["rails"]["vdd_y"] - t["rails"]["width"] / 2, 3)
+    if round(rail_bot - (STRAP_Y[1] + 0.01), 3) < M1_B:
+        raise ValueError(f"{CELL}: the strap's Metal1 (top {STRAP_Y[1] + 0.01}) is under "
+                         f"M1.b from the VDD rail at {rail_bot}")
 
     s.rails()
     s.taps()

@@ -1,10 +1,10 @@
 * tesmo_foot1_lv: plain single-device footer, VGND to VSS, with its always-on driver
 * (schematic, written apart from the layout). Footer on when SLEEP = 0.
-* MF: the footer, sg13_lv_nmos, 30 fingers of 2.31 um, L = 0.13 um (Ioff(L) study), body on VSS.
+* MF: the footer, sg13_lv_nmos, 30 fingers of 2.41 um, L = 0.13 um (Ioff(L) study), body on VSS.
 * MDP, MDN: the driver inverter G = not SLEEP, hv devices as in tesmo_foot1_hv (design review DR10).
 .SUBCKT tesmo_foot1_lv SLEEP VGND VDD VSS
 *.PININFO SLEEP:I VGND:B VDD:B VSS:B
 MDP G SLEEP VDD VDD sg13_hv_pmos w=0.50u l=0.45u ng=1 m=1
 MDN G SLEEP VSS VSS sg13_hv_nmos w=0.43u l=0.45u ng=1 m=1
-MF VGND G VSS VSS sg13_lv_nmos w=69.30u l=0.13u ng=30 m=1
+MF VGND G VSS VSS sg13_lv_nmos w=72.30u l=0.13u ng=30 m=1
 .ENDS

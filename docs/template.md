@@ -130,7 +130,7 @@ The tech LEF gives other pitches: Metal1 HORIZONTAL 0.42, Metal2 VERTICAL
 |---|---|---|
 | `footer_profile.tgo_inside` | 0.43 | ThickGateOx at least 0.43 inside both sides: TGO.b (0.27) beside a neighbour's Activ at its edge (the kit's tap strips reach the side), and two footers abutted are 0.86 apart = TGO.e, so ThickGateOx never merges across a cell edge |
 | `footer_profile.hv_clear_side` | 0.92 | hv fingers 0.92 from a side where a neighbour's NWell overhang can reach: NW.d1 0.62 + 0.30, the widest overhang of a kit cell (the plan proposed 0.86 = 0.62 + 0.24, which fails beside the cells below) |
-| `footer_profile.nwell_strip_y0` | 3.10 | NWell lowered to a strip over the ntap1 under VDD; NW.e holds (3.63 - 3.10 = 0.53 >= 0.24) |
+| `footer_profile.nwell_strip_y0` | 3.39 | NWell lowered to a strip over the ntap1 under VDD, as low as NW.e allows (3.63 - 3.39 = 0.24); the kit cells' NWell top (4.17) mirrored about VDD by the row above is at 3.39 too. NW.d1 then lets hv fingers reach 2.77 (Plain footers, Footer profile as drawn) |
 
 With the kit's wider overhangs (NWell section), NW.d1 + overhang is 0.92
 beside `sg13g2_slgcp_1` (either side) and `sg13g2_dlhq_1` (its right side),
