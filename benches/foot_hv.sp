@@ -41,6 +41,9 @@
 *   bounce_v         peak v(VGND) in (c), V
 *   bounce_mv        peak v(VGND) in (c), mV
 *   bounce_pct       peak v(VGND) in (c), % of VDD
+*   penalty_fall_pct, penalty_rise_pct, penalty_pct
+*                    delay A to X of a tesmo_rbuf_4 in (c) over its twin in (e), in % more
+*                    (fall, rise, and the mean of the two): the plan's gated penalty
 
 .param irated=0.97m slew=96.6p
 .param tr={slew/0.6}
@@ -142,6 +145,33 @@ xd1b2 AD1 XD12 VDDD1 0 VGNDD1 tesmo_rbuf_4
 xd1b3 AD1 XD13 VDDD1 0 VGNDD1 tesmo_rbuf_4
 xd1b4 AD1 XD14 VDDD1 0 VGNDD1 tesmo_rbuf_4
 
+
+* (e) the twin tile for the gated penalty: the same four tesmo_rbuf_4 and loads as (c),
+*     VGND on VSS and no footer; A is the same source as (c)
+Vdde VDDE 0 {vdd}
+xe1 AC XE1 VDDE 0 0 tesmo_rbuf_4
+xe2 AC XE2 VDDE 0 0 tesmo_rbuf_4
+xe3 AC XE3 VDDE 0 0 tesmo_rbuf_4
+xe4 AC XE4 VDDE 0 0 tesmo_rbuf_4
+xm10 m10 XE1 VDDE 0 sg13g2_buf_4
+xm11 m11 XE1 VDDE 0 sg13g2_buf_4
+xm12 m12 XE1 VDDE 0 sg13g2_buf_4
+xm13 m13 XE1 VDDE 0 sg13g2_buf_4
+xm20 m20 XE2 VDDE 0 sg13g2_buf_4
+xm21 m21 XE2 VDDE 0 sg13g2_buf_4
+xm22 m22 XE2 VDDE 0 sg13g2_buf_4
+xm23 m23 XE2 VDDE 0 sg13g2_buf_4
+xm30 m30 XE3 VDDE 0 sg13g2_buf_4
+xm31 m31 XE3 VDDE 0 sg13g2_buf_4
+xm32 m32 XE3 VDDE 0 sg13g2_buf_4
+xm33 m33 XE3 VDDE 0 sg13g2_buf_4
+xm40 m40 XE4 VDDE 0 sg13g2_buf_4
+xm41 m41 XE4 VDDE 0 sg13g2_buf_4
+xm42 m42 XE4 VDDE 0 sg13g2_buf_4
+xm43 m43 XE4 VDDE 0 sg13g2_buf_4
+
+* the gated penalty of tesmo_rbuf_4 in the rated tile's worst event, A to X at 50%
+
 .control
 op
 let on_drop_mv = v(VGNDA) * 1e3
@@ -166,6 +196,16 @@ meas tran bounce_v max v(VGNDC) from=1n to=7n
 let bounce_mv = bounce_v * 1e3
 let bounce_pct = 100 * bounce_v / vdd
 print bounce_mv bounce_pct
+let half = vdd / 2
+set vhalf = "$&half"
+meas tran tg_fall trig v(AC) val=$vhalf fall=1 targ v(XC1) val=$vhalf fall=1
+meas tran tg_rise trig v(AC) val=$vhalf rise=1 targ v(XC1) val=$vhalf rise=1
+meas tran tt_fall trig v(AC) val=$vhalf fall=1 targ v(XE1) val=$vhalf fall=1
+meas tran tt_rise trig v(AC) val=$vhalf rise=1 targ v(XE1) val=$vhalf rise=1
+let penalty_fall_pct = 100 * (tg_fall / tt_fall - 1)
+let penalty_rise_pct = 100 * (tg_rise / tt_rise - 1)
+let penalty_pct = 100 * ((tg_fall + tg_rise) / (tt_fall + tt_rise) - 1)
+print penalty_fall_pct penalty_rise_pct penalty_pct
 .endc
 
 .end

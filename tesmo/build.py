@@ -18,6 +18,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import template as tpl
+from .magic.writer import WriterError
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MAGICRC = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
@@ -56,7 +57,10 @@ def slice_dirs(root: Path, only: list[str] | None = None) -> list[Path]:
 def write_tcl(d: Path, t: tpl.Template, out: Path) -> tuple[str, Path]:
     mod = load_layout(d / "layout.py")
     cell = mod.CELL
-    script = mod.draw(t).finish()
+    try:
+        script = mod.draw(t).finish()
+    except (ValueError, WriterError, tpl.TemplateError) as err:
+        raise BuildError(f"{d / 'layout.py'}: {err}") from None
     tcl = out / "tcl" / f"{cell}.tcl"
     tcl.write_text(script)
     return cell, tcl

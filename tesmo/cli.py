@@ -8,7 +8,7 @@ USAGE = """usage: tesmo COMMAND [ARGS]
 
 commands:
   build [slices/]   Magic Tcl per slice, Magic in batch: GDS, .mag and LEF under build/
-  ioff              Ioff(L) of sg13_lv_nmos and sg13_hv_nmos at typ and slow; the lv footer's L
+  ioff              Ioff(L) of sg13_lv_nmos and sg13_hv_nmos at typ and slow; the footers' L
 """
 
 

@@ -107,3 +107,14 @@ def test_magic_error_fails(tmp_path):
     (d / "layout.py").write_text(src)
     with pytest.raises(build.BuildError, match="feedback"):
         build.build(tmp_path / "slices", tmp_path / "out")
+
+
+def test_layout_rule_check_fails_the_build(tmp_path):
+    d = tmp_path / "slices" / "tesmo_foot1_hv"
+    d.mkdir(parents=True)
+    src = (ROOT / "slices" / "tesmo_foot1_hv" / "layout.py").read_text()
+    # one finger more than 40 sites hold: the slice's own hv_clear_side check refuses it
+    src = src.replace("    fingers=15,", "    fingers=16,")
+    (d / "layout.py").write_text(src)
+    with pytest.raises(build.BuildError, match="hv_clear_side"):
+        build.build(tmp_path / "slices", tmp_path / "out")

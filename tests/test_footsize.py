@@ -160,9 +160,9 @@ def test_flavour_is_the_drawn_footer(flavour):
     f = footsize.FLAVOURS[flavour]
     cell = f"tesmo_foot1_{flavour}"
     mod = build.load_layout(footsize.REPO / "slices" / cell / "layout.py")
-    assert round(mod.FOOT_Y[1] - mod.FOOT_Y[0], 3) == f.finger_w
-    assert mod.FOOT_NG == f.ng
-    assert (mod.L_FOOT if flavour == "hv" else mod.L_LV) == f.l_um
+    assert round(mod.ROW.y[1] - mod.ROW.y[0], 3) == f.finger_w
+    assert mod.ROW.fingers == f.ng
+    assert mod.ROW.length == f.l_um
     cdl = (footsize.REPO / "slices" / cell / f"{cell}.cdl").read_text()
     w, l, ng = re.search(r"^MF VGND G VSS VSS \S+ w=([\d.]+)u l=([\d.]+)u ng=(\d+)", cdl, re.M).groups()
     assert (float(w), float(l), int(ng)) == (round(f.ng * f.finger_w, 4), f.l_um, f.ng)

@@ -189,9 +189,14 @@ hv` (and `--flavour lv`); output in `build/footsize/`.
   is 0.032 to 0.037 at every k; the second review (case 6) traced such a typ
   floor to the current that leaves a sleeping buffer by its A pin. The bounce is the plan's budget, so k = 8 is
   drawn into the benches, and the ratio miss stays on the pending list with
-  its figure; the second review's case 6 proposes splitting such a tile or
-  bounding its switching, which is the rated tile's definition, not the
-  footer's.
+  its figure. Splitting the tile (the second review's case 6) does not
+  clear it: the W the bounce needs and the twins' current both grow with the
+  buffers that switch at once, so at the bounce's W the ratio is the same for
+  any split (each slice's driver adds a little). What would clear it is a
+  rated event with fewer buffers switching at once (a change of the rated
+  tile's definition, not made here) or a footer that leaks less in sleep for
+  its on-conductance, such as the stacked devices of the multimodal footer
+  (sixth issue).
 - Against the footer drawn before (17 x 1.78 / 0.45 um, 30.26 um a slice):
   the same bounce needed about 165 um at L = 0.45; at L = 0.60 it needs 220 um
   (Ron per um 37% higher) for 26% less off current per ohm of Ron at slow.

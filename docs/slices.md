@@ -9,8 +9,8 @@ run; the footers' own figures are in `docs/footers.md`.
 | cell | what | width | area (signoff lvs) | kit cell beside it | pins (beside VDD, VSS) | gated |
 |---|---|---|---|---|---|---|
 | `tesmo_rbuf_4` | routing buffer, two inverters; stage 2 has the drive of `sg13g2_buf_4` (NMOS 4 x 0.74/0.13, PMOS 4 x 1.12/0.13) | 8 sites, 3.84 um | 14.515 um2 | `sg13g2_buf_4`: 8 sites, 3.84 um | A, X (Metal1), VGND (Metal2 track) | yes |
-| `tesmo_foot1_hv` | plain footer, `sg13_hv_nmos` VGND to VSS, with its hv always-on driver (G = not SLEEP) | 40 sites, 19.20 um | 72.576 um2 | none (the kit has no power switch) | SLEEP (Metal1), VGND (Metal2 track) | footer |
-| `tesmo_foot1_lv` | the same with `sg13_lv_nmos` L = 0.13 um, equal area: the comparison study (below) | 40 sites, 19.20 um | 72.576 um2 | none | SLEEP, VGND | footer |
+| `tesmo_foot1_hv` | plain footer slice, `sg13_hv_nmos` 15 x 2.07/0.60 um VGND to VSS, with its hv always-on driver (G = not SLEEP); a tile's footer is 8 slices (`docs/footers.md`) | 40 sites, 19.20 um | 72.576 um2 | none (the kit has no power switch) | SLEEP (Metal1), VGND (Metal2 track) | footer |
+| `tesmo_foot1_lv` | the same with `sg13_lv_nmos` 30 x 2.41/0.13 um, equal area: the comparison study (below) | 40 sites, 19.20 um | 72.576 um2 | none | SLEEP, VGND | footer |
 
 Areas from `signoff run signoff/tesmo.toml` (figures `CELL.area_um2`).
 Every pin rectangle is in `template/sg13g2.yaml` (`cells.*.pins`).
@@ -25,6 +25,16 @@ footer that holds the 5% bounce gives a sleep ratio above 0.33 (typ) and
 0.48 (slow) with `tesmo_rbuf_4` (`benches/review/case6_footer_ratio_*.sp`).
 The fabric's rows use the hv footers. Until the fabric and the release's
 cell list are built, the lv rows stay on `signoff/pending`.
+
+## Footer sizing
+
+A tile's footer is k slices of `tesmo_foot1_hv` in parallel on one VGND and
+one SLEEP (template `tile_footer_slices`), k the least count that holds the
+tile's worst switching event to a VGND bounce of 5% of VDD at the slow
+corner; the tile bench (`benches/foot_hv.sp`) prints the bounce and the
+sleep ratio at both corners. Where the two cross, as they do at slow for the
+rated tile (bounce met on 8 slices, ratio 0.131), the miss stands on
+`signoff/pending` (second review, case 6).
 
 ## Rules every gated slice keeps
 
@@ -54,4 +64,3 @@ built, and each case stands in `signoff/pending` until then.
 - **bench (with tesmo_cfglat_1, fourth issue)** (second review, case 3): Write a bit, sleep (D held opposite), wake, read, rewrite, read. The SPICE bench passes when the rewrite reads back; the Verilog test passes when the read after wake is x and the read after the rewrite is the bit.
 - **the retention bench (plan section 7; tesmo_footmm_* and tesmo_cfglat_1)** (second review, case 4): The bench hangs the full rated tile (every gated slice of one tile, extracted) on VGND, holds D opposite to the stored bit, and tests both bits at each corner. It first measures the drowsy VGND operating point (a long drowsy interval, or .op with the latch state set by .nodeset) and prints it; it wakes only after VGND has reached 99% of that value, and prints the VGND at wake and the settle time. The footer's rated load is stated with its Liberty entries, and the VGND under ten times that load is printed beside.
 - **tesmo char and the Liberty files (plan section 7)** (second review, case 5): One Liberty view per corner and mode (active, drowsy, sleep). In each, a gated slice's leakage_power is its own current in that mode measured in the rated tile (its VDD current plus pin current, case 2); a footer's is only its own (its driver's VDD current), never the slices'. The active view carries the timing. The Liberty comments and the datasheet name the view a power tool reads for each mode. At one point per corner, the sum over one tile's cells in each view is compared with the tile bench (per-mode view in case 5: slices 38.87 pA + footer 0.04 pA typ, 95.6 + 8.0 pA slow).
-- **footer sizing (plan section 2, "Footer size")** (second review, case 6): A tile's footer width is at least what the bounce budget needs for the tile's worst switching event and at most what the 0.1 ratio allows; the tile bench prints both at the slow corner, and a tile where the two cross is split or its simultaneous switching bounded. With tesmo_rbuf_4 at slow, 24 um of hv footer per buffer gives 0.065 (worst state 0.084) and 48 um gives 0.106 (worst state 0.139).
