@@ -191,7 +191,8 @@ if tile_ratio1 > tile_ratio0
 end
 print on_drop_mv on_drop_pct ioff_pa ivdd_pa twin_pa ioff_share
 print tile0_pa tile1_pa tile_ratio0 tile_ratio1 tile_ratio tile_ratio_worst
-tran 1p 7n
+* print step 5 ps: the peak bounce and the delays agree with a 1 ps step to 0.1% (foot_hv, slow), at a fifth of the time
+tran 5p 7n
 meas tran bounce_v max v(VGNDC) from=1n to=7n
 let bounce_mv = bounce_v * 1e3
 let bounce_pct = 100 * bounce_v / vdd
