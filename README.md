@@ -41,13 +41,20 @@ project's own spiceinit in its run folder.
 ## Layout of the repository
 
     template/sg13g2.yaml   the row template: rails, taps, wells, the VGND track, every pin
-    tesmo/                 the package: cli, template, magic/ (Tcl writer), build, spice, ioff
+    tesmo/                 the package: cli, template, magic/ (Tcl writer, footer drawing), build,
+                           spice (the ngspice runner), ioff (the Ioff(L) study), footsize (footer sizing)
     slices/<cell>/         layout.py (generator), <cell>.cdl (schematic), <cell>.v (model)
-    benches/               ngspice decks
+    benches/               ngspice decks: footer benches, the twin against sg13g2_buf_4, Ioff(L),
+                           footer sizing; benches/review/ the second review's decks
     lef/                   committed LEF, as `tesmo build` writes it (signoff compares it with build/)
     signoff/               tesmo.toml, tesmo.limits.toml, pending
     tests/                 pytest; cases/ (inputs written here), fixtures/, faults/
-    docs/                  template.md, review.md, ...
+    docs/                  template.md, slices.md (datasheet), footers.md, review.md
+    doc/design_review.rst  the second review of the plan: cases 1 to 6 and their runs
+
+Other commands: `tesmo ioff` (the Ioff(L) study that chooses the footers'
+L), `python3 -m tesmo.footsize --flavour hv` (the footer sizing run),
+`sh benches/review/run.sh` (the second review's decks).
 
 `tesmo build slices/` writes `build/tcl/<cell>.tcl`, runs Magic per slice
 in its own run folder, and leaves `build/gds/<cell>.gds`,

@@ -12,7 +12,7 @@ comes from a run named beside it; nothing here was measured any other way.
 Ports `SLEEP VGND VDD VSS`; the footer is on when SLEEP = 0. SLEEP is a Metal1
 pad (template pin rect [0.38, 1.70, 1.40, 2.14]); VGND is the template's
 Metal2 track, y 0.64..1.04, 0.12 um short of each side. Files:
-`slices/<cell>/layout.py`, `<cell>.cdl`, `<cell>.v`; template entries under
+`slices/<cell>/layout.py` (each gives its footer row to the shared drawing in `tesmo/magic/footer.py`), `<cell>.cdl`, `<cell>.v`; template entries under
 `cells:` in `template/sg13g2.yaml`.
 
 **The tile's footer is k slices.** A tile's footer is `k` footer slices in
