@@ -33,7 +33,7 @@ How the runs were made
       sh benches/review/run.sh
       sh benches/review/run.sh benches/review/case6_footer_ratio_slow.sp
 
-  Each deck runs in ``build/review/<deck>/`` with a ``.spiceinit`` the runner
+  Each deck runs in ``build/review/<deck>/`` with the project's ``.spiceinit`` (``tesmo.spice``) that the runner
   writes there (absolute kit paths; ``$PDK`` is not ``ihp-sg13g2`` on these
   machines, DR2), ``PDK=ihp-sg13g2``, ``OMP_NUM_THREADS=1``, ngspice-45 with
   the kit's PSP models. The figures are copied to

@@ -30,7 +30,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from tesmo.spice import CORNERS, SpiceError, run
+from tesmo.spice import CORNERS, SpiceError, cdl_to_spice, run
 
 REPO = Path(__file__).resolve().parent.parent
 BENCH = REPO / "benches" / "foot_size.sp"
@@ -88,30 +88,6 @@ class Row:
         return max(self.rat0, self.rat1)
 
 
-_MLINE = re.compile(r"^(\s*)([Mm]\S*)(\s+.*\b(sg13_(?:lv|hv)_[np]mos)\b.*)$")
-
-
-def cdl_to_spice(text: str) -> str:
-    """The CDL as an ngspice subcircuit file: the kit's MOS are subcircuits, so
-    each M line becomes an X line; *.PININFO stays a comment.  A CDL with no
-    .SUBCKT, an unclosed one, or an M line of another device is refused."""
-    out = []
-    opened = closed = 0
-    for line in text.splitlines():
-        head = line.strip().upper()
-        if head.startswith(".SUBCKT"):
-            opened += 1
-        elif head.startswith(".ENDS"):
-            closed += 1
-        elif head[:1] == "M":
-            m = _MLINE.match(line)
-            if not m:
-                raise SizeError(f"CDL device line with no kit MOS: {line.strip()!r}")
-            line = f"{m.group(1)}X{m.group(2)}{m.group(3)}"
-        out.append(line)
-    if opened == 0 or opened != closed:
-        raise SizeError(f"CDL has {opened} .SUBCKT and {closed} .ENDS")
-    return "\n".join(out) + "\n"
 
 
 def deck(corner: str, flavour: str = "hv", ks=None, slew_ps: float = SLEW_PS,

@@ -149,3 +149,29 @@ def run(deck: str, run_dir: str | Path, expect=(), *, kit: str = KIT,
                          f"{(proc.stderr or proc.stdout).strip()[-400:]}")
     check_log(proc.stdout + "\n" + proc.stderr)
     return parse_figures(proc.stdout, expect)
+
+
+_MLINE = re.compile(r"^(\s*)([Mm]\S*)(\s+.*\b(sg13_(?:lv|hv)_[np]mos)\b.*)$")
+
+
+def cdl_to_spice(text: str) -> str:
+    """The CDL as an ngspice subcircuit file: the kit's MOS are subcircuits, so
+    each M line becomes an X line; *.PININFO stays a comment.  A CDL with no
+    .SUBCKT, an unclosed one, or an M line of another device is refused."""
+    out = []
+    opened = closed = 0
+    for line in text.splitlines():
+        head = line.strip().upper()
+        if head.startswith(".SUBCKT"):
+            opened += 1
+        elif head.startswith(".ENDS"):
+            closed += 1
+        elif head[:1] == "M":
+            m = _MLINE.match(line)
+            if not m:
+                raise SpiceError(f"CDL device line with no kit MOS: {line.strip()!r}")
+            line = f"{m.group(1)}X{m.group(2)}{m.group(3)}"
+        out.append(line)
+    if opened == 0 or opened != closed:
+        raise SpiceError(f"CDL has {opened} .SUBCKT and {closed} .ENDS")
+    return "\n".join(out) + "\n"

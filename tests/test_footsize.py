@@ -99,7 +99,7 @@ def test_cdl_to_spice():
     "",
 ])
 def test_cdl_garbled_fails(bad):
-    with pytest.raises(SizeError):
+    with pytest.raises(SpiceError):
         footsize.cdl_to_spice(bad)
 
 
@@ -132,23 +132,16 @@ def test_missing_figure_fails(tmp_path, monkeypatch):
         footsize.run_corner("slow", tmp_path, "hv", ks=(8,))
 
 
-def test_garbled_figure_fails(tmp_path, monkeypatch):
+@pytest.mark.parametrize("line, bad, error", [
+    ("vpkf_k8 = 1e-3", "vpkf_k8 = nan", SpiceError),    # a garbled figure
+    ("rat1_k8 = 1e-3", "rat1_k8 = -0.1", SizeError),    # a non-physical ratio
+])
+def test_bad_figure_fails(tmp_path, monkeypatch, line, bad, error):
     def fake_run(deck, run_dir, expect):
         from tesmo.spice import parse_figures
-        text = "".join(f"{k} = 1e-3\n" for k in expect).replace("vpkf_k8 = 1e-3", "vpkf_k8 = nan")
-        return parse_figures(text, expect)
+        return parse_figures("".join(f"{k} = 1e-3\n" for k in expect).replace(line, bad), expect)
     monkeypatch.setattr(footsize, "run", fake_run)
-    with pytest.raises(SpiceError):
-        footsize.run_corner("slow", tmp_path, "hv", ks=(8,))
-
-
-def test_non_physical_ratio_fails(tmp_path, monkeypatch):
-    def fake_run(deck, run_dir, expect):
-        from tesmo.spice import parse_figures
-        text = "".join(f"{k} = 1e-3\n" for k in expect).replace("rat1_k8 = 1e-3", "rat1_k8 = -0.1")
-        return parse_figures(text, expect)
-    monkeypatch.setattr(footsize, "run", fake_run)
-    with pytest.raises(SizeError):
+    with pytest.raises(error):
         footsize.run_corner("slow", tmp_path, "hv", ks=(8,))
 
 

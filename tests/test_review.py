@@ -1,4 +1,5 @@
 """The second review's decks (doc/design_review.rst) still show what the review found."""
+import re
 import subprocess
 from pathlib import Path
 
@@ -28,3 +29,17 @@ def test_case6_lv_footer_cannot_reach_ratio_hv_can():
 def test_missing_deck_fails(tmp_path):
     p = subprocess.run(["sh", str(RUN), str(tmp_path / "nokit_deck.sp")], capture_output=True, text=True, cwd=ROOT)
     assert p.returncode == 2
+
+
+def test_review_buffer_is_the_cdl():
+    """benches/review/review_cells.inc carries tesmo_rbuf_4 as rv_rbuf_4 (decks can't read
+    the CDL's M lines); its devices must stay those of the CDL."""
+    from tesmo.spice import cdl_to_spice
+
+    def devices(text):
+        return sorted(" ".join(ln.split()[1:]) for ln in text.splitlines() if ln[:1] in "Xx")
+    inc = (ROOT / "benches" / "review" / "review_cells.inc").read_text()
+    rv = re.search(r"^\.subckt rv_rbuf_4 .*?^\.ends", inc, re.M | re.S).group(0)
+    cdl = cdl_to_spice((ROOT / "slices" / "tesmo_rbuf_4" / "tesmo_rbuf_4.cdl").read_text())
+    strip = lambda d: [re.sub(r"\s+m=1$", "", x) for x in d]
+    assert strip(devices(rv)) == strip(devices(cdl))

@@ -3,9 +3,9 @@
 #
 # usage: sh benches/review/run.sh [deck.sp ...]     (default: every *.sp here)
 #
-# Each deck runs in its own folder build/review/<deck>/ with a .spiceinit
-# written there (absolute kit paths: the kit's own .spiceinit builds them
-# from $PDK, which is not ihp-sg13g2 on these machines). One ngspice
+# Each deck runs in its own folder build/review/<deck>/ with the project's
+# .spiceinit written there by tesmo.spice (absolute kit paths: the kit's own
+# .spiceinit builds them from $PDK, which is not ihp-sg13g2 on these machines). One ngspice
 # thread per run. The figures a deck prints (`name = value`) are copied to
 # build/review/<deck>/figures.txt and to standard output.
 # Exit status: 0 all decks ran, 2 a deck could not run (ngspice error or
@@ -30,14 +30,9 @@ for deck in "$@"; do
     name=$(basename "$deck" .sp)
     run=$root/build/review/$name
     mkdir -p "$run"
-    cat > "$run/.spiceinit" <<SPICEINIT
-* written by benches/review/run.sh
-setcs sourcepath = ( \$sourcepath $kit/libs.tech/ngspice/models $kit/libs.ref/sg13g2_stdcell/spice )
-osdi '$kit/libs.tech/ngspice/osdi/psp103.osdi'
-osdi '$kit/libs.tech/ngspice/osdi/psp103_nqs.osdi'
-osdi '$kit/libs.tech/ngspice/osdi/r3_cmc.osdi'
-osdi '$kit/libs.tech/ngspice/osdi/mosvar.osdi'
-SPICEINIT
+    # the project's spiceinit (tesmo.spice), as every tesmo ngspice run has it
+    PYTHONPATH="$root" python3 -c 'import sys; from tesmo.spice import write_spiceinit; write_spiceinit(sys.argv[1])' "$run" \
+        || { echo "run.sh: could not write $run/.spiceinit" >&2; exit 2; }
     echo "== $name  (cd build/review/$name && ngspice -b ../../../benches/review/$name.sp)"
     start=$(date +%s)
     ( cd "$run" && ngspice -b "$deck" ) > "$run/$name.log" 2>&1
