@@ -35,6 +35,14 @@ class Corner:
     vdd: float  # V
     temp: float  # C
 
+    def header(self) -> str:
+        """Model sections, temperature and vdd of this corner, as a deck's first lines
+        after its title (the sourcepath of tesmo's spiceinit finds the files)."""
+        return (f".lib cornerMOSlv.lib {self.section}\n"
+                f".lib cornerMOShv.lib {self.section}\n"
+                f".temp {self.temp:g}\n"
+                f".param vdd={self.vdd:g}\n")
+
 
 CORNERS = {
     "typ": Corner("typ", "mos_tt", 1.20, 25.0),
