@@ -43,7 +43,7 @@
 *   bounce_pct       peak v(VGND) in (c), % of VDD
 *   penalty_fall_pct, penalty_rise_pct, penalty_pct
 *                    delay A to X of a tesmo_rbuf_4 in (c) over its twin in (e), in % more
-*                    (fall, rise, and the mean of the two): the plan's gated penalty
+*                    (fall, rise, and the mean of the two): the gated penalty
 
 .param irated=0.97m slew=96.6p
 .param tr={slew/0.6}

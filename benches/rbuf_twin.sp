@@ -1,12 +1,12 @@
 * tesmo_rbuf_4's twin against the kit's sg13g2_buf_4: delay at the kit's middle grid point
 *
-* The twin is the extracted tesmo_rbuf_4 with VGND joined to VSS and no footer (the
-* plan, section 2, "Ungated twin and the ratio"). Both cells see the kit Liberty's
-* middle grid point of sg13g2_buf_4's cell_rise/cell_fall tables (typ): input slew
-* 0.3294 ns (20-80%, a straight ramp of 0.3294/0.6 ns 0-100%) and a load of 0.2592 pF;
-* delays 50% to 50%, as the kit's Liberty thresholds. signoff supplies the models,
-* the temperature, {vdd} and both cells, each extracted by Magic from its layout
-* (sg13g2_buf_4 from the kit's GDS), so the two carry their wiring alike.
+* The twin is the extracted tesmo_rbuf_4 with VGND joined to VSS and no footer. Both
+* cells see the kit Liberty's middle grid point of sg13g2_buf_4's cell_rise/cell_fall
+* tables (typ): input slew 0.3294 ns (20-80%, a straight ramp of 0.3294/0.6 ns
+* 0-100%) and a load of 0.2592 pF; delays 50% to 50%, as the kit's Liberty
+* thresholds. signoff supplies the models, the temperature, {vdd} and both cells,
+* each extracted by Magic from its layout (sg13g2_buf_4 from the kit's GDS), so the
+* two carry their wiring alike.
 * Figures:
 *   twin_rise_ps, twin_fall_ps   delay A to X of the twin, ps
 *   kit_rise_ps, kit_fall_ps     delay A to X of sg13g2_buf_4, ps

@@ -1,17 +1,330 @@
-=====================================
-Second design review: cases 1 to 6
-=====================================
+===========================================================
+Design reviews: DR1 to DR14, R2.1 to R2.5, and cases 1 to 6
+===========================================================
 
-The second review of the plan (tesmo architecture, chiefly sections 2 and 6)
-filed six cases as issue 5. They were found by reading the plan and the
-specification; nothing was simulated then. Each case was checked here with
-the shortest schematic-level ngspice run that would show it: one block, run
-at both corners because each deck takes seconds (typ = ``mos_tt``, 1.20 V,
-25 C; slow = ``mos_ss``, 1.08 V, 125 C). Where a case is about leakage at
-125 C, the slow figure is the one that decides and is named so below.
+tesmo's design has had two reviews. The first review read the whole design
+with three readers, each looking for one kind of fault (ordinary operation;
+limits, errors and mode changes; the budgets), and raised DR1 to DR14. Its
+second round, with one reader, read the parts that had changed since and
+raised R2.1 to R2.5. The second review read the slices, the ratio and the
+power-gating checks and filed six cases, each checked here with a
+schematic-level ngspice run (How the second review's runs were made).
 
-How the runs were made
-======================
+Every finding of both reviews is one row of the table below: the case that
+fails, its severity, the fix now in the design, and what covers it. A
+finding is covered by a test or run only where that test or run exists and
+passes; until then the row of ``signoff/pending`` that stands for it is
+named.
+
+Severity is graded from the failing case alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - severity
+     - the failing case shows that
+   * - high
+     - as designed, the silicon would not work or the sign-off could not pass
+   * - medium
+     - a check or a figure is wrong or missing, while the sign-off can pass
+   * - low
+     - a document or a budget (area, run time) is wrong
+
+The DR figures come from the first review's own ngspice runs on the kit's
+models (tt, 27 C unless said). The R2 figures come from the second round's
+schematic-level decks on the project's CDL, which first reproduced the
+rated tile as the footer sizing run gives it (slow sleep ratio 0.131, bounce
+48.4 mV). Neither set of runs is in the repository; their figures are
+restated as the reviews gave them. The case figures come from the decks
+under ``benches/review/``.
+
+Findings
+========
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 26 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - A full-width Metal2 VGND pin shorts two tiles' islands wherever two
+       slices on different VGND nets abut: in the routed block and in the
+       fabric (four tiles a row).
+     - high
+     - The VGND track stops 0.12 um short of each side; the tiler stitches
+       the seams inside a tile and the router joins the pins in a routed
+       block; VGND is not in ``library.joined``.
+     - Track: template ``vgnd.side_gap`` 0.12 um, refused at 0
+       (``tests/test_template_kit.py::test_refused``,
+       ``side_gap_zero.yaml``);
+       ``tests/test_writer.py::test_vgnd_track_stops_short``;
+       VGND is not in ``library.joined`` of ``signoff/tesmo.toml``. Open:
+       the routed block with two VGND nets (``tesmo:routed``) and fabric
+       LVS against the 16-island CDL (``plan:part:fabric``).
+   * - DR2
+     - The kit's ngspice ``.spiceinit`` builds its paths from ``$PDK``,
+       which is ``sky130A`` on these machines, so the OSDI models fail to
+       load.
+     - high
+     - Makefile and ``.ci/run`` export ``PDK=ihp-sg13g2``; every ngspice
+       run folder gets the project's own spiceinit with absolute kit paths
+       (``tesmo.spice``).
+     - ``tests/test_spice.py::test_op_empty_home``: one operating point
+       with an empty HOME and ``PDK=sky130A``.
+   * - DR3
+     - hv ThickGateOx at the cell edge breaks TGO.b and TGO.e beside the
+       kit's fill, decap and tie cells, whose Activ reaches the side; in
+       the standard profile a hv finger is at most 0.44 um wide.
+     - high
+     - Footer profile: ThickGateOx 0.43 um inside all four edges, hv
+       fingers 0.92 um from a side, NWell a strip from y = 3.39 over the
+       well tie; ``library.abuts`` adds ``sg13g2_fill_1``,
+       ``sg13g2_decap_4`` and ``sg13g2_tiehi``.
+     - ``signoff run signoff/tesmo.toml``: drc on ``tesmo_foot1_hv`` and
+       abutment (every pair and flip of the three slices and the three kit
+       cells) pass. Open: DRC of the routed block (``tesmo:routed``).
+   * - DR4
+     - A pin moved by one site stays on the Metal1 track grid (0.48 um
+       pitch), so a pitch check on the grid alone misses it.
+     - medium
+     - Every pin of every slice is recorded in the template;
+       ``tesmo pitch`` compares each LEF pin with it.
+     - Pins recorded in ``template/sg13g2.yaml`` (``cells.*.pins``). Open:
+       ``plan:part:tesmo_pitch``, ``plan:fault:pin_moved_one_site``.
+   * - DR5
+     - No Liberty figure carries a gated slice's sleep or drowsy leakage:
+       gated slices have no SLEEP pin and are characterised active.
+     - medium
+     - Leakage per mode in Liberty, measured in the rated tile; one view
+       per mode (case 5) with the footer-dependent part on the footers
+       (R2.3).
+     - Open: ``tesmo:liberty``, ``plan:part:tesmo_char``,
+       ``plan:part:liberty_per_mode``.
+   * - DR6
+     - Magic's ``ptap`` and ``ntap`` types grow nBuLay (32/0) over the
+       whole NWell; NBL.e then fails every NMOS of every slice.
+     - high
+     - Taps are painted ``psd``/``nsd`` with ``psc``/``nsc``; no slice GDS
+       may hold 32/0.
+     - ``tests/test_writer.py::test_tap_types_refused_dr6``;
+       ``tests/test_build.py::test_no_nbulay_dr6`` reads every built slice
+       GDS; ``tests/test_build.py::test_nbulay_refused``.
+   * - DR7
+     - The kit's lv NMOS leaks more at long L (W = 1 um, Vds = 1.2 V:
+       L 0.13 um 26 pA, L 0.5 um 243 pA; hv L 0.45 um 0.04 pA), so a
+       long-L lv footer gives a ratio of 0.94 to 0.99.
+     - high
+     - hv is the fabric's footer kind; each flavour's L comes from the
+       Ioff(L) study (lv 0.13 um, hv 0.60 um; Plain footers, The footers'
+       L); the lv footers are kept as the comparison study.
+     - ``tesmo ioff`` (``benches/ioff_l.sp``);
+       ``tests/test_ioff.py::test_dr7_second_simulation`` holds the three
+       DR7 figures within a factor of 1.5 (ratios 1.01, 1.00, 1.11). The lv
+       rows stay listed: ``tesmo:spec:tile_lv_ratio``,
+       ``tesmo:spec:foot1_lv_ioff``.
+   * - DR8
+     - The MS2-cut fault patched into a footer that the fabric does not
+       contain leaves ``tesmo pg`` on the fabric clean, so sign-off's
+       ``faults`` check fails.
+     - high
+     - Every fabric row uses one hv footer kind; the fault targets
+       ``tesmo_footmm_hv``.
+     - Open: ``plan:fault:ms2_cut``.
+   * - DR9
+     - PG.TRACK as first written fails every clean footer: VGND reaches
+       MD's drain and MS2's source through Metal1 and Via1.
+     - high
+     - Via stacks to the footer terminals named in the spec, and tile seam
+       stitches, are allowed.
+     - Open: ``plan:part:tesmo_pg`` (with its tests: a clean footer
+       passes, a Metal1 VGND jog fails).
+   * - DR10
+     - An lv always-on gate driver alone leaks 0.22 to 0.29 of a small
+       slice's twin (66 pA typ, 440 pA slow).
+     - high
+     - The footer drivers are drawn with ``sg13_hv_pmos`` and
+       ``sg13_hv_nmos``.
+     - Both footers' drivers are ``sg13_hv_pmos`` 0.50/0.45 and
+       ``sg13_hv_nmos`` 0.43/0.45 (their CDL, LVS in sign-off); bench
+       ``foot_hv`` prints the 8 drivers' sleep current (``ivdd_pa``:
+       0.294 pA typ, 64.1 pA slow) and the tile ratio that includes them
+       (its slow miss: ``tesmo:spec:tile_hv_ratio``).
+   * - DR11
+     - Holding the gated buffer within 15% of ``sg13g2_buf_4`` needs 24 to
+       44 um of hv footer, 53 to 98 um of row in the standard profile.
+     - low
+     - The footer is sized per tile to a VGND bounce of 5% of VDD at slow;
+       the gated penalty is measured against the slice's own twin, and the
+       twin against the kit's cell.
+     - ``python3 -m tesmo.footsize --flavour hv`` (8 slices, 248.4 um);
+       spec rows ``foot1_hv_bounce`` (4.43% at slow) and
+       ``rbuf_4_twin_delay`` (1.040 at typ, bench ``rbuf_twin``); bench
+       ``foot_hv`` prints the gated penalty (``rbuf_4_gated_penalty``:
+       2.0% typ, 3.1% slow).
+   * - DR12
+     - Kit-sized characterisation (7 x 7 delay, 4 x 4 constraints, about
+       10 runs a bisection) is about 5,200 transients, 35 min on 2 cores;
+       CI would pass 60 min.
+     - low
+     - 5 x 5 delay tables, 1-D constraints over 3 slews, secant search in
+       at most 6 runs, one ngspice session per arc with ``alter``; a
+       fault's build rebuilds one slice.
+     - Open: ``plan:spec:make_lib_time``.
+   * - DR13
+     - A latch's leakage by ``.op`` can settle on a metastable point
+       (storage nodes both at 0.93 V, 52 nA against 0.28 nA resolved).
+     - medium
+     - A state is the inputs plus the stored bits, set by a write
+       transient or ``.nodeset``; a storage node between 10% and 90% of
+       VDD rejects the result.
+     - Open: ``plan:cell:tesmo_cfglat_1`` (with its test: an unresolved
+       latch state fails the measurement).
+   * - DR14
+     - With one footer per tile, a per-slice ratio measured with a whole
+       footer overstates the slice's share; a tile ratio alone drops the
+       per-slice target.
+     - medium
+     - The per-slice ratio is the slice's own VDD current in the sleeping
+       tile over its twin's; the tile ratio is given beside it.
+     - Bench ``foot_hv`` prints the tile ratio. Open:
+       ``plan:spec:ratio_gated_slices``.
+   * - R2.1
+     - The multimodal footer as the lead paper wires it keeps MS on in
+       sleep, because MS2 holds VG at VGND. At equal bounce (MD and MS
+       each twice the plain footer's width) the sleeping rated tile leaks
+       1.95 times the plain footer's: ratio 0.221 at slow (0.154 and 0.288
+       by state).
+     - high
+     - The fabric's ``tesmo_footmm_hv`` pulls VG to VSS in sleep; the
+       paper's wiring is kept for the study. The reason of
+       ``tesmo:spec:tile_hv_ratio`` no longer counts on the multimodal
+       footer.
+     - Open: ``plan:review:R2.1``; comes with the multimodal footers, both
+       variants benched at slow.
+   * - R2.2
+     - An isolation clamp enabled by SLEEP opens at wake-up while VGND is
+       still high: a false 1 at the clamp output for 4.46 ns typ, 7.61 ns
+       slow. After sleep the mux outputs are arbitrary until rewritten.
+     - high
+     - Each tile has its own isolation enable, ISO_N, asserted before
+       SLEEP rises and released after VGND is under 5% of VDD and after
+       the rewrite.
+     - Open: ``plan:review:R2.2``; comes with the routed block (ISO_N
+       ports, clamp testbench) and the tile-to-tile bench
+       (``plan:bench:tile_to_tile``), which wakes a tile with X = 0 and
+       fails on any pulse at the clamp output.
+   * - R2.3
+     - A gated slice's own sleep current follows its tile's footer: one
+       ``tesmo_rbuf_4`` at slow draws 81, 151 and 291 pA (A = 0) on 4, 8
+       and 16 plain footer slices, so one sleep view is right only for the
+       tile it was measured in.
+     - medium
+     - In the sleep and drowsy views a gated slice carries only the
+       current that bypasses the footer, and each footer slice its own off
+       current at VGND = VDD; the sum check runs on each footer kind and
+       two footer sizes.
+     - Open: ``plan:review:R2.3``; comes with the characteriser (per-mode
+       sleep views and the sum check on the rated tile on 8 and 4
+       ``tesmo_foot1_hv`` slices).
+   * - R2.4
+     - The bounce bench joins the footer slices at one node. With the
+       Metal2 track (0.40 um, slow sheet resistance) and the 8 footer
+       slices in a row at one end of the tile, the bounce is 5.61% of VDD
+       at slow against 4.48% lumped.
+     - medium
+     - Footers are placed on both sides of the gated slices; the bounce
+       bench runs on the tiler's tile extracted with wire resistance; the
+       routed block gives VGND a wide routing rule.
+     - Open: ``plan:review:R2.4``; comes with the fabric tiler (bounce
+       bench on the extracted tile) and the routed block (VGND rule).
+   * - R2.5
+     - "Bits go to x while VGND is not low" erases the bits in drowsy too,
+       against retention in drowsy (case 4's runs keep the bit).
+     - medium
+     - The Verilog models erase the bits in sleep (VGND x) and keep them
+       in drowsy (VGND z).
+     - Open: ``plan:review:R2.5``; comes with the latch, with two Verilog
+       tests (write, drowsy, wake, read keeps the bit; write, sleep, wake,
+       read gives x).
+   * - case 1
+     - A sleeping tile's output drifts to a false 1 and a drowsy tile's low
+       level is its VGND; awake logic reading it flips (after 160 us typ,
+       16.3 us slow) and, held at 0.3 V, leaks 1810 times its figure at
+       0 V (typ).
+     - high
+     - The always-on isolation slice ``tesmo_iso`` stands between every
+       gated output and logic in another mode; PG.ISO in ``tesmo pg``; a
+       tile-to-tile bench.
+     - Open: ``plan:cell:tesmo_iso``, ``plan:part:pg_iso``,
+       ``plan:bench:tile_to_tile``.
+   * - case 2
+     - A sleeping pass-gate mux joins two awake data drivers (101 uA typ,
+       55.5 uA slow from D0 to D1), while its ratio of VDD currents passes
+       (0.098 at slow).
+     - high
+     - Mux data pins reach transistor gates only; the ratio counts current
+       entering through signal pins, with unequal data in the states;
+       PG.SNEAK also finds pin-to-pin paths.
+     - Open: ``plan:cell:tesmo_rmux4_1:data_pins``,
+       ``plan:spec:ratio_pin_current``, ``plan:part:pg_sneak_pins``.
+   * - case 3
+     - Sleep erases the configuration bits (after wake each latch holds
+       what its D line leaked in, typ and slow), and no model or procedure
+       says so.
+     - high
+     - Sleep erases the bits in the descriptions, the datasheet and the
+       Verilog models; a tile is rewritten after wake-up from sleep; a
+       bench runs write, sleep, wake, rewrite, read.
+     - Open: ``plan:cell:tesmo_cfglat_1:sleep_erases``,
+       ``plan:part:verilog_sleep_x``, ``plan:bench:sleep_wake_rewrite``.
+   * - case 4
+     - The retention bench can pass without reaching drowsy VGND: 50 ns
+       after entry VGND is 53.9 mV against 334 mV at its operating point
+       (typ), and 99% of it takes 48 us typ.
+     - medium
+     - The retention bench hangs the full rated tile on VGND, holds D
+       opposite to the bit, tests both bits at each corner and wakes only
+       after VGND has reached its drowsy operating point.
+     - Open: ``plan:bench:retention_rated_tile``, ``plan:spec:retention``,
+       ``plan:spec:drowsy_vgnd``.
+   * - case 5
+     - Liberty leakage double counts: a power tool sums 1041 pA in sleep
+       against the tile's 38.9 pA (26.8 times) typ, 5735 against 104 pA
+       (55.4 times) slow, and 2.0 times in active.
+     - medium
+     - One Liberty view per mode and corner; in each a gated slice carries
+       its own current and a footer only its own; a sum check against the
+       tile bench.
+     - Open: ``plan:part:liberty_per_mode``,
+       ``plan:spec:liberty_sum_check``.
+   * - case 6
+     - No lv footer reaches the 0.1 ratio within the 5% bounce (above 0.33
+       typ and 0.48 slow at any width that holds it; rated tile 0.96 typ,
+       0.98 slow), and both lv footers were in the first release, so no
+       release could be cut.
+     - high
+     - The lv footers leave the release and the fabric and stay as the
+       comparison study; every released tile is held to 0.1 at both
+       corners; a footer's width lies between what the bounce needs and
+       what the ratio allows.
+     - ``tests/test_review.py::test_case6_lv_footer_cannot_reach_ratio_hv_can``
+       keeps the deck's finding. Open:
+       ``plan:release:lv_footers_study_only``,
+       ``tesmo:spec:tile_lv_ratio``, ``tesmo:spec:foot1_lv_ioff``.
+
+How the second review's runs were made
+======================================
+
+The six cases were found by reading the design and its specification;
+nothing was simulated then. Each case was checked here with the shortest
+schematic-level ngspice run that would show it: one block, run at both
+corners because each deck takes seconds (typ = ``mos_tt``, 1.20 V, 25 C;
+slow = ``mos_ss``, 1.08 V, 125 C). Where a case is about leakage at 125 C,
+the slow figure is the one that decides and is named so below.
 
 * Decks: ``benches/review/``, one body per case (``caseN_body.inc``) and one
   deck per corner (``caseN_<name>_typ.sp``, ``caseN_<name>_slow.sp``): ngspice
@@ -21,10 +334,10 @@ How the runs were made
 * Cells: ``benches/review/review_cells.inc``. ``rv_rbuf_4`` is
   ``slices/tesmo_rbuf_4/tesmo_rbuf_4.cdl`` device for device (ngspice cannot
   read that file's ``M`` lines: the kit's devices are subcircuits; an ``.op``
-  run on the CDL stopped with "could not find a valid modelname"). The footers follow the foot1 description
-  (one NMOS VGND to VSS, hv always-on driver); the latch core, the pass-gate
-  muxes and the LPMS footer are stand-ins for parts not built, sized in the
-  decks. Kit cells (``sg13g2_inv_1``) are read from the kit's
+  run on the CDL stopped with "could not find a valid modelname"). The
+  footers follow the foot1 description (one NMOS VGND to VSS, hv always-on
+  driver); the latch core, the pass-gate muxes and the LPMS footer are
+  stand-ins for parts not built, sized in the decks. Kit cells (``sg13g2_inv_1``) are read from the kit's
   ``sg13g2_stdcell.spice``.
 * Pre-layout only: no extracted parasitics. Capacitances that set a time are
   stated in each deck (20 fF on VGND, 5 fF on a tile output).
@@ -33,19 +346,19 @@ How the runs were made
       sh benches/review/run.sh
       sh benches/review/run.sh benches/review/case6_footer_ratio_slow.sp
 
-  Each deck runs in ``build/review/<deck>/`` with the project's ``.spiceinit`` (``tesmo.spice``) that the runner
-  writes there (absolute kit paths; ``$PDK`` is not ``ihp-sg13g2`` on these
-  machines, DR2), ``PDK=ihp-sg13g2``, ``OMP_NUM_THREADS=1``, ngspice-45 with
-  the kit's PSP models. The figures are copied to
-  ``build/review/<deck>/figures.txt``. Every figure below comes from those
-  files; the deck is named with each.
+  Each deck runs in ``build/review/<deck>/`` with the project's ``.spiceinit``
+  (``tesmo.spice``) that the runner writes there (absolute kit paths; ``$PDK``
+  is not ``ihp-sg13g2`` on these machines, DR2), ``PDK=ihp-sg13g2``,
+  ``OMP_NUM_THREADS=1``, ngspice-45 with the kit's PSP models. The figures are
+  copied to ``build/review/<deck>/figures.txt``. Every figure below comes from
+  those files; the deck is named with each.
 
-All six cases held. Two carried a figure that the runs do not bear out
-(case 6's "VGND about 20 mV at equal width"; noted there); the conclusion of
-each still stands. Every case touches a part that is not built, so each
+All six cases held. One carried a figure that the runs do not bear out
+(case 6's "VGND about 20 mV at equal width"; noted there); its conclusion
+still stands. Every case touches a part that is not built, so each
 entry ends with the rule for that part's description and its pending rows:
-the rules stand in ``docs/slices.md`` (descriptions of parts not built yet),
-the rows in ``signoff/pending`` (under ``plan:``).
+the rules stand in Slices, Descriptions of parts not built yet, the rows in
+``signoff/pending`` (under ``plan:``).
 
 Case 1: no isolation between a sleeping or drowsy tile and awake logic
 ======================================================================
@@ -53,7 +366,7 @@ Case 1: no isolation between a sleeping or drowsy tile and awake logic
 **The case.** A gated slice's output low level is its VGND. When the tile
 goes drowsy that level is VGND's operating point, not 0; when it sleeps the
 output is held by nothing and drifts up. Logic that stays awake reads it.
-Nothing in the plan clamps such an output, the tile bench holds one tile,
+Nothing in the design clamps such an output, the tile bench holds one tile,
 and PG.SNEAK looks inside one slice. *Power Reduction In Logic Circuits
 Using Power Gating For Deep Sub-Micron CMOS VLSI* (section III) names the
 same need: the outputs of a powered-off block float and induce crowbar
@@ -98,12 +411,13 @@ times (typ) its figure at 0 V when that level is 0.3 V; case 4's drowsy
 VGND is 0.33 V. A sleeping tile's output rises through mid-supply, where
 the reader draws microamperes, and stays at a false 1.
 
-**What the project does.** An isolation slice, always on, between every
-gated output and any logic that can be in another mode; asserted before the
-tile goes drowsy or to sleep, released after its footer is on again (and,
-after sleep, after the rewrite of case 3). A tesmo pg rule that finds a
-gated net read across an island boundary without it, and a bench with a
-sleeping or drowsy tile driving an awake one. Rows: ``signoff/pending`` (second review block); rule: ``docs/slices.md``.
+**What the project does.** An isolation slice, always on, between every gated
+output and any logic that can be in another mode; asserted before the tile
+goes drowsy or to sleep, released after its footer is on again (and, after
+sleep, after the rewrite of case 3). A tesmo pg rule that finds a gated net
+read across an island boundary without it, and a bench with a sleeping or
+drowsy tile driving an awake one. Rows: ``signoff/pending`` (second review
+block); rule: Slices, Descriptions of parts not built yet.
 
 Case 2: a sleeping pass-gate mux shorts its awake data drivers
 ==============================================================
@@ -150,22 +464,23 @@ inverters with the pass gates behind them (b).
      - 0.054
      - 0.015
 
-At the slow corner the NMOS pass-gate mux passes the plan's ratio (0.098)
+At the slow corner the NMOS pass-gate mux passes the 0.1 ratio (0.098)
 while it draws 55 uA from the data drivers. With the data pins on gates
 only, the pin current is gone and the ratio with pins counted is 0.054 and
 0.015.
 
 **What the project does.** ``tesmo_rmux4_1``'s description: D0..D3 reach
-transistor gates only. The ratio (plan section 2, ``tesmo leak``, tile
-bench) counts current entering through signal pins, with unequal data in
-the states. PG.SNEAK also looks for paths between pins of a sleeping or
-drowsy slice, with every gated net at X. Rows: ``signoff/pending`` (second review block); rule: ``docs/slices.md``.
+transistor gates only. The ratio (``tesmo leak``, the tile bench) counts
+current entering through signal pins, with unequal data in the states.
+PG.SNEAK also looks for paths between pins of a sleeping or drowsy slice, with
+every gated net at X. Rows: ``signoff/pending`` (second review block); rule:
+Slices, Descriptions of parts not built yet.
 
 Case 3: sleep erases the configuration bits, and nothing says so
 ================================================================
 
 **The case.** In a sleeping foot1 tile the latches' ground rises towards
-VDD; the bit is not held, while the plan's models and procedures treat the
+VDD; the bit is not held, while the design's models and procedures treated the
 tile as configured on wake. The lead paper, *Low leakage power gating
 technique for subnanometer CMOS circuits*, calls plain power gating state
 destructive (section 1) and keeps data only in the drowsy mode (section 3);
@@ -209,23 +524,25 @@ Both bits are lost at both corners. After wake each latch holds what its
 data line leaked into it: the stored value only where D still carried it.
 Even then the latch held nothing during sleep: for bit 1 the two storage
 nodes sat within 1.2 mV (typ) and 0.6 mV (slow) of each other, for bit 0 the
-low node sat at 85% (typ) and 84% (slow) of VDD, and by the plan's own DR13
+low node sat at 85% (typ) and 84% (slow) of VDD, and by DR13's
 rule a storage node between 10% and 90% of VDD is no stored bit.
 
 **What the project does.** ``tesmo_cfglat_1``'s and ``tesmo_rmux4_1``'s
 descriptions and the datasheet state that sleep erases the bits and the tile
-is rewritten after it; the Verilog models make stored bits x in sleep; a
-bench runs write, sleep, wake, rewrite, read. Rows: ``signoff/pending`` (second review block); rule: ``docs/slices.md``.
+is rewritten after it; the Verilog models make stored bits x in sleep; a bench
+runs write, sleep, wake, rewrite, read. Rows: ``signoff/pending`` (second
+review block); rule: Slices, Descriptions of parts not built yet.
 
 Case 4: the retention bench can pass without reaching drowsy VGND
 =================================================================
 
 **The case.** In drowsy mode the LPMS footer's MS works as a diode-connected
 clamp, and VGND climbs to where the gated logic's leakage meets the clamp's
-current. How high, and how fast, depend on the load hung on VGND. The plan's
-retention bench does not fix the load, the D input or the interval, so a
-short interval or a light load tests a VGND far below the real one. The
-lead paper estimates drowsy power over 50 ns after the switch (section 5.3).
+current. How high, and how fast, depend on the load hung on VGND. The
+retention bench as first described does not fix the load, the D input or the
+interval, so a short interval or a light load tests a VGND far below the real
+one. The lead paper estimates drowsy power over 50 ns after the switch
+(section 5.3).
 
 **Runs.** ``case4_drowsy_settle_typ.sp`` (drowsy 10 ms) and
 ``case4_drowsy_settle_slow.sp`` (1 ms): ``rv_footmm_hv`` (MD, MS 4 um hv,
@@ -263,13 +580,15 @@ here; that says nothing yet about the drawn latch under the rated tile.
 **What the project does.** The retention bench's description fixes the full
 rated tile on VGND, D held opposite to the stored bit, both bits at each
 corner, and a wake-up only after VGND has reached its drowsy operating point
-(measured by the bench and printed with the VGND at wake). Rows: ``signoff/pending`` (second review block); rule: ``docs/slices.md``.
+(measured by the bench and printed with the VGND at wake). Rows:
+``signoff/pending`` (second review block); rule: Slices, Descriptions of parts
+not built yet.
 
 Case 5: Liberty leakage double counts in every mode
 ===================================================
 
-**The case.** The plan (section 7, after DR5) gives gated slices their
-active leakage and puts a tile's sleep and drowsy figures on its footer,
+**The case.** The Liberty convention written after DR5 gives gated slices
+their active leakage and puts a tile's sleep and drowsy figures on its footer,
 measured with the tile's slices attached. Gated slices have no SLEEP pin, so
 a power tool adds their active figure in every mode; in active mode the
 footer's own entry, measured with the slices attached, adds the slices once
@@ -285,7 +604,7 @@ own VDD source, active and sleeping.
    * - figure
      - typ
      - slow
-   * - tile, sleeping (the footer's planned sleep entry)
+   * - tile, sleeping (the footer's sleep entry as first proposed)
      - 38.9 pA
      - 104 pA
    * - what a tool sums in sleep (slices active + footer)
@@ -299,8 +618,12 @@ own VDD source, active and sleeping.
      - 95.6 + 8.0 pA
 
 **What the project does.** One Liberty view per mode and corner; in each, a
-gated slice carries its own current in that mode, measured in the rated
-tile, and a footer only its own. Rows: ``signoff/pending`` (second review block); rule: ``docs/slices.md``.
+gated slice carries its own current in that mode, measured in the rated tile,
+and a footer only its own. R2.3 narrowed this for the sleep and drowsy
+views, because a gated slice's sleep current follows its tile's footer: there
+a gated slice carries only the current that bypasses the footer, and each
+footer slice its own off current at VGND = VDD. Rows: ``signoff/pending``
+(second review block); rule: Slices, Descriptions of parts not built yet.
 
 Case 6: the lv footers cannot reach 0.1, so the first release cannot be cut
 ===========================================================================
@@ -374,23 +697,15 @@ about 0.03 that no footer removes: 19.1 of the 19.3 pA the sleeping buffer
 draws with A = 0 leaves by the A pin (gate current of the first stage's
 PMOS, held on by A = 0).
 
-**What the project does.** Decided: ``tesmo_foot1_lv`` and
-``tesmo_footmm_lv`` leave the released library and the fabric and stay as
-the comparison study (their benches and ``docs/study.md``); the fabric's
-rows use the two hv footers; every released tile is held to 0.1 at both
-corners. The fabric and the release's cell list are not built yet, so until
-then the lv ratio rows stay on ``signoff/pending`` as expected misses, and so
-does ``plan:release:lv_footers_study_only``: the case is still open. And a
-footer's width is at least what the tile's worst switching event needs for
-the bounce and at most what the ratio allows, the tile bench showing both at
-slow; a tile where the two cross is split or its switching bounded. Rows: ``signoff/pending`` (second review block); rule: ``docs/slices.md``.
-
-Resolution
-==========
-
-1. not built yet
-2. not built yet
-3. not built yet
-4. not built yet
-5. not built yet
-6. still open (and listed)
+**What the project does.** Decided: ``tesmo_foot1_lv`` and ``tesmo_footmm_lv``
+leave the released library and the fabric and stay as the comparison study
+(their benches and the study); the fabric's rows use the two hv footers; every
+released tile is held to 0.1 at both corners. The fabric and the release's
+cell list are not built yet, so until then the lv ratio rows stay on
+``signoff/pending`` as expected misses, and so does
+``plan:release:lv_footers_study_only``: the case is still open. And a footer's
+width is at least what the tile's worst switching event needs for the bounce
+and at most what the ratio allows, the tile bench showing both at slow; a tile
+where the two cross is split or its switching bounded. Rows:
+``signoff/pending`` (second review block); rule: Slices, Descriptions of parts
+not built yet.

@@ -1,11 +1,11 @@
 """Footer sizing: VGND bounce and sleep ratio of the rated tile against the number of
 footer slices.
 
-The plan's budget (the plan, section 2, "Footer size"): the VGND bounce during the
+Budget and rated tile (Plain footers, Footer size): the VGND bounce during the
 tile's worst switching event is at most 5% of VDD at the slow corner (ss, 1.08 V,
-125 C).  Rated tile (Plain footers, Footer size): four tesmo_rbuf_4 on one VGND island, each
-driving four sg13g2_buf_4 A inputs, all four A inputs switching together with the
-kit's second slew index (0.0966 ns, 20-80%).
+125 C).  The rated tile is four tesmo_rbuf_4 on one VGND island, each driving four
+sg13g2_buf_4 A inputs, all four A inputs switching together with the kit's second
+slew index (0.0966 ns, 20-80%).
 
 The tile's footer is k footer slices in parallel on its one VGND and SLEEP, as a
 power-gated domain is switched by several switch cells: one slice is a sane row cell
@@ -38,7 +38,7 @@ RBUF_CDL = REPO / "slices" / "tesmo_rbuf_4" / "tesmo_rbuf_4.cdl"
 BUILD = REPO / "build" / "footsize"
 
 BUDGET = 0.05          # of VDD, at the slow corner
-RATIO = 0.1            # the plan's sleep ratio, every tile, every corner
+RATIO = 0.1            # sleep ratio limit, every tile, every corner
 SLEW_PS = 96.6         # sg13g2_stdcell Liberty, second input-slew index (0.0966 ns, 20-80%)
 MAX_SITES = 40         # one footer slice: a sane row cell
 
@@ -80,7 +80,7 @@ class Row:
 
     @property
     def ratio(self) -> float:
-        """The tile's sleep ratio: mean over the two input states (the plan, section 2)."""
+        """The tile's sleep ratio: mean over the two input states."""
         return (self.rat0 + self.rat1) / 2
 
     @property

@@ -6,7 +6,7 @@ Ioff_per_um(L) * Ron_um(L) (for a fixed on-resistance the width needed scales
 with Ron_um).  The product is in A*ohm = V; in nV it is the off current in pA
 of a footer sized to 1 kohm.  The rule is applied at each corner; where typ and
 slow choose different L, slow decides (DECIDES): the bounce budget and the
-worst ratio are at slow (the plan, section 2, "Footer size").
+worst ratio are at slow (Plain footers, Footer size).
 
     python3 -m tesmo.ioff      # exit 0 ok, 2 could not run
 """

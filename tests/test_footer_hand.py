@@ -1,5 +1,5 @@
 """The hv footer bench against a hand calculation and a second simulation, one point
-each (the plan, section 7): the figures that signoff takes from the bench as printed.
+each: the figures that signoff takes from the bench as printed.
 
 One run of benches/foot_hv.sp at slow, schematic level (tesmo.footsize.run_bench: the
 tile's footer of k tesmo_foot1_hv slices, k = tile_footer_slices in the template), and

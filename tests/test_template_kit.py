@@ -69,7 +69,7 @@ def test_row(t, kit):
     site = kit["row"]["site"]
     assert (t.site, t.height) == (site["width"], site["height"])
     assert t.height == one(kit["row"]["height"])
-    assert isinstance(t["row"]["bit_pitch_sites"], int)     # the plan's proposal, whole sites
+    assert isinstance(t["row"]["bit_pitch_sites"], int)     # design choice, whole sites
 
 
 def test_rails(t, kit):
@@ -93,7 +93,7 @@ def test_taps(t, kit):
 def test_nwell(t, kit):
     nw, k = t["nwell"], kit["nwell"]
     # y0 = 1.75: the edge at both sides of every kit cell, and the highest
-    # lowest-NWell of any kit cell (the plan asks for 1.75 or higher).
+    # lowest-NWell of any kit cell (slices keep 1.75 or higher).
     assert one(k["side_y0"]) == [nw["y0"], nw["y0"]]
     assert k["lowest_min"]["value"] <= nw["y0"] == k["lowest_max"]["value"]
     assert nw["y1"] == one(k["top"])

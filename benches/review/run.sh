@@ -1,5 +1,5 @@
 #!/bin/sh
-# benches/review/run.sh -- run the issue-5 review decks (doc/design_review.rst)
+# benches/review/run.sh -- run the second review's decks (Design reviews)
 #
 # usage: sh benches/review/run.sh [deck.sp ...]     (default: every *.sp here)
 #

@@ -9,7 +9,7 @@ Devices (slices/tesmo_foot1_hv/tesmo_foot1_hv.cdl):
   MDN  sg13_hv_nmos 0.43/0.45, G to VSS        } so the footer is on when SLEEP = 0
 Bodies: NMOS on VSS (ptap1 strip), PMOS on VDD (ntap1 strip).
 
-Footer profile (template footer_profile; the plan, section 1):
+Footer profile (template footer_profile; Row template, Footer profile):
   - NWell only as a strip over the ntap1 (y0 = footer_profile.nwell_strip_y0), widened
     locally over the driver's hv PMOS (NW.c1: 0.62 um around its Activ), out to the
     template's 0.24 um overhang past the left side.

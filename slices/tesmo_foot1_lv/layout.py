@@ -2,8 +2,8 @@
 
 Same width in sites as tesmo_foot1_hv (40), same hv driver in the same place; the
 footer device is sg13_lv_nmos at L = 0.13 um, the L of least Ioff*Ron in the Ioff(L)
-study (Plain footers, The footers' L: the kit's lv NMOS leaks more at long L, so the plan's "long-L"
-is not taken).
+study (Plain footers, The footers' L: the kit's lv NMOS leaks more at long L, so the long L
+first proposed is not taken).
 
 The drawing is shared with the other plain footer (tesmo/magic/footer.py).
 

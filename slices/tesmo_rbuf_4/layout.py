@@ -1,4 +1,4 @@
-"""tesmo_rbuf_4: gated routing buffer, A to X, two inverters (the plan, section 2).
+"""tesmo_rbuf_4: gated routing buffer, A to X, two inverters (Slices, Built).
 
 Stage 1 (A -> n1): one finger, NMOS 0.74/0.13 and PMOS 1.12/0.13.
 Stage 2 (n1 -> X): four fingers, NMOS 4 x 0.74/0.13 and PMOS 4 x 1.12/0.13,

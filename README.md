@@ -49,8 +49,8 @@ project's own spiceinit in its run folder.
     lef/                   committed LEF, as `tesmo build` writes it (signoff compares it with build/)
     signoff/               tesmo.toml, tesmo.limits.toml, pending
     tests/                 pytest; cases/ (inputs written here), fixtures/, faults/
-    docs/                  template.md, slices.md (datasheet), footers.md, review.md
-    doc/design_review.rst  the second review of the plan: cases 1 to 6 and their runs
+    doc/                   template.md, slices.md (datasheet), footers.md, design_review.rst (the
+                           review findings, their severity and what covers each)
 
 Other commands: `tesmo ioff` (the Ioff(L) study that chooses the footers'
 L), `python3 -m tesmo.footsize --flavour hv` (the footer sizing run),

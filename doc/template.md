@@ -2,8 +2,7 @@
 
 `template/sg13g2.yaml` holds every number a slice is drawn from. Each value
 below names where it comes from: the kit cells it was measured on, a rule of
-the kit's DRC deck, or a choice of the plan (tesmo architecture, section 1,
-Template).
+the kit's DRC deck, or a design choice, named as such.
 
 Measured values come from `template/kit_measured.yaml`, which
 `template/measure_kit.py` (KLayout Python, `klayout.db`) writes from the
@@ -26,7 +25,7 @@ The test fails (it does not skip) when the kit is missing.
 |---|---|---|
 | `row.height` | 3.78 | `SITE CoreSite` `SIZE 0.48 BY 3.78` (defined in `sg13g2_stdcell.lef`; `sg13g2_tech.lef` has no SITE); LEF SIZE height of all 84 |
 | `row.site` | 0.48 | CoreSite width; every kit cell's width is a whole number of sites (all 84) |
-| `row.bit_pitch_sites` | 10 (4.80 um) | plan's proposal, a multiple of 0.48 um; fixed when the latch (`tesmo_cfglat_1`) is drawn |
+| `row.bit_pitch_sites` | 10 (4.80 um) | design choice, a multiple of 0.48 um; fixed when the latch (`tesmo_cfglat_1`) is drawn |
 | boundary | 189/4 box = LEF SIZE | measured: one 189/4 box from (0, 0) to the LEF SIZE in all 84; tesmo writes `FIXED_BBOX` the same way |
 
 ## Rails
@@ -59,7 +58,7 @@ and no ThickGateOx 44/0 (all 84).
 
 | key | value | source |
 |---|---|---|
-| `nwell.y0` | 1.75 | lower edge at both sides of all 84; highest of the cells' lowest NWell (72 cells at 1.75). The plan asks for 1.75 or higher |
+| `nwell.y0` | 1.75 | lower edge at both sides of all 84; highest of the cells' lowest NWell (72 cells at 1.75). Design choice: 1.75 or higher, which leaves the footers room |
 | `nwell.y1` | 4.17 | top, all 84 |
 | `nwell.overhang` | 0.24 | past each side in 79 cells, over y 1.75..4.17; never less in any cell |
 
@@ -109,7 +108,7 @@ kit cell and a mirrored copy of itself.
 
 | key | value | source |
 |---|---|---|
-| `vgnd.layer` | Metal2 | plan: its own track, never on the shared rails |
+| `vgnd.layer` | Metal2 | design choice: its own track, never on the shared rails |
 | `vgnd.y` | [0.64, 1.04] | 0.40 wide, centred on the Metal2 routing track y = 0.84 (2 x 0.42) |
 | `vgnd.side_gap` | 0.12 | stops 0.12 short of each side, so that abutted slices on different VGND nets never short (design review DR1); two abutted tracks are 0.24 apart, above M2.b 0.21. `tesmo.template.load` refuses 0 |
 
@@ -124,12 +123,15 @@ The tech LEF gives other pitches: Metal1 HORIZONTAL 0.42, Metal2 VERTICAL
 0.48. The ORFS floorplan step sources the platform's `make_tracks.tcl`
 (when `MAKE_TRACKS` is not set), so the template takes those.
 
-## Footer profile (the plan's proposal; proved by the footer issue)
+## Footer profile
+
+The footers' own profile, proved by DRC and abutment with the plain footers
+(Plain footers, Footer profile, as drawn).
 
 | key | value | source |
 |---|---|---|
 | `footer_profile.tgo_inside` | 0.43 | ThickGateOx at least 0.43 inside both sides: TGO.b (0.27) beside a neighbour's Activ at its edge (the kit's tap strips reach the side), and two footers abutted are 0.86 apart = TGO.e, so ThickGateOx never merges across a cell edge |
-| `footer_profile.hv_clear_side` | 0.92 | hv fingers 0.92 from a side where a neighbour's NWell overhang can reach: NW.d1 0.62 + 0.30, the widest overhang of a kit cell (the plan proposed 0.86 = 0.62 + 0.24, which fails beside the cells below) |
+| `footer_profile.hv_clear_side` | 0.92 | hv fingers 0.92 from a side where a neighbour's NWell overhang can reach: NW.d1 0.62 + 0.30, the widest overhang of a kit cell (0.86 = 0.62 + 0.24 was proposed first; it fails beside the cells below) |
 | `footer_profile.nwell_strip_y0` | 3.39 | NWell lowered to a strip over the ntap1 under VDD, as low as NW.e allows (3.63 - 3.39 = 0.24); the kit cells' NWell top (4.17) mirrored about VDD by the row above is at 3.39 too. NW.d1 then lets hv fingers reach 2.77 (Plain footers, Footer profile as drawn) |
 
 With the kit's wider overhangs (NWell section), NW.d1 + overhang is 0.92

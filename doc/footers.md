@@ -64,12 +64,12 @@ chosen hv L: 0.6 um (slow decides)
   0.65 um (slow) and 0.7 um (typ), but Ron keeps growing with L.
 - **lv: L = 0.13 um.** The kit's lv NMOS leaks more at longer L (reverse
   short-channel effect, DR7): the least Ioff*Ron is the shortest L at both
-  corners, so the plan's "long-L" (the plan, section 2) is not taken.
+  corners, so the long L first proposed for the lv footers is not taken.
 
 ## Footer profile, as drawn
 
-The plan's profile (the plan, section 1) holds, with these changes that runs
-forced or allowed:
+The footer profile proposed with the template (Row template, Footer profile)
+holds, with these changes that runs forced or allowed:
 
 - **ThickGateOx 0.43 um inside the rails too.** Rows flip and share rails, so
   the row below mirrors the footer's ThickGateOx about y = 0 (a first abutment
@@ -78,7 +78,8 @@ forced or allowed:
   kit's cifout) is 0.43 um inside all four edges. Built GDS: ThickGateOx
   (0.43, 0.43; 18.34, 3.35) in `tesmo_foot1_hv`.
 - **hv fingers 0.92 um from a side**, the template's `hv_clear_side` (NW.d1
-  0.62 + the widest NWell overhang of a kit cell, 0.30); the plan said 0.86.
+  0.62 + the widest NWell overhang of a kit cell, 0.30); 0.86 was proposed
+  first.
   At the 0.98 um gate pitch of L = 0.60 (0.16 cut + 2 x 0.11 Cnt.f + L) the
   cell holds 15 fingers (Activ x 3.07..18.07, 1.13 um from the right side); 16
   would need 0.77 um more than 40 sites give.
@@ -94,7 +95,7 @@ forced or allowed:
   (0.18 up, 0.30 tall for its contact) and the Metal1 from the driver to the
   strap contact, whose top (3.38) is M1.b (0.18 um) under the VDD rail.
 
-The rest as the plan proposed:
+The rest as first proposed:
 
 - NWell only as the strip over the `ntap1`, widened over the driver's hv PMOS:
   x from the 0.24 um overhang past the left side to 2.45, down to y 1.96 (NW.c1,
@@ -135,10 +136,10 @@ pending list.
 
 ## Footer size
 
-Budget (the plan, section 2, Footer size): VGND bounce during the tile's worst
-switching event at most 5% of VDD at the slow corner (ss, 1.08 V, 125 C):
-54.0 mV. The plan's ratio (section 2, Ungated twin and the ratio): the tile's
-sleep ratio at most 0.1 at every corner.
+Budget: VGND bounce during the tile's worst switching event at most 5% of VDD
+at the slow corner (ss, 1.08 V, 125 C): 54.0 mV. Ratio: the tile's sleep
+ratio (its VDD current asleep over that of its twins) at most 0.1 at every
+corner.
 
 Rated tile, for now: four `tesmo_rbuf_4` on one VGND island, each driving the
 A inputs of four `sg13g2_buf_4` (the kit's spice), all four A inputs switching
@@ -180,23 +181,35 @@ hv` (and `--flavour lv`); output in `build/footsize/`.
   48.4 mV = 4.5% of VDD: met.** Seven slices bounce 54.6 mV, 0.6 mV over.
 - Delay paid at k = 8, A to X falling, slow: 161.7 ps against the twin's
   156.1 ps (+4%).
+- The bench joins the k slices at one node. With the Metal2 track and the 8
+  slices in a row at one end of the tile the bounce at slow is 5.61% of VDD
+  against 4.48% lumped (Design reviews, R2.4). In the fabric the footer
+  slices therefore go on both sides of the gated slices, and the bounce is
+  measured again on the tiler's tile extracted with wire resistance once the
+  tiler exists.
 - **The bounce and the ratio cannot both be met at slow.** The tile's sleep
   ratio at slow grows with the footer (every slice adds its off current and
   its driver's): six slices hold 0.1 (0.0997) but bounce 62.6 mV (5.8%); the
   eight that hold the bounce give 0.131 (worst state, A = 1: 0.174). No count
   meets both, and no width between: the ratio needs at most about 187 um, the
-  bounce at least 220 um (both interpolated in the table). At typ the ratio
-  is 0.032 to 0.037 at every k; the second review (case 6) traced such a typ
-  floor to the current that leaves a sleeping buffer by its A pin. The bounce is the plan's budget, so k = 8 is
-  drawn into the benches, and the ratio miss stays on the pending list with
-  its figure. Splitting the tile (the second review's case 6) does not
-  clear it: the W the bounce needs and the twins' current both grow with the
-  buffers that switch at once, so at the bounce's W the ratio is the same for
-  any split (each slice's driver adds a little). What would clear it is a
-  rated event with fewer buffers switching at once (a change of the rated
-  tile's definition, not made here) or a footer that leaks less in sleep for
-  its on-conductance, such as the stacked devices of the multimodal footer
-  (sixth issue).
+  bounce at least 220 um (both interpolated in the table). At typ the ratio is
+  0.032 to 0.037 at every k; the second review (case 6) traced such a typ
+  floor to the current that leaves a sleeping buffer by its A pin. The bounce
+  is the budget the footer is sized to, so k = 8 is drawn into the benches,
+  and the ratio miss stays on the pending list with its figure. Splitting the
+  tile (the second review's case 6) does not clear it: the W the bounce needs
+  and the twins' current both grow with the buffers that switch at once, so at
+  the bounce's W the ratio is the same for any split (each slice's driver adds
+  a little). A stacked footer does not clear it either: two hv devices stacked
+  at equal on-resistance leak 0.92 of one at slow (one op run, W 2 um each
+  against 1 um), because hv DIBL is small, and the multimodal footer as the
+  lead paper wires it keeps MS on in sleep and leaks 1.95 times the plain
+  footer's at equal bounce (ratio 0.221 at slow; Design reviews, R2.1). Two
+  things can help. A fabric tile, whose configuration latches and muxes leak
+  but do not switch, replaces the four-buffer tile as the footer's sizing load
+  once the latch and the mux exist. As a study variant, a boosted footer gate
+  lowers the hv Ron 3.8 times at slow with 2.5 V of gate drive (one op run,
+  Vds = 50 mV); it needs a second supply and a level shifter.
 - Against the footer drawn before (17 x 1.78 / 0.45 um, 30.26 um a slice):
   the same bounce needed about 165 um at L = 0.45; at L = 0.60 it needs 220 um
   (Ron per um 37% higher) for 26% less off current per ohm of Ron at slow.
@@ -241,7 +254,7 @@ reason that a footer has no logic output.
   rated tile's four twins (four extracted `tesmo_rbuf_4`, VGND on VSS, mean of
   A = 0 and A = 1, simulated in the same deck): the footer's side of the ratio.
 - (c) the rated tile's bounce on the 8 slices, the sizing run's event: peak
-  v(VGND); row at slow, where the plan states the budget.
+  v(VGND); row at slow, where the budget is stated.
 - (d) the rated tile asleep on the 8 slices, A = 0 and A = 1: the tile's VDD
   current (the four buffers and the 8 drivers on one supply) over the four
   twins' in the same state; `tile_ratio` is the mean, `tile_ratio_worst` the

@@ -1,0 +1,69 @@
+# Slices: datasheet and descriptions
+
+The library's row cells on the kit's `CoreSite` (0.48 x 3.78 um), and the
+descriptions of the parts not built yet. Figures name their run; the
+footers' own figures are in Plain footers.
+
+## Built
+
+| cell | what | width | area (signoff lvs) | kit cell beside it | pins (beside VDD, VSS) | gated |
+|---|---|---|---|---|---|---|
+| `tesmo_rbuf_4` | routing buffer, two inverters; stage 2 has the drive of `sg13g2_buf_4` (NMOS 4 x 0.74/0.13, PMOS 4 x 1.12/0.13) | 8 sites, 3.84 um | 14.515 um2 | `sg13g2_buf_4`: 8 sites, 3.84 um | A, X (Metal1), VGND (Metal2 track) | yes |
+| `tesmo_foot1_hv` | plain footer slice, `sg13_hv_nmos` 15 x 2.07/0.60 um VGND to VSS, with its hv always-on driver (G = not SLEEP); a tile's footer is 8 slices (Plain footers, Footer size) | 40 sites, 19.20 um | 72.576 um2 | none (the kit has no power switch) | SLEEP (Metal1), VGND (Metal2 track) | footer |
+| `tesmo_foot1_lv` | the same with `sg13_lv_nmos` 30 x 2.41/0.13 um, equal area: the comparison study (below) | 40 sites, 19.20 um | 72.576 um2 | none | SLEEP, VGND | footer |
+
+Areas from `signoff run signoff/tesmo.toml` (figures `CELL.area_um2`).
+Every pin rectangle is in `template/sg13g2.yaml` (`cells.*.pins`).
+
+## The lv footers are the comparison study
+
+`tesmo_foot1_lv` (and `tesmo_footmm_lv` when drawn) are kept as the
+comparison study, outside the released library and the fabric
+(second review, case 6): at every L run (0.13 to 5 um) an lv footer leaks at
+least as much per unit of on-conductance as the gated pull-downs, so a
+footer that holds the 5% bounce gives a sleep ratio above 0.33 (typ) and
+0.48 (slow) with `tesmo_rbuf_4` (`benches/review/case6_footer_ratio_*.sp`).
+The fabric's rows use the hv footers. Until the fabric and the release's
+cell list are built, the lv rows stay on `signoff/pending`.
+
+## Footer sizing
+
+A tile's footer is k slices of `tesmo_foot1_hv` in parallel on one VGND and
+one SLEEP (template `tile_footer_slices`), k the least count that holds the
+tile's worst switching event to a VGND bounce of 5% of VDD at the slow
+corner; the tile bench (`benches/foot_hv.sp`) prints the bounce and the
+sleep ratio at both corners. Where the two cross, as they do at slow for the
+rated tile (bounce met on 8 slices, ratio 0.131), the miss stands on
+`signoff/pending` (second review, case 6).
+
+## Rules every gated slice keeps
+
+- Every NMOS source of the gated logic is on VGND (Via1 up to the Metal2
+  track); the NMOS bodies stay on VSS through the `ptap1` strip, the PMOS
+  sources and the `ntap1` strip on VDD.
+- A gated slice's output is valid only while its tile is active. In drowsy
+  its low level is the tile's drowsy VGND; in sleep it follows VGND up to
+  near VDD. Its Verilog model gives x whenever VGND is not 0. A gated
+  output reaches logic that can be in another mode (another VGND island, an
+  ungated cell, a pin of the routed block) only through the isolation slice
+  `tesmo_iso` (second review, case 1; not built yet).
+
+## Descriptions of parts not built yet
+
+These rules come from the design reviews (Design reviews, each finding with
+the run that showed it); each part keeps them when it is built, and each
+finding stands in `signoff/pending` until then.
+
+- **tesmo_iso (new slice, first release)** (second review, case 1): Always on: NMOS sources on real VSS, no VGND pin. Output = data AND ISO_N (clamped to 0 while ISO_N = 0). The gated data input reaches only a PMOS in parallel with one that ISO_N = 0 holds on and an NMOS in series with one that ISO_N = 0 holds off, so a floating or mid-level input draws no crowbar current. ISO_N falls before the driving tile's SLEEP or DROWSY rises, and rises only after that tile's footer is on and VGND is back under 5% of VDD (after sleep: after the rewrite of case 3). Each tile has its own ISO_N; SLEEP never serves as the enable, because at wake-up VGND is still high and the clamp output would show a false 1 for 4.46 ns typ, 7.61 ns slow (design review R2.2).
+- **the fabric, its tiler, and tesmo pg (new rule PG.ISO)** (second review, case 1): Every net from a tile's gated output to a tile that can be in another mode, and every output of the routed block, passes tesmo_iso. PG.ISO: a net driven by a gated slice and read by a device outside its VGND island is read only by a tesmo_iso data input.
+- **tesmo_rmux4_1** (second review, case 2): D0..D3 connect only to transistor gates inside the mux: each data pin enters an input stage on VGND before any pass device; no source or drain of any device is on a data pin.
+- **the ratio (tesmo leak; the tile bench)** (second review, case 2): In sleep and drowsy the measured current of a gated slice is its VDD current plus the current entering it through every signal pin driven from outside its tile. States include unequal data on the mux's inputs (at least the selected and one unselected input at opposite values, and the complement).
+- **PG.SNEAK** (second review, case 2): Under the sleep and drowsy modes every gated net is X. Besides VDD-to-VSS paths, a path between two signal pins, or from a signal pin to VDD or VSS, through devices that an X gate can turn on is a finding.
+- **tesmo_cfglat_1 and tesmo_rmux4_1, the datasheet and the study** (second review, case 3): Sleep erases the stored bits: after a sleep the tile is rewritten (a full frame write) before its outputs are used, and its isolation (case 1) stays on until then. Drowsy is the mode that keeps them.
+- **Verilog models** (second review, case 3): The footer models drive VGND 1'b0 in active, 1'bz in drowsy and 1'bx in sleep. A latch model keeps its bit while VGND is 0 or z, sets it to x while VGND is x, and keeps x until the next write (G = 1); outputs are x whenever VGND is not 0 (as tesmo_rbuf_4.v does now).
+- **bench (with tesmo_cfglat_1)** (second review, case 3): Write a bit, sleep (D held opposite), wake, read, rewrite, read. The SPICE bench passes when the rewrite reads back; the Verilog test passes when the read after wake is x and the read after the rewrite is the bit.
+- **the retention bench (tesmo_footmm_* and tesmo_cfglat_1)** (second review, case 4): The bench hangs the full rated tile (every gated slice of one tile, extracted) on VGND, holds D opposite to the stored bit, and tests both bits at each corner. It first measures the drowsy VGND operating point (a long drowsy interval, or .op with the latch state set by .nodeset) and prints it; it wakes only after VGND has reached 99% of that value, and prints the VGND at wake and the settle time. The footer's rated load is stated with its Liberty entries, and the VGND under ten times that load is printed beside.
+- **tesmo char and the Liberty files** (second review, case 5; design review R2.3): One Liberty view per corner and mode (active, drowsy, sleep). The active view carries the timing; the Liberty comments and the datasheet name the view a power tool reads for each mode. In the active view a gated slice's leakage_power is its own current measured in the rated tile (its VDD current plus pin current, case 2), and a footer's is only its own (its driver's VDD current), never the slices'. A gated slice's sleep current follows its tile's footer (one tesmo_rbuf_4 at slow draws 81, 151 and 291 pA with A = 0 on 4, 8 and 16 plain footer slices, R2.3), so in the sleep and drowsy views a gated slice carries only the current that bypasses the footer (through its pins and junctions), and each footer slice its own off current at VGND = VDD. At one point per corner, the sum over one tile's cells in each view is compared with the tile bench, on a tile of each footer kind and two footer sizes (case 5's split of the sleeping tile: slices 38.87 pA + footer 0.04 pA typ, 95.6 + 8.0 pA slow).
+- **tesmo_footmm_hv** (design review R2.1): In sleep VG is pulled to VSS, so that MS is off as well as MD. The lead paper's wiring, where MS2 holds VG at VGND in sleep and MS stays on, is drawn beside it for the study only: at equal bounce (MD and MS each twice the plain footer's width) its sleeping rated tile leaks 1.95 times the plain footer's, ratio 0.221 at slow. Both variants are benched at slow.
+- **the fabric tile's bounce** (design review R2.4): The footer slices are placed on both sides of the tile's gated slices, the bounce bench runs on the tiler's tile extracted with wire resistance, and the routed block routes VGND with a wide rule. With the Metal2 track and the 8 footer slices in a row at one end of the tile the bounce at slow is 5.61% of VDD, against 4.48% with the slices joined at one node.
+- **Verilog models in drowsy** (design review R2.5): The bits are erased in sleep (VGND x) and kept in drowsy (VGND z). Two Verilog tests come with the latch: write, drowsy, wake, read keeps the bit; write, sleep, wake, read gives x.
