@@ -1,0 +1,1 @@
+/* test input of tests/test_libread.py: a comment and nothing else */

@@ -1,0 +1,5 @@
+/* test input of tests/test_libread.py: an empty argument */
+library (x) {
+  cell (a,) {
+  }
+}

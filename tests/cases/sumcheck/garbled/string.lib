@@ -1,0 +1,4 @@
+/* test input of tests/test_libread.py: a string not closed */
+library (x) {
+  time_unit : "1ns;
+}
