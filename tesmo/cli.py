@@ -9,6 +9,9 @@ USAGE = """usage: tesmo COMMAND [ARGS]
 commands:
   build [slices/]   Magic Tcl per slice, Magic in batch: GDS, .mag and LEF under build/
   ioff              Ioff(L) of sg13_lv_nmos and sg13_hv_nmos at typ and slow; the footers' L
+  char              Liberty per corner (active and sleep views) from the extracted netlists
+  sumcheck          one tile's cells summed in each mode view against the tile bench
+  specify           the Verilog models' specify delays from the typical Liberty
 """
 
 
@@ -21,6 +24,15 @@ def main(argv: list[str] | None = None) -> int:
     if cmd == "build":
         from . import build
         return build.main(rest)
+    if cmd == "char":
+        from .char import characterise
+        return characterise.main(rest)
+    if cmd == "sumcheck":
+        from .char import sumcheck
+        return sumcheck.main(rest)
+    if cmd == "specify":
+        from .char import verilog
+        return verilog.main(rest)
     if cmd == "ioff":
         from . import ioff
         return ioff.main(rest)

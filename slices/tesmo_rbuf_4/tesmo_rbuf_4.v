@@ -14,7 +14,8 @@ module tesmo_rbuf_4 (A, X, VGND);
 
 	// Timing
 	specify
-		(A => X) = (0.0, 0.0);
+		// written by tesmo specify from lib/tesmo_typ_1p20V_25C.lib: table values at (0.3294 ns, 0.2592 pF)
+		(A => X) = (0.358, 0.375);
 	endspecify
 endmodule
 `endcelldefine

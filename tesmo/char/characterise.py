@@ -1,0 +1,117 @@
+"""tesmo char: Liberty per corner, active and sleep views, from the extracted netlists.
+
+    tesmo char [--corner typ,slow] [-j N] [--out build/lib] [CELL ...]
+
+Exit 0 when every view is written, 2 when a run fails or an input is missing.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from tesmo.spice import CORNERS, SpiceError
+
+from . import liberty, measure
+from .cells import CELLS, MIDDLE, REPO, CellError, area_um2, cell
+
+BUILD = REPO / "build"
+COMMAND = "tesmo char (make lib)"
+
+
+def jobs_for(name: str, corner: str, root: Path) -> list[tuple[str, callable]]:
+    """(label, thunk) per ngspice session; each has its own run folder."""
+    c = cell(name)
+    where = root / corner / name
+    jobs = [("active", lambda: measure.run_leakage(c, corner, "active", where / "active")),
+            ("sleep", lambda: measure.run_leakage(c, corner, "sleep", where / "sleep"))]
+    for pin in c.inputs:
+        jobs.append((f"cap_{pin}", lambda pin=pin: measure.run_capacitance(
+            c, pin, corner, where / f"cap_{pin}")))
+    for k, arc in enumerate(c.arcs):
+        jobs.append((f"arc_{k}", lambda k=k, arc=arc: measure.run_arc(
+            c, k, corner, where / f"arc_{arc.related}_{arc.output}")))
+    return jobs
+
+
+def characterise(names, corners, workers: int, root: Path, lef_dir: Path):
+    figures = {(corner, name): liberty.CellFigures(cell(name), area_um2(lef_dir / f"{name}.lef"))
+               for corner in corners for name in names}
+    work = [(corner, name, label, thunk) for corner in corners for name in names
+            for label, thunk in jobs_for(name, corner, root)]
+    # arcs first: they are the longest sessions
+    work.sort(key=lambda w: not w[2].startswith("arc"))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [(w, pool.submit(w[3])) for w in work]
+        for (corner, name, label, _), future in futures:
+            result = future.result()
+            fig = figures[(corner, name)]
+            if label in ("active", "sleep"):
+                setattr(fig, label, result)
+            elif label.startswith("cap_"):
+                fig.capacitance[label[4:]] = result
+            else:
+                fig.arcs[int(label[4:])] = result
+    return figures
+
+
+def summary(figures, corners, names) -> str:
+    rows = ["| cell | corner | leakage, active (pW) | leakage, sleep view (pW) | "
+            "input cap (fF) | delay at the kit's middle point, rise / fall (ps) |",
+            "|---|---|---|---|---|---|"]
+    for corner in corners:
+        for name in names:
+            f = figures[(corner, name)]
+            active = " / ".join(f"{p * 1e12:.4g}" for _, p in f.active)
+            sleep = " / ".join(f"{p * 1e12:.4g}" for _, p in f.sleep)
+            caps = " / ".join(f"{pin} {(r + fl) / 2 * 1e15:.3g}" for pin, (r, fl) in f.capacitance.items())
+            delay = ", ".join(f"{t.rise[MIDDLE].delay * 1e12:.1f} / {t.fall[MIDDLE].delay * 1e12:.1f}"
+                              for t in f.arcs.values()) or "none"
+            rows.append(f"| {name} | {corner} | {active} | {sleep} | {caps} | {delay} |")
+    return "\n".join(rows)
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="tesmo char", description=__doc__.splitlines()[0])
+    parser.add_argument("cells", nargs="*", help="cells (default: every cell characterised)")
+    parser.add_argument("--corner", default="typ,slow")
+    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--out", default=str(BUILD / "lib"))
+    parser.add_argument("--lef", default=str(BUILD / "lef"), help="built LEF folder (areas)")
+    args = parser.parse_args(argv)
+    corners = [c for c in args.corner.split(",") if c]
+    names = args.cells or list(CELLS)
+    unknown = [c for c in corners if c not in CORNERS]
+    if unknown or not corners:
+        print(f"tesmo char: unknown corner(s) {unknown}; known: {', '.join(CORNERS)}", file=sys.stderr)
+        return 2
+    if args.jobs < 1:
+        print("tesmo char: -j must be at least 1", file=sys.stderr)
+        return 2
+
+    start = time.monotonic()
+    try:
+        figures = characterise(names, corners, args.jobs, BUILD / "char", Path(args.lef))
+    except (CellError, SpiceError, OSError) as err:
+        print(f"tesmo char: could not run: {err}", file=sys.stderr)
+        return 2
+
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for corner in corners:
+        cells_here = [figures[(corner, name)] for name in names]
+        for mode in ("active", "sleep"):
+            path = out / f"{liberty.library_name(corner, mode)}.lib"
+            path.write_text(liberty.write(corner, mode, cells_here, COMMAND))
+            print(f"wrote {path}")
+    print(summary(figures, corners, names))
+    print(f"tesmo char: {len(names)} cells, {len(corners)} corners, {args.jobs} jobs, "
+          f"{time.monotonic() - start:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
