@@ -15,6 +15,95 @@ footers' own figures are in Plain footers.
 Areas from `signoff run signoff/tesmo.toml` (figures `CELL.area_um2`).
 Every pin rectangle is in `template/sg13g2.yaml` (`cells.*.pins`).
 
+## Liberty
+
+`make lib` runs `signoff extract signoff/tesmo.toml` and `tesmo char`, which
+characterise the netlists that `signoff extract` writes
+(`build/extracted/<cell>.spice`) on the kit's ngspice models, one ngspice
+session per arc stepping the grid with `alter`, and write four files into
+`build/lib/`. The committed copies in `lib/` are compared with them by
+signoff (`[[rebuilt]]`); `make lib-commit` copies them and rewrites the
+models' `specify` delays.
+
+| file | corner | view |
+|---|---|---|
+| `tesmo_typ_1p20V_25C.lib` | typ: tt, 1.20 V, 25 C | active (signed off) |
+| `tesmo_slow_1p08V_125C.lib` | slow: ss, 1.08 V, 125 C | active (signed off) |
+| `tesmo_typ_1p20V_25C_sleep.lib` | typ | sleep |
+| `tesmo_slow_1p08V_125C_sleep.lib` | slow | sleep |
+
+The header follows the kit's `sg13g2_stdcell` Liberty (units ns, pF, pJ, pW;
+delays at 50%, slews 20% to 80%, `slew_derate_from_library` 1), with a
+`voltage_map` for VDD, VSS and VGND. Delay, slew and internal energy tables
+are 5 x 5 on five of the kit's seven index values: input slew 0.0186,
+0.0966, 0.3294, 0.6408 and 1.263 ns, load 0.001, 0.0936, 0.2592, 0.432 and
+0.72 pF. The kit's middle grid point (0.3294 ns, 0.2592 pF) is one of them.
+Every tesmo cell is `dont_use`, because slices are placed by hand or by the
+tiler.
+
+**Gated slices.** VDD is the `primary_power` pg_pin, VGND the
+`primary_ground` and VSS the `pwell` body tie. A gated slice is
+characterised as it is used: on its share of the rated tile's footer, two
+`tesmo_foot1_hv` slices of the eight that hold four `tesmo_rbuf_4`, with
+SLEEP at 0. The same two slices are the cell's `fixture` in the sign-off
+configuration, and VGND is left to them (`bias = {VGND = "open"}`), so that
+signoff's logic and arcs checks see the same VGND. The cell's own power is
+read through its VDD pin, so the fixture's drivers are not counted.
+Internal energy is the supplies' energy over an event that is long enough
+for the output to settle, less the leakage and, for a rising output, less
+the load's CV².
+
+**Footers.** A footer is a coarse-grain switch cell
+(`switch_cell_type : coarse_grain`): VGND is a pg_pin of type
+`internal_ground` with `pg_function` VSS and `switch_function` SLEEP, and
+SLEEP is its `switch_pin`. It has no timing arcs. Its signed-off figures are
+its benches (Plain footers).
+
+**Views by mode.** A power tool that sums cells reads the active view for
+the active mode and the sleep view for the sleep mode. The sleep view is the
+active view with the sleep leakage in place of the active:
+
+| cell | active view, `leakage_power` | sleep view, `leakage_power` |
+|---|---|---|
+| gated slice | its own power in each input state, on its footer share with SLEEP = 0 | the power that bypasses the footer (pins and junctions), VGND held at VDD, each input state |
+| footer slice | its own power (driver and SLEEP pin), VGND at 0, `when` SLEEP and `!SLEEP` | its off power at VGND = VDD and its driver's, `when` SLEEP |
+
+A gated slice's sleep current through VGND is set by its tile's footer, so
+only the footer slices carry it. `tesmo sumcheck` holds the views to a tile
+bench (`benches/tile_modes.sp`, extracted): the rated tile of four
+`tesmo_rbuf_4` on 8 and on 4 `tesmo_foot1_hv` slices, both corners, both
+modes, A = 0 and A = 1, each sum within 10% of the tile's power. In the
+run of this commit all 16 sums hold; the sleep sums are 0.6% to 2.8% high
+because the sleeping tile's VGND settles below VDD (1.14 to 1.18 V typ,
+0.95 to 0.98 V slow), where the footer's off current is lower than at VDD.
+
+**Verilog.** `tesmo specify` writes each model's `specify` delays from
+`lib/tesmo_typ_1p20V_25C.lib`, the table values at the kit's middle grid
+point; `make test` fails when a model differs from it.
+
+### tesmo_rbuf_4 beside sg13g2_buf_4
+
+Table values at the kit's middle grid point (0.3294 ns, 0.2592 pF), from
+`lib/` as written by `make lib` in this commit and the kit's
+`sg13g2_stdcell` Liberty of the same corner. The tesmo figures include the
+footer share.
+
+| figure | tesmo_rbuf_4 typ | sg13g2_buf_4 typ | tesmo_rbuf_4 slow | sg13g2_buf_4 slow |
+|---|---|---|---|---|
+| delay, rise (ps) | 358.0 | 384.9 | 518.0 | 559.1 |
+| delay, fall (ps) | 375.1 | 325.1 | 581.7 | 485.9 |
+| delay, mean of rise and fall (ps) | 366.6 | 355.0 | 549.9 | 522.5 |
+| slew, rise (ps) | 270.1 | 274.4 | 417.8 | 422.3 |
+| slew, fall (ps) | 264.5 | 209.6 | 468.2 | 342.0 |
+| A capacitance (fF) | 3.16 | 3.70 | 3.04 | 3.46 |
+| leakage, A = 0 / A = 1 (pW) | 351.5 / 228.4 | 382.8 / 291.9 | 2032 / 1002 | 2049 / 1258 |
+| sleep view, A = 0 / A = 1 (pW) | 19.65 / 0.0084 | none | 9.99 / 4.26 | none |
+
+The fall is slower than the kit's because the pull-down discharges through
+the footer share. The twin of `tesmo_rbuf_4` (VGND on VSS, no footer) is
+within 15% of `sg13g2_buf_4`'s mean delay at typ: 1.040 of it (bench
+`rbuf_twin`).
+
 ## The lv footers are the comparison study
 
 `tesmo_foot1_lv` (and `tesmo_footmm_lv` when drawn) are kept as the
@@ -63,7 +152,7 @@ finding stands in `signoff/pending` until then.
 - **Verilog models** (second review, case 3): The footer models drive VGND 1'b0 in active, 1'bz in drowsy and 1'bx in sleep. A latch model keeps its bit while VGND is 0 or z, sets it to x while VGND is x, and keeps x until the next write (G = 1); outputs are x whenever VGND is not 0 (as tesmo_rbuf_4.v does now).
 - **bench (with tesmo_cfglat_1)** (second review, case 3): Write a bit, sleep (D held opposite), wake, read, rewrite, read. The SPICE bench passes when the rewrite reads back; the Verilog test passes when the read after wake is x and the read after the rewrite is the bit.
 - **the retention bench (tesmo_footmm_* and tesmo_cfglat_1)** (second review, case 4): The bench hangs the full rated tile (every gated slice of one tile, extracted) on VGND, holds D opposite to the stored bit, and tests both bits at each corner. It first measures the drowsy VGND operating point (a long drowsy interval, or .op with the latch state set by .nodeset) and prints it; it wakes only after VGND has reached 99% of that value, and prints the VGND at wake and the settle time. The footer's rated load is stated with its Liberty entries, and the VGND under ten times that load is printed beside.
-- **tesmo char and the Liberty files** (second review, case 5; design review R2.3): One Liberty view per corner and mode (active, drowsy, sleep). The active view carries the timing; the Liberty comments and the datasheet name the view a power tool reads for each mode. In the active view a gated slice's leakage_power is its own current measured in the rated tile (its VDD current plus pin current, case 2), and a footer's is only its own (its driver's VDD current), never the slices'. A gated slice's sleep current follows its tile's footer (one tesmo_rbuf_4 at slow draws 81, 151 and 291 pA with A = 0 on 4, 8 and 16 plain footer slices, R2.3), so in the sleep and drowsy views a gated slice carries only the current that bypasses the footer (through its pins and junctions), and each footer slice its own off current at VGND = VDD. At one point per corner, the sum over one tile's cells in each view is compared with the tile bench, on a tile of each footer kind and two footer sizes (case 5's split of the sleeping tile: slices 38.87 pA + footer 0.04 pA typ, 95.6 + 8.0 pA slow).
+- **the drowsy view** (second review, case 5; design review R2.3): The multimodal footers add a drowsy view per corner. In it a gated slice carries only the current that bypasses the footer and each footer slice its own drowsy current at the rated load; the sum check covers a tile of each footer kind (case 5's split of the sleeping tile: slices 38.87 pA + footer 0.04 pA typ, 95.6 + 8.0 pA slow).
 - **tesmo_footmm_hv** (design review R2.1): In sleep VG is pulled to VSS, so that MS is off as well as MD. The lead paper's wiring, where MS2 holds VG at VGND in sleep and MS stays on, is drawn beside it for the study only: at equal bounce (MD and MS each twice the plain footer's width) its sleeping rated tile leaks 1.95 times the plain footer's, ratio 0.221 at slow. Both variants are benched at slow.
 - **the fabric tile's bounce** (design review R2.4): The footer slices are placed on both sides of the tile's gated slices, the bounce bench runs on the tiler's tile extracted with wire resistance, and the routed block routes VGND with a wide rule. With the Metal2 track and the 8 footer slices in a row at one end of the tile the bounce at slow is 5.61% of VDD, against 4.48% with the slices joined at one node.
 - **Verilog models in drowsy** (design review R2.5): The bits are erased in sleep (VGND x) and kept in drowsy (VGND z). Two Verilog tests come with the latch: write, drowsy, wake, read keeps the bit; write, sleep, wake, read gives x.
