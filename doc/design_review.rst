@@ -331,6 +331,11 @@ the slow figure is the one that decides and is named so below.
   cannot load two ``.lib`` corners in one session. Each deck prints its
   figures as ``name = value``, the unit in the name (``_pa`` pA, ``_mv`` mV,
   ``_us`` us, ``_v`` V; ngspice prints vector names in lower case).
+  One more deck, ``stack_boost_slow.sp`` (body ``stack_boost_body.inc``),
+  runs at slow only and gives the two figures of the footer's slow ratio
+  that R2.1 does not: the off current of two stacked ``sg13_hv_nmos``
+  against one at equal on-resistance (0.922), and the on-resistance with
+  2.5 V of gate drive against 1.08 V (3.78 times lower).
 * Cells: ``benches/review/review_cells.inc``. ``rv_rbuf_4`` is
   ``slices/tesmo_rbuf_4/tesmo_rbuf_4.cdl`` device for device (ngspice cannot
   read that file's ``M`` lines: the kit's devices are subcircuits; an ``.op``

@@ -26,6 +26,13 @@ def test_case6_lv_footer_cannot_reach_ratio_hv_can():
     assert f["ratio_tile_hv045_1x"] < 0.1          # hv meets 0.1 at typ
 
 
+def test_stack_and_boost_figures_of_the_footer_rows():
+    f = figures("stack_boost_slow.sp")
+    assert round(f["stack_ratio"], 2) == 0.92
+    assert round(f["boost_ron_ratio"], 1) == 3.8
+    assert 0.9 < f["ron_stack_gate_vdd_ohm"] / f["ron_gate_vdd_ohm"] < 1.1   # equal on-resistance
+
+
 def test_missing_deck_fails(tmp_path):
     p = subprocess.run(["sh", str(RUN), str(tmp_path / "nokit_deck.sp")], capture_output=True, text=True, cwd=ROOT)
     assert p.returncode == 2

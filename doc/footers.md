@@ -201,15 +201,16 @@ hv` (and `--flavour lv`); output in `build/footsize/`.
   and the twins' current both grow with the buffers that switch at once, so at
   the bounce's W the ratio is the same for any split (each slice's driver adds
   a little). A stacked footer does not clear it either: two hv devices stacked
-  at equal on-resistance leak 0.92 of one at slow (one op run, W 2 um each
-  against 1 um), because hv DIBL is small, and the multimodal footer as the
-  lead paper wires it keeps MS on in sleep and leaks 1.95 times the plain
-  footer's at equal bounce (ratio 0.221 at slow; Design reviews, R2.1). Two
+  at equal on-resistance leak 0.92 of one at slow (one op run of
+  `benches/review/stack_boost_slow.sp`, W 2 um each against 1 um), because
+  hv DIBL is small, and the multimodal footer as the lead paper wires it
+  keeps MS on in sleep and leaks 1.95 times the plain footer's at equal
+  bounce (ratio 0.221 at slow; Design reviews, R2.1). Two
   things can help. A fabric tile, whose configuration latches and muxes leak
   but do not switch, replaces the four-buffer tile as the footer's sizing load
   once the latch and the mux exist. As a study variant, a boosted footer gate
-  lowers the hv Ron 3.8 times at slow with 2.5 V of gate drive (one op run,
-  Vds = 50 mV); it needs a second supply and a level shifter.
+  lowers the hv Ron 3.8 times at slow with 2.5 V of gate drive (the same
+  run, Vds = 50 mV); it needs a second supply and a level shifter.
 - Against the footer drawn before (17 x 1.78 / 0.45 um, 30.26 um a slice):
   the same bounce needed about 165 um at L = 0.45; at L = 0.60 it needs 220 um
   (Ron per um 37% higher) for 26% less off current per ohm of Ron at slow.
