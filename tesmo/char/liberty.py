@@ -157,7 +157,7 @@ def _arc_lines(tables: ArcTables, related: str, sense: str) -> list[str]:
 def gated_cell(fig: CellFigures, mode: str) -> list[str]:
     c = fig.cell
     # dont_use: a tesmo slice is placed by hand or by the tiler, never picked by synthesis
-    out = [f"cell ({c.name}) {{", f"  area : {_f(fig.area)};", "  dont_use : true;"]
+    out = [f"cell ({c.name}) {{", f"  area : {fig.area:.10g};", "  dont_use : true;"]
     out += _indent(_leakage(fig.active if mode == "active" else fig.sleep), 1)
     out += ["  pg_pin (VDD) {", "    voltage_name : VDD;", "    pg_type : primary_power;", "  }",
             "  pg_pin (VGND) {", "    voltage_name : VGND;", "    pg_type : primary_ground;", "  }",
@@ -179,7 +179,7 @@ def gated_cell(fig: CellFigures, mode: str) -> list[str]:
 
 def footer_cell(fig: CellFigures, mode: str) -> list[str]:
     c = fig.cell
-    out = [f"cell ({c.name}) {{", f"  area : {_f(fig.area)};", "  dont_use : true;",
+    out = [f"cell ({c.name}) {{", f"  area : {fig.area:.10g};", "  dont_use : true;",
            "  switch_cell_type : coarse_grain;"]
     out += _indent(_leakage(fig.active if mode == "active" else fig.sleep), 1)
     out += ["  pg_pin (VDD) {", "    voltage_name : VDD;", "    pg_type : primary_power;", "  }",

@@ -38,7 +38,7 @@ class ArcTables:
 
 
 def netlist(name: str, extracted: Path = EXTRACTED) -> Path:
-    path = Path(extracted) / f"{name}.spice"
+    path = Path(extracted).resolve() / f"{name}.spice"
     if not path.is_file():
         raise CellError(f"no extracted netlist {path}: run `signoff extract signoff/tesmo.toml`")
     return path

@@ -1,0 +1,35 @@
+/* test input of tests/test_specify.py: a cell_rise table of one value, with no index */
+library (specify_scalar) {
+  time_unit : "1ns";
+  lu_table_template (delay_5x5) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+    index_2 ("0.001, 0.0936, 0.2592, 0.432, 0.72");
+  }
+  cell (tesmo_rbuf_4) {
+    pin (A) {
+      direction : input;
+    }
+    pin (X) {
+      direction : output;
+      function : "A";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        cell_rise (scalar) {
+          values ("0.412");
+        }
+        cell_fall (delay_5x5) {
+          values ( \
+            "0.2000, 0.2035, 0.2070, 0.2105, 0.2140", \
+            "0.2900, 0.2935, 0.2970, 0.3005, 0.3040", \
+            "0.3800, 0.3835, 0.3870, 0.3905, 0.3940", \
+            "0.4700, 0.4735, 0.4770, 0.4805, 0.4840", \
+            "0.5600, 0.5635, 0.5670, 0.5705, 0.5740" \
+          );
+        }
+      }
+    }
+  }
+}
