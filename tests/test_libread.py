@@ -1,4 +1,3 @@
-"""tesmo.char.libread on small Liberty inputs and on the kit's own Liberty."""
 import os
 from pathlib import Path
 

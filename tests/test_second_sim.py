@@ -1,9 +1,3 @@
-"""Liberty figures that signoff does not simulate again, each against a hand
-calculation or a second simulation at one point: the footer's sleep figure, and a
-gated slice's sleep-view entries.
-
-The committed views in lib/ are read, so that what is shipped is what is checked.
-"""
 from pathlib import Path
 
 import pytest

@@ -1,5 +1,3 @@
-"""tesmo.char.sumcheck with the bench figures given, and one real run of the tile
-bench at slow against the schematic-level footer bench as a second simulation."""
 import re
 import shutil
 import tempfile

@@ -1,9 +1,4 @@
-"""tesmo char: Liberty per corner, active and sleep views, from the extracted netlists.
-
-    tesmo char [--corner typ,slow] [-j N] [--out build/lib] [CELL ...]
-
-Exit 0 when every view is written, 2 when a run fails or an input is missing.
-"""
+"""tesmo char: Liberty per corner, active and sleep views, from the extracted netlists."""
 from __future__ import annotations
 
 import argparse

@@ -1,11 +1,5 @@
 """A Liberty reader: the file as a tree of groups, and the figures read from it.
 
-Syntax read: groups ``name (args) { ... }``, simple attributes ``name : value ;``,
-complex attributes ``name (a, b, ...) ;``, quoted strings, backslash line
-continuations and ``/* */`` comments.  The semicolon that ends an attribute may be
-left out at the end of a line.  Anything else, an unclosed group or a file that is
-not one ``library`` group raises LibertyError with the file and line.
-
 Leakage is returned in pW, whatever the library's ``leakage_power_unit``.
 """
 from __future__ import annotations

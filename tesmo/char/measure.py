@@ -1,12 +1,8 @@
 """ngspice decks of the characteriser and the figures read from them.
 
-Every deck simulates the netlist that `signoff extract` wrote for the cell
-(build/extracted/<cell>.spice), with the cell's fixture from the sign-off
-configuration around it, on the kit's models at one corner.  One ngspice session
-per arc steps the whole grid with `alter`.  Power is always the sum over the
-sources of the power each one delivers; the cell's own VDD current is read through
-a 0 V source in its VDD pin, so that the fixture's footer drivers are not counted
-as the cell's.
+Power is the sum over the sources of the power each one delivers. A gated cell's
+own VDD current is read through a 0 V source in its VDD pin, so that the fixture's
+footer drivers are not counted as the cell's.
 """
 from __future__ import annotations
 

@@ -1,15 +1,5 @@
 """The per-mode Liberty sum check: one tile's cells summed in a mode's view against
-that tile's bench.
-
-A power tool sums the leakage of a tile's cells from the Liberty view of the mode
-the tile is in.  For every corner, footer count k, mode and input state A, the sum
-4 x leakage(tesmo_rbuf_4, A) + k x leakage(tesmo_foot1_hv, SLEEP) is read from the
-active view (SLEEP = 0) or the sleep view (SLEEP = 1) and compared with the power of
-the same tile in benches/tile_modes.sp, simulated on the extracted netlists.  A row
-holds when the sum is within 10% of the bench.
-
-    python3 -m tesmo.char.sumcheck     # exit 0 all hold, 1 a finding, 2 could not run
-"""
+that tile's bench (benches/tile_modes.sp, extracted)."""
 from __future__ import annotations
 
 import math

@@ -1,11 +1,7 @@
 """tesmo specify: the specify delays of each Verilog model, from the typical Liberty.
 
-    tesmo specify [--lib lib/tesmo_typ_1p20V_25C.lib] [--check] [CELL ...]
-
-Each delay is the table value at the kit's middle grid point.  The block between
-`specify` and `endspecify` of slices/<cell>/<cell>.v is rewritten; the rest of the
-model is left as written.  --check writes nothing and exits 1 when a model differs
-from what would be written.  Exit 2 when the Liberty or a model can't be read.
+Each delay is the table value at the kit's middle grid point; only the block
+between `specify` and `endspecify` is rewritten.
 """
 from __future__ import annotations
 
