@@ -80,6 +80,9 @@ def spiceinit_text(kit: str = KIT) -> str:
         f"* tesmo spiceinit for {kit}: absolute paths only",
         f"setcs sourcepath = ( $sourcepath {' '.join(str(p) for p in spice)} )",
         "option itl1=100 itl2=50 itl4=10",
+        # ngspice evaluates devices on two OpenMP threads unless told otherwise, whatever
+        # OMP_NUM_THREADS says; two such runs on two cores then spin on each other
+        "set num_threads=1",
     ]
     for name in OSDI:
         osdi = ng / "osdi" / name
