@@ -156,7 +156,8 @@ def _arc_lines(tables: ArcTables, related: str, sense: str) -> list[str]:
 
 def gated_cell(fig: CellFigures, mode: str) -> list[str]:
     c = fig.cell
-    # dont_use: a tesmo slice is placed by hand or by the tiler, never picked by synthesis
+    # dont_use: a slice is instantiated in a structural netlist or by the tiler,
+    # never picked by synthesis
     out = [f"cell ({c.name}) {{", f"  area : {fig.area:.10g};", "  dont_use : true;"]
     out += _indent(_leakage(fig.active if mode == "active" else fig.sleep), 1)
     out += ["  pg_pin (VDD) {", "    voltage_name : VDD;", "    pg_type : primary_power;", "  }",

@@ -38,8 +38,8 @@ delays at 50%, slews 20% to 80%, `slew_derate_from_library` 1), with a
 are 5 x 5 on five of the kit's seven index values: input slew 0.0186,
 0.0966, 0.3294, 0.6408 and 1.263 ns, load 0.001, 0.0936, 0.2592, 0.432 and
 0.72 pF. The kit's middle grid point (0.3294 ns, 0.2592 pF) is one of them.
-Every tesmo cell is `dont_use`, because slices are placed by hand or by the
-tiler.
+Every tesmo cell is `dont_use`, because slices are instantiated in
+structural netlists or by the tiler.
 
 **Gated slices.** VDD is the `primary_power` pg_pin, VGND the
 `primary_ground` and VSS the `pwell` body tie. A gated slice is
