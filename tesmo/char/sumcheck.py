@@ -11,6 +11,7 @@ from pathlib import Path
 
 from tesmo.spice import CORNERS, SpiceError, run
 
+from .liberty import library_name
 from .libread import Library, LibertyError, read
 
 REPO = Path(__file__).resolve().parent.parent.parent
@@ -35,10 +36,7 @@ class SumCheckError(RuntimeError):
 
 
 def view_path(lib_dir: str | Path, corner: str, mode: str) -> Path:
-    """build/lib/tesmo_typ_1p20V_25C.lib (active) or ..._sleep.lib (sleep)."""
-    c = CORNERS[corner]
-    stem = f"tesmo_{c.name}_{c.vdd:.2f}V_{c.temp:g}C".replace(".", "p")
-    return Path(lib_dir) / (stem + ("_sleep" if mode == "sleep" else "") + ".lib")
+    return Path(lib_dir) / f"{library_name(corner, mode)}.lib"
 
 
 def load_view(lib_dir: str | Path, corner: str, mode: str) -> Library:
