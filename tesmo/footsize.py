@@ -206,8 +206,7 @@ def bench_deck(flavour: str, corner: str) -> tuple[str, dict[str, str]]:
         f"{cell}.spice": cdl_to_spice((REPO / "slices" / cell / f"{cell}.cdl").read_text()),
     }
     head = [f"* tesmo: benches/foot_{flavour}.sp at schematic level, {corner} corner",
-            f".lib cornerMOSlv.lib {c.section}", f".lib cornerMOShv.lib {c.section}",
-            f".temp {c.temp:g}", f".param vdd={c.vdd:g}"]
+            c.header().rstrip()]
     head += [f".include {name}" for name in files] + [f".include {KIT_BUF}"]
     return "\n".join(head) + "\n" + (BENCH.parent / f"foot_{flavour}.sp").read_text(), files
 

@@ -11,12 +11,13 @@ from pathlib import Path
 
 from tesmo.spice import CORNERS, SpiceError, run
 
+from .cells import CellError
 from .liberty import library_name
+from .measure import EXTRACTED, netlist
 from .libread import Library, LibertyError, read
 
 REPO = Path(__file__).resolve().parent.parent.parent
 BENCH = REPO / "benches" / "tile_modes.sp"
-EXTRACTED = REPO / "build" / "extracted"
 BUILD = REPO / "build" / "sumcheck"
 LIB_DIR = REPO / "build" / "lib"
 PENDING = REPO / "signoff" / "pending"
@@ -202,12 +203,11 @@ def deck(corner: str) -> str:
 def run_bench(corner: str, run_dir: str | Path, extracted: str | Path | None = None
               ) -> dict[str, float]:
     """benches/tile_modes.sp at one corner on the extracted netlists, in run_dir."""
-    extracted = Path(EXTRACTED if extracted is None else extracted)
-    sources = [extracted / f"{name}.spice" for name in (GATED, FOOTER)]
-    for path in sources:
-        if not path.is_file():
-            raise SumCheckError(f"no extracted netlist {path}: run "
-                                f"`signoff extract signoff/tesmo.toml`")
+    try:
+        sources = [netlist(name, EXTRACTED if extracted is None else extracted)
+                   for name in (GATED, FOOTER)]
+    except CellError as err:
+        raise SumCheckError(str(err)) from None
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     for path in sources:
