@@ -1,5 +1,5 @@
 * tesmo_fabric with one tile awake and the others asleep
-* written by python3 -m tesmo.fabric --bench benches/fabric_tiles.sp; do not edit
+* written by python3 -m tesmo.layout.fabric --bench benches/fabric_tiles.sp; do not edit
 
 .param tr={96.6p/0.6}
 .csparam vdd={vdd}

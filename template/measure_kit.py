@@ -1,13 +1,9 @@
 #!/usr/bin/env python3
 """Measure the IHP SG13G2 standard cells for tesmo's row template.
 
-Reads the kit's standard-cell GDS and LEFs, the ORFS platform's
-make_tracks.tcl and the KLayout DRC value table, measures every core row
-cell (LEF CLASS CORE on SITE CoreSite), and writes template/kit_measured.yaml.
-Each value names the cell(s) it was measured on; where the cells disagree,
-every value is listed with its cells.
-
-    python3 template/measure_kit.py [--out template/kit_measured.yaml]
+Every core row cell (LEF CLASS CORE on SITE CoreSite) is measured. Each value
+names the cell(s) it was measured on; where the cells disagree, every value is
+listed with its cells.
 
 Layers (the kit's GDS numbers): Activ 1/0, GatPoly 5/0, Cont 6/0, Metal1 8/0,
 Metal1 pin 8/2, Metal2 10/0, pSD 14/0, NWell 31/0, nBuLay 32/0,
@@ -25,7 +21,10 @@ from pathlib import Path
 import klayout.db as db
 import yaml
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from tesmo import paths  # noqa: E402
+from tesmo.layout import lef  # noqa: E402
+
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 KIT = "ihp-sg13g2"
 HERE = Path(__file__).resolve().parent
@@ -71,59 +70,66 @@ class MeasureError(Exception):
     """The kit can't be measured."""
 
 
+def pdk_root() -> Path:
+    try:
+        return paths.kit_root().parent
+    except paths.CheckoutError as err:
+        raise MeasureError(str(err)) from None
+
+
 def path_of(key: str) -> Path:
-    text = SOURCES[key].replace("$PDK_ROOT", str(PDK_ROOT)).replace("$FLOW_HOME", str(FLOW_HOME))
+    text = SOURCES[key].replace("$PDK_ROOT", str(pdk_root())).replace("$FLOW_HOME", str(FLOW_HOME))
     p = Path(text)
     if not p.is_file():
-        raise MeasureError(f"{SOURCES[key]} not found at {p} (PDK_ROOT={PDK_ROOT}, FLOW_HOME={FLOW_HOME})")
+        raise MeasureError(f"{SOURCES[key]} not found at {p} (PDK_ROOT={pdk_root()}, FLOW_HOME={FLOW_HOME})")
     return p
 
 
-# ---------------------------------------------------------------- LEF, tracks, rules
+# lef, tracks, rules
+def _read_lef(path: Path) -> lef.Library:
+    try:
+        return lef.read(path)
+    except lef.LefError as err:
+        raise MeasureError(str(err)) from None
+
+
 def read_site(lefs: list[Path]) -> dict:
     """SITE CoreSite from the first LEF that defines it (the tech LEF is read first)."""
-    for lef in lefs:
-        m = re.search(r"^SITE\s+CoreSite\b(.*?)^END\s+CoreSite", lef.read_text(), re.M | re.S)
-        if m:
-            size = re.search(r"SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", m.group(1))
-            cls = re.search(r"CLASS\s+(\w+)", m.group(1))
-            sym = re.search(r"SYMMETRY\s+([^;]+);", m.group(1))
-            return {"width": float(size.group(1)), "height": float(size.group(2)),
-                    "class": cls.group(1) if cls else None,
-                    "symmetry": sym.group(1).strip() if sym else None,
-                    "from": f"{lef.name} SITE CoreSite"}
+    for path in lefs:
+        statements = _read_lef(path).blocks.get(("SITE", "CoreSite"))
+        if statements is None:
+            continue
+        first = {words[0]: words[1:] for words in reversed(statements)}
+        size = first.get("SIZE")
+        if not size or len(size) != 3 or size[1] != "BY":
+            raise MeasureError(f"{path}: SITE CoreSite has no SIZE")
+        return {"width": float(size[0]), "height": float(size[2]),
+                "class": first["CLASS"][0] if first.get("CLASS") else None,
+                "symmetry": " ".join(first["SYMMETRY"]) if first.get("SYMMETRY") else None,
+                "from": f"{path.name} SITE CoreSite"}
     raise MeasureError(f"no SITE CoreSite in {', '.join(str(p) for p in lefs)}")
 
 
 def read_lef_layers(tech_lef: Path, names=("Metal1", "Metal2")) -> dict:
-    text = tech_lef.read_text()
+    library = _read_lef(tech_lef)
     out = {}
     for name in names:
-        m = re.search(rf"^LAYER\s+{name}\b(.*?)^END\s+{name}", text, re.M | re.S)
-        if not m:
+        layer = library.layer(name)
+        if layer is None:
             raise MeasureError(f"{tech_lef}: no LAYER {name}")
-        body = m.group(1)
-        out[name] = {
-            "direction": re.search(r"DIRECTION\s+(\w+)", body).group(1),
-            "pitch": float(re.search(r"PITCH\s+([\d.]+)", body).group(1)),
-            "width": float(re.search(r"\bWIDTH\s+([\d.]+)\s*;", body).group(1)),
-        }
+        try:
+            out[name] = {"direction": layer["DIRECTION"][0], "pitch": float(layer["PITCH"][0]),
+                         "width": float(layer["WIDTH"][0])}
+        except (KeyError, IndexError, ValueError):
+            raise MeasureError(f"{tech_lef}: LAYER {name} lacks DIRECTION, PITCH or WIDTH") from None
     return out
 
 
 def read_macros(cell_lef: Path) -> dict:
     """MACRO name -> {class, site, size}."""
-    macros = {}
-    for m in re.finditer(r"^MACRO\s+(\S+)(.*?)^END\s+\1\s*$", cell_lef.read_text(), re.M | re.S):
-        body = m.group(2)
-        cls = re.search(r"^\s*CLASS\s+([^;]+);", body, re.M)
-        site = re.search(r"^\s*SITE\s+(\S+)\s*;", body, re.M)
-        size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", body, re.M)
-        macros[m.group(1)] = {
-            "class": cls.group(1).strip() if cls else None,
-            "site": site.group(1) if site else None,
-            "size": (float(size.group(1)), float(size.group(2))) if size else None,
-        }
+    macros = {name: {"class": m.cls, "site": m.site,
+                     "size": (m.size[0] / 1000, m.size[1] / 1000) if m.size else None}
+              for name, m in _read_lef(cell_lef).macros.items()}
     if not macros:
         raise MeasureError(f"{cell_lef}: no MACRO")
     return macros
@@ -159,7 +165,7 @@ def read_rules(table: Path) -> dict:
 
 def read_revision() -> dict:
     """The standard-cell library's revision and date from its release notes (None if absent)."""
-    p = Path(NOTES.replace("$PDK_ROOT", str(PDK_ROOT)))
+    p = Path(NOTES.replace("$PDK_ROOT", str(pdk_root())))
     text = p.read_text(errors="replace") if p.is_file() else ""
     rev = re.search(r"^Revision\s*:\s*(\S+)", text, re.M)
     date = re.search(r"^Date\s*:\s*(.+?)\s*$", text, re.M)
@@ -167,7 +173,7 @@ def read_revision() -> dict:
             "from": "sg13g2_stdcell ReleaseNotes.txt"}
 
 
-# ---------------------------------------------------------------- geometry
+# geometry
 class Cell:
     """One kit cell's shapes, flattened; lengths in dbu."""
 
@@ -220,7 +226,7 @@ class Cell:
         return min(box.left, self.w - box.right)
 
 
-# ---------------------------------------------------------------- per-cell measures
+# per-cell measures
 def measure_cell(c: Cell) -> dict:
     um = c.um
     m: dict = {"width": um(c.w), "height": um(c.h)}
@@ -326,7 +332,7 @@ def measure_cell(c: Cell) -> dict:
     return m
 
 
-# ---------------------------------------------------------------- summaries
+# summaries
 def _key(v):
     return json.dumps(v)
 
@@ -532,7 +538,7 @@ def main(argv: list[str] | None = None) -> int:
         text = render(measure())
     except MeasureError as err:
         print(f"measure_kit: {err}", file=sys.stderr)
-        return 1
+        return 2
     Path(args.out).write_text(text)
     print(f"measure_kit: wrote {args.out}")
     return 0

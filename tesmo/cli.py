@@ -4,6 +4,8 @@ from __future__ import annotations
 
 import sys
 
+from . import paths
+
 USAGE = """usage: tesmo COMMAND [ARGS]
 
 commands:
@@ -24,8 +26,13 @@ def main(argv: list[str] | None = None) -> int:
         print(USAGE)
         return 0 if argv else 2
     cmd, rest = argv[0], argv[1:]
+    try:
+        paths.require_checkout()
+    except paths.CheckoutError as err:
+        print(f"tesmo: {err}", file=sys.stderr)
+        return 2
     if cmd == "build":
-        from . import build
+        from .layout import build
         return build.main(rest)
     if cmd == "char":
         from .char import characterise
@@ -37,16 +44,16 @@ def main(argv: list[str] | None = None) -> int:
         from .char import verilog
         return verilog.main(rest)
     if cmd == "routed":
-        from . import routed
+        from .qa import routed
         return routed.main(rest)
     if cmd == "isolation":
-        from . import isolation
+        from .qa import isolation
         return isolation.main(rest)
     if cmd == "pitch":
-        from . import pitch
+        from .qa import pitch
         return pitch.main(rest)
     if cmd == "ioff":
-        from . import ioff
+        from .study import ioff
         return ioff.main(rest)
     print(f"tesmo: unknown command {cmd!r}\n{USAGE}", file=sys.stderr)
     return 2

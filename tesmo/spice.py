@@ -17,6 +17,8 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from tesmo import paths
+
 KIT = "ihp-sg13g2"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 # Hang guard only: a run that reaches it FAILS.  The limits that bound a run
@@ -61,10 +63,10 @@ _FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
 
 def kit_dir(kit: str = KIT) -> Path:
     """$PDK_ROOT/<kit>; SpiceError if PDK_ROOT is unset or the kit is not there."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SpiceError("PDK_ROOT is not set")
-    path = Path(root) / kit
+    try:
+        path = paths.kit_root(kit)
+    except paths.CheckoutError as err:
+        raise SpiceError(str(err)) from None
     if not (path / "libs.tech" / "ngspice" / "models").is_dir():
         raise SpiceError(f"no ngspice models for kit {kit!r} under {path}")
     return path

@@ -11,9 +11,10 @@ from pathlib import Path
 
 import yaml
 
+from . import paths
+
 KIT = "ihp-sg13g2"
-ROOT = Path(__file__).resolve().parent.parent
-DEFAULT = ROOT / "template" / "sg13g2.yaml"
+DEFAULT = paths.TEMPLATE
 GRID = 0.005  # the kit's manufacturing grid (sg13g2_tech_default.json, "grid")
 
 

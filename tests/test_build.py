@@ -5,7 +5,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from tesmo import build, template
+from tesmo import template
+from tesmo.layout import build
 
 ROOT = Path(__file__).resolve().parent.parent
 

@@ -8,7 +8,8 @@ import klayout.db as db
 import pytest
 import yaml
 
-from tesmo import fabric, template as tpl
+from tesmo import template as tpl
+from tesmo.layout import fabric
 
 TEMPLATE = tpl.DEFAULT
 

@@ -1,7 +1,7 @@
 """The hv footer bench against a hand calculation and a second simulation, one point
 each: the figures that signoff takes from the bench as printed.
 
-One run of benches/foot_hv.sp at slow, schematic level (tesmo.footsize.run_bench: the
+One run of benches/foot_hv.sp at slow, schematic level (tesmo.study.footsize.run_bench: the
 tile's footer of k tesmo_foot1_hv slices, k = tile_footer_slices in the template), and
 beside it:
   - the Ioff(L) bench (benches/ioff_l.sp) at the footer's L, slow: Ron and Ioff per um
@@ -17,7 +17,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from tesmo import footsize, ioff, template
+from tesmo import paths, template
+from tesmo.study import footsize, ioff
 from tesmo.spice import CORNERS
 
 CORNER = "slow"   # the budget's corner, where the bounce and the worst ratio are
@@ -40,7 +41,7 @@ def runs(tmp_path_factory):
 
 def irated():
     """The rated current the bench forces in (its .param irated, mA)."""
-    text = (footsize.REPO / "benches" / "foot_hv.sp").read_text()
+    text = (paths.BENCHES / "foot_hv.sp").read_text()
     for line in text.splitlines():
         if line.startswith(".param irated="):
             return float(line.split("=")[1].split()[0].rstrip("m")) * 1e-3

@@ -1,12 +1,13 @@
-"""tesmo.footsize: the slice-count chooser, the row checks, the CDL rewrite, the decks,
+"""tesmo.study.footsize: the slice-count chooser, the row checks, the CDL rewrite, the decks,
 and that the sized footer is the drawn one.  The runs against a hand calculation and a
 second simulation are in tests/test_footer_hand.py."""
 import re
 
 import pytest
 
-from tesmo import footsize, template
-from tesmo.footsize import Row, SizeError
+from tesmo import paths, template
+from tesmo.study import footsize
+from tesmo.study.footsize import Row, SizeError
 from tesmo.spice import SpiceError
 
 LIMIT = 0.054  # 5% of 1.08 V
@@ -149,14 +150,14 @@ def test_bad_figure_fails(tmp_path, monkeypatch, line, bad, error):
 def test_flavour_is_the_drawn_footer(flavour):
     """The sizing sweeps the slice that is drawn: its finger, its L, its finger count,
     the schematic's W, and a width of at most MAX_SITES sites."""
-    from tesmo import build
+    from tesmo.layout import build
     f = footsize.FLAVOURS[flavour]
     cell = f"tesmo_foot1_{flavour}"
-    mod = build.load_layout(footsize.REPO / "slices" / cell / "layout.py")
+    mod = build.load_layout(paths.SLICES / cell / "layout.py")
     assert round(mod.ROW.y[1] - mod.ROW.y[0], 3) == f.finger_w
     assert mod.ROW.fingers == f.ng
     assert mod.ROW.length == f.l_um
-    cdl = (footsize.REPO / "slices" / cell / f"{cell}.cdl").read_text()
+    cdl = (paths.SLICES / cell / f"{cell}.cdl").read_text()
     w, l, ng = re.search(r"^MF VGND G VSS VSS \S+ w=([\d.]+)u l=([\d.]+)u ng=(\d+)", cdl, re.M).groups()
     assert (float(w), float(l), int(ng)) == (round(f.ng * f.finger_w, 4), f.l_um, f.ng)
     t = template.load()
@@ -175,7 +176,7 @@ def test_benches_hold_k_slices(flavour):
     t = template.load()
     k = t.cell("tesmo_foot1_hv")["tile_footer_slices"]
     assert t.cell(f"tesmo_foot1_{flavour}")["tile_footer_slices"] == k
-    deck = (footsize.REPO / "benches" / f"foot_{flavour}.sp").read_text()
+    deck = (paths.BENCHES / f"foot_{flavour}.sp").read_text()
     for part in ("a", "s", "c", "d0_", "d1_"):
         got = re.findall(rf"^xf{part}\d+ \S+ \S+ \S+ 0 tesmo_foot1_{flavour}$", deck, re.M)
         assert len(got) == k, f"part {part}: {len(got)} slices"

@@ -1,8 +1,8 @@
-"""tesmo.ioff: the L chooser, the bench, and the DR7 second-simulation check."""
+"""tesmo.study.ioff: the L chooser, the bench, and the DR7 second-simulation check."""
 import pytest
 
-from tesmo import ioff
-from tesmo.ioff import Row
+from tesmo.study import ioff
+from tesmo.study.ioff import Row
 
 
 def rows(*spec):

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from tesmo import isolation
+from tesmo.qa import isolation
 
 REPO = Path(__file__).resolve().parent.parent
 SOURCE = REPO / "block" / "tesmo_block.v"

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 import yaml
 
-from tesmo import pitch
+from tesmo.qa import pitch
 
 REPO = Path(__file__).resolve().parent.parent
 LEF = REPO / "lef"

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from tesmo import routed
+from tesmo.qa import routed
 
 REPO = Path(__file__).resolve().parent.parent
 CASES = REPO / "tests" / "cases" / "block"

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from tesmo import footsize, ioff
+from tesmo.study import footsize, ioff
 from tesmo.char.libread import read
 from tesmo.spice import CORNERS, cdl_to_spice, run
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from tesmo import footsize
+from tesmo.study import footsize
 from tesmo.char import libread, sumcheck
 from tesmo.char.sumcheck import KS, MODES, STATES, Row, SumCheckError
 from tesmo.spice import CORNERS, SpiceError

@@ -2,7 +2,7 @@
 import pytest
 
 from tesmo import template
-from tesmo.magic.writer import Tcl, WriterError
+from tesmo.layout.magic.writer import Tcl, WriterError
 
 
 @pytest.fixture(scope="module")

@@ -14,7 +14,7 @@ narrow devices leave a tall gap between the rows, where the nets cross:
 poly carries S and SN under the QN and S straps, and across the split
 columns GN runs in poly and G in Metal1 over it.
 """
-from tesmo.magic.writer import CUT, Tcl
+from tesmo.layout.magic.writer import CUT, Tcl
 
 CELL = "tesmo_cfglat_1"
 

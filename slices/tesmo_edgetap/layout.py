@@ -6,7 +6,7 @@ this cell, on either side; the cell is the same in every flip.
 """
 import math
 
-from tesmo.magic.writer import CUT, Tcl
+from tesmo.layout.magic.writer import CUT, Tcl
 from tesmo.template import GRID
 
 CELL = "tesmo_edgetap"

@@ -38,7 +38,7 @@ Footer columns f0, f2, .. f14 are sources (VSS, Metal1 down to the rail), f1, f3
 drains (VGND, Via1 up to the Metal2 track). Gates gF0..gF14 meet in a poly strap above
 the Activ, contacted at its left end; G runs in Metal1 from the driver's drains to it.
 """
-from tesmo.magic.footer import FooterRow, draw as draw_footer
+from tesmo.layout.magic.footer import FooterRow, draw as draw_footer
 
 CELL = "tesmo_foot1_hv"
 

@@ -12,7 +12,7 @@ Sources s0 b0 b2 b4, drains d0 (n1) and b1 b3 (X). The gap between the NMOS
 and PMOS rows holds the poly straps (A to gA0, n1 to gB0..gB3) and the Metal1
 joins (A pad, n1 pad, X bar).
 """
-from tesmo.magic.writer import Tcl
+from tesmo.layout.magic.writer import Tcl
 
 CELL = "tesmo_rbuf_4"
 

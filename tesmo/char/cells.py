@@ -12,8 +12,11 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-REPO = Path(__file__).resolve().parent.parent.parent
-CONFIG = REPO / "signoff" / "tesmo.toml"
+from tesmo import paths
+from tesmo.layout import lef
+
+REPO = paths.ROOT
+CONFIG = paths.CONFIG
 
 SLEWS_NS = (0.0186, 0.0966, 0.3294, 0.6408, 1.263)   # 20-80% input transition
 LOADS_PF = (0.001, 0.0936, 0.2592, 0.432, 0.72)
@@ -127,13 +130,9 @@ def ports(netlist: Path, name: str) -> list[str]:
     raise CellError(f"{netlist}: no .subckt {name}")
 
 
-def area_um2(lef: Path) -> float:
+def area_um2(path: Path) -> float:
     """SIZE w BY h of the built LEF."""
     try:
-        text = Path(lef).read_text()
-    except OSError as err:
-        raise CellError(f"{lef}: {err}") from None
-    m = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", text, re.MULTILINE)
-    if not m:
-        raise CellError(f"{lef}: no SIZE line")
-    return round(float(m.group(1)) * float(m.group(2)), 6)
+        return lef.area_um2(path)
+    except lef.LefError as err:
+        raise CellError(str(err)) from None

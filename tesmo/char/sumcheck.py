@@ -9,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from tesmo import paths
 from tesmo.spice import CORNERS, SpiceError, run
 
 from .cells import CellError
@@ -16,11 +17,10 @@ from .liberty import library_name
 from .measure import EXTRACTED, netlist
 from .libread import Library, LibertyError, read
 
-REPO = Path(__file__).resolve().parent.parent.parent
-BENCH = REPO / "benches" / "tile_modes.sp"
-BUILD = REPO / "build" / "sumcheck"
-LIB_DIR = REPO / "build" / "lib"
-PENDING = REPO / "signoff" / "pending"
+BENCH = paths.BENCHES / "tile_modes.sp"
+BUILD = paths.BUILD / "sumcheck"
+LIB_DIR = paths.BUILD / "lib"
+PENDING = paths.PENDING
 
 GATED = "tesmo_rbuf_4"
 FOOTER = "tesmo_foot1_hv"

@@ -10,11 +10,13 @@ import re
 import sys
 from pathlib import Path
 
-from .cells import CELLS, LOADS_PF, MIDDLE, REPO, SLEWS_NS
+from tesmo import paths
+
+from .cells import CELLS, LOADS_PF, MIDDLE, SLEWS_NS
 from .libread import LibertyError, read
 
-LIB = REPO / "lib" / "tesmo_typ_1p20V_25C.lib"
-SLICES = REPO / "slices"
+LIB = paths.LIB / "tesmo_typ_1p20V_25C.lib"
+SLICES = paths.SLICES
 _BLOCK = re.compile(r"^([ \t]*)specify\b.*?^[ \t]*endspecify\b", re.MULTILINE | re.DOTALL)
 
 
@@ -83,7 +85,7 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
     names = args.cells or [n for n, c in CELLS.items() if c.arcs]
     lib_path = Path(args.lib)
-    source = lib_path.relative_to(REPO) if lib_path.is_relative_to(REPO) else lib_path
+    source = lib_path.relative_to(paths.ROOT) if lib_path.is_relative_to(paths.ROOT) else lib_path
     differ = []
     try:
         lib = read(lib_path)

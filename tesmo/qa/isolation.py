@@ -2,15 +2,15 @@
 netlist of the block, with the kit's cell models and tesmo's slice models."""
 from __future__ import annotations
 
-import os
 import shutil
 import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
-REPO = Path(__file__).resolve().parent.parent
-TESTBENCH = REPO / "block" / "tb_isolation.v"
+from tesmo import paths
+
+TESTBENCH = paths.BLOCK / "tb_isolation.v"
 TIMEOUT_S = 120       # the testbench runs 220 ns of simulated time in well under a second
 
 
@@ -19,18 +19,17 @@ class IsolationError(RuntimeError):
 
 
 def kit_models() -> list[Path]:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise IsolationError("PDK_ROOT is not set: the kit's cell models are read from "
-                             "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog")
-    path = Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog" / "sg13g2_stdcell.v"
+    try:
+        path = paths.kit_root() / "libs.ref" / "sg13g2_stdcell" / "verilog" / "sg13g2_stdcell.v"
+    except paths.CheckoutError as err:
+        raise IsolationError(str(err)) from None
     if not path.is_file():
         raise IsolationError(f"no kit cell models {path}")
     return [path]
 
 
 def slice_models() -> list[Path]:
-    models = sorted((REPO / "slices").glob("*/*.v"))
+    models = sorted(paths.SLICES.glob("*/*.v"))
     if not models:
         raise IsolationError("no slice models under slices/")
     return models

@@ -4,141 +4,50 @@ as all the metal of its net, split into rectangles by its own rule."""
 from __future__ import annotations
 
 import argparse
-import math
 import sys
 import traceback
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
-from . import template as tpl
+from tesmo import paths, template as tpl
+from tesmo.layout import lef
 
-REPO = Path(__file__).resolve().parent.parent
-LEF_DIR = REPO / "build" / "lef"
+LEF_DIR = paths.BUILD_LEF
 RAILS = ("VDD", "VSS")
-HEADER = ("VERSION", "NOWIREEXTENSIONATPIN", "DIVIDERCHAR", "BUSBITCHARS")
-MACRO_IGNORED = ("CLASS", "FOREIGN", "SYMMETRY", "SITE")
-PIN_IGNORED = ("DIRECTION", "USE", "SHAPE")
 
-Rect = tuple[int, int, int, int]   # nm: x0, y0, x1, y1
+Rect = lef.Rect
+Macro = lef.Macro
 
 
 class PitchError(Exception):
     """A check that cannot run: a missing or garbled LEF or template, an unknown cell."""
 
 
-@dataclass
-class Macro:
-    name: str
-    size: tuple[int, int] | None = None
-    pins: dict[str, dict[str, list[Rect]]] = field(default_factory=dict)   # pin -> layer -> rects
-
-
 def nm(word, where: str) -> int:
-    """A length in um as whole nm; a value finer than 1 nm is refused."""
     try:
-        value = float(word)
-    except (TypeError, ValueError):
-        raise PitchError(f"{where}: {word!r} is not a number") from None
-    if not math.isfinite(value) or abs(value * 1000 - round(value * 1000)) > 1e-6:
-        raise PitchError(f"{where}: {word} um is not a whole number of nm")
-    return round(value * 1000)
+        return lef.nm(word, where)
+    except lef.LefError as err:
+        raise PitchError(str(err)) from None
 
 
 def read_lef(path: Path, cell: str) -> Macro:
-    """The one MACRO of a LEF as Magic writes it; any statement not understood fails."""
+    """The one MACRO of a slice's LEF, in its own coordinates (ORIGIN 0 0)."""
     try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as err:
-        raise PitchError(f"{path}: can't read: {err}") from None
-    macro = None
-    state = "top"
-    pin = layer = None
-    for number, line in enumerate(text.splitlines(), 1):
-        where = f"{path}:{number}"
-        words = line.split("#")[0].split()
-        if not words:
-            continue
-        if state == "done":
-            raise PitchError(f"{where}: a line after END LIBRARY: {line.strip()!r}")
-        key = words[0]
-        ended = words[-1] == ";"
-        args = words[1:-1] if ended else words[1:]
-
-        if state == "top":
-            if key in HEADER and ended:
-                continue
-            if key == "MACRO" and not ended and len(args) == 1:
-                if macro is not None:
-                    raise PitchError(f"{where}: a second MACRO; a slice's LEF holds one")
-                macro = Macro(args[0])
-                state = "macro"
-                continue
-            if key == "END" and args == ["LIBRARY"]:
-                state = "done"
-                continue
-
-        elif state == "macro":
-            if key == "SIZE" and ended and len(args) == 3 and args[1] == "BY":
-                macro.size = (nm(args[0], where), nm(args[2], where))
-                continue
-            if key == "ORIGIN" and ended and len(args) == 2:
-                if nm(args[0], where) or nm(args[1], where):
-                    raise PitchError(f"{where}: ORIGIN {args[0]} {args[1]}: the template's "
-                                     "rectangles are in the slice's own coordinates (ORIGIN 0 0)")
-                continue
-            if key in MACRO_IGNORED and ended:
-                continue
-            if key == "PIN" and not ended and len(args) == 1:
-                pin = args[0]
-                if pin in macro.pins:
-                    raise PitchError(f"{where}: pin {pin} twice")
-                macro.pins[pin] = {}
-                state = "pin"
-                continue
-            if key == "OBS" and not ended and not args:
-                state, layer = "obs", None
-                continue
-            if key == "END" and not ended and args == [macro.name]:
-                state = "top"
-                continue
-
-        elif state == "pin":
-            if (key in PIN_IGNORED or key.startswith("ANTENNA")) and ended:
-                continue
-            if key == "PORT" and not ended and not args:
-                state, layer = "port", None
-                continue
-            if key == "END" and not ended and args == [pin]:
-                state = "macro"
-                continue
-
-        elif state in ("port", "obs"):
-            if key == "LAYER" and ended and len(args) == 1:
-                layer = args[0]
-                continue
-            if key == "RECT" and ended and len(args) == 4 and layer is not None:
-                rect = tuple(nm(a, where) for a in args)
-                if rect[0] >= rect[2] or rect[1] >= rect[3]:
-                    raise PitchError(f"{where}: RECT of no area: {line.strip()!r}")
-                if state == "port":
-                    macro.pins[pin].setdefault(layer, []).append(rect)
-                continue
-            if key == "CLASS" and ended and state == "port":
-                continue
-            if key == "END" and not ended and not args:
-                state = "pin" if state == "port" else "macro"
-                continue
-
-        raise PitchError(f"{where}: not understood: {line.strip()!r}")
-
-    if state != "done":
-        raise PitchError(f"{path}: ends before END LIBRARY")
-    if macro is None:
+        library = lef.read(path)
+    except lef.LefError as err:
+        raise PitchError(str(err)) from None
+    if not library.macros:
         raise PitchError(f"{path}: no MACRO")
+    if len(library.macros) > 1:
+        raise PitchError(f"{path}: {len(library.macros)} MACROs; a slice's LEF holds one")
+    macro = next(iter(library.macros.values()))
     if macro.name != cell:
         raise PitchError(f"{path}: MACRO {macro.name}, not {cell}")
     if macro.size is None:
         raise PitchError(f"{path}: no SIZE")
+    if macro.origin != (0, 0):
+        raise PitchError(f"{path}: ORIGIN {macro.origin[0] / 1000:g} {macro.origin[1] / 1000:g}: the "
+                         "template's rectangles are in the slice's own coordinates (ORIGIN 0 0)")
     return macro
 
 

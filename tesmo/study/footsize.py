@@ -19,7 +19,7 @@ beside it, since every added slice adds off current.
 Choice rule: the least swept k whose bounce meets the budget at slow; if none, the
 largest swept k, reported as a miss.
 
-    python3 -m tesmo.footsize            # exit 0 budget met, 1 a miss, 2 could not run
+    python3 -m tesmo.study.footsize            # exit 0 budget met, 1 a miss, 2 could not run
 """
 from __future__ import annotations
 
@@ -30,12 +30,12 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from tesmo import paths
 from tesmo.spice import CORNERS, SpiceError, cdl_to_spice, run
 
-REPO = Path(__file__).resolve().parent.parent
-BENCH = REPO / "benches" / "foot_size.sp"
-RBUF_CDL = REPO / "slices" / "tesmo_rbuf_4" / "tesmo_rbuf_4.cdl"
-BUILD = REPO / "build" / "footsize"
+BENCH = paths.BENCHES / "foot_size.sp"
+RBUF_CDL = paths.SLICES / "tesmo_rbuf_4" / "tesmo_rbuf_4.cdl"
+BUILD = paths.BUILD / "footsize"
 
 BUDGET = 0.05          # of VDD, at the slow corner
 RATIO = 0.1            # sleep ratio limit, every tile, every corner
@@ -46,7 +46,7 @@ MAX_SITES = 40         # one footer slice: a sane row cell
 @dataclass(frozen=True)
 class Flavour:
     device: str        # the footer's kit device
-    l_um: float        # its L: the Ioff(L) study's choice (tesmo.ioff)
+    l_um: float        # its L: the Ioff(L) study's choice (tesmo.study.ioff)
     finger_w: float    # um, one finger as drawn (slices/tesmo_foot1_<f>/layout.py, FOOT_Y)
     ng: int            # fingers of one slice, what MAX_SITES sites hold (layout.py, FOOT_NG)
     ks: tuple          # slice counts swept
@@ -203,7 +203,7 @@ def bench_deck(flavour: str, corner: str) -> tuple[str, dict[str, str]]:
     cell = f"tesmo_foot1_{flavour}"
     files = {
         "tesmo_rbuf_4.spice": cdl_to_spice(RBUF_CDL.read_text()),
-        f"{cell}.spice": cdl_to_spice((REPO / "slices" / cell / f"{cell}.cdl").read_text()),
+        f"{cell}.spice": cdl_to_spice((paths.SLICES / cell / f"{cell}.cdl").read_text()),
     }
     head = [f"* tesmo: benches/foot_{flavour}.sp at schematic level, {corner} corner",
             c.header().rstrip()]
@@ -252,7 +252,7 @@ def table(results: dict[str, list[Row]], twins: dict[str, Twin] | None = None) -
 def main(argv=None) -> int:
     import argparse
 
-    ap = argparse.ArgumentParser(prog="python3 -m tesmo.footsize")
+    ap = argparse.ArgumentParser(prog="python3 -m tesmo.study.footsize")
     ap.add_argument("--flavour", choices=sorted(FLAVOURS), default="hv")
     ap.add_argument("--slew-ps", type=float, default=SLEW_PS)
     ap.add_argument("--ks", help="slice counts to sweep, with commas (default: the flavour's)")
@@ -308,7 +308,7 @@ def main(argv=None) -> int:
     print(text, end="")
     BUILD.mkdir(parents=True, exist_ok=True)
     (BUILD / f"foot_size_{tag}.md").write_text(
-        f"# Footer sizing ({a.flavour}), python3 -m tesmo.footsize --flavour {a.flavour}"
+        f"# Footer sizing ({a.flavour}), python3 -m tesmo.study.footsize --flavour {a.flavour}"
         f" --slew-ps {a.slew_ps:g}" + (f" --ks {a.ks}" if a.ks else "") + "\n\n" + text)
     return 0 if met else 1
 

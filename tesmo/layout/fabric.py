@@ -17,7 +17,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import template as tpl
+from tesmo import template as tpl
 
 ROWS = 4
 TILES = 4
@@ -214,7 +214,7 @@ def bench_deck(t: tpl.Template) -> str:
     follow its A0 while its neighbours sleep."""
     ports = fabric_ports(t)
     lines = ["* tesmo_fabric with one tile awake and the others asleep",
-             "* written by python3 -m tesmo.fabric --bench benches/fabric_tiles.sp; do not edit",
+             "* written by python3 -m tesmo.layout.fabric --bench benches/fabric_tiles.sp; do not edit",
              "",
              ".param tr={96.6p/0.6}",
              ".csparam vdd={vdd}",
@@ -255,7 +255,7 @@ def bench_deck(t: tpl.Template) -> str:
 def main(argv=None) -> int:
     import argparse
 
-    ap = argparse.ArgumentParser(prog="python3 -m tesmo.fabric")
+    ap = argparse.ArgumentParser(prog="python3 -m tesmo.layout.fabric")
     ap.add_argument("--gds", default="build/gds", help="the slices' GDS")
     ap.add_argument("--out", default="build/fabric.gds")
     ap.add_argument("--template", default=None)

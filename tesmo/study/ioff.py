@@ -8,7 +8,7 @@ of a footer sized to 1 kohm.  The rule is applied at each corner; where typ and
 slow choose different L, slow decides (DECIDES): the bounce budget and the
 worst ratio are at slow (Plain footers, Footer size).
 
-    python3 -m tesmo.ioff      # exit 0 ok, 2 could not run
+    python3 -m tesmo.study.ioff      # exit 0 ok, 2 could not run
 """
 from __future__ import annotations
 
@@ -17,11 +17,11 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from tesmo import paths
 from tesmo.spice import CORNERS, SpiceError, run
 
-REPO = Path(__file__).resolve().parent.parent
-BENCH = REPO / "benches" / "ioff_l.sp"
-BUILD = REPO / "build" / "ioff"
+BENCH = paths.BENCHES / "ioff_l.sp"
+BUILD = paths.BUILD / "ioff"
 LV_L = (0.13, 0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0)  # um, sg13_lv_nmos
 HV_L = (0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.8, 1.0)  # um, sg13_hv_nmos
 DECIDES = "slow"  # the corner whose choice stands where typ and slow disagree

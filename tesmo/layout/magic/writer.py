@@ -13,7 +13,7 @@ NBL.e then fails every NMOS (design review DR6).
 """
 from __future__ import annotations
 
-from ..template import GRID, Template, on_grid
+from tesmo.template import GRID, Template, on_grid
 
 CUT = 0.16        # Cont size (Cnt.a)
 CUT_SPACE = 0.18  # Cont space (Cnt.b)

@@ -17,12 +17,12 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from tesmo import paths
+from tesmo import template as tpl
+
 from . import fabric
-from . import template as tpl
 from .magic.writer import WriterError
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MAGICRC = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
 NBULAY = (32, 0)
 PSD = (14, 0)
 
@@ -70,14 +70,19 @@ def write_tcl(d: Path, t: tpl.Template, out: Path) -> tuple[str, Path]:
 def run_magic(cell: str, tcl: Path, out: Path) -> None:
     if shutil.which("magic") is None:
         raise BuildError("magic is not on PATH")
-    if not MAGICRC.is_file():
-        raise BuildError(f"the kit's magicrc is missing: {MAGICRC}")
+    try:
+        kit = paths.kit_root()
+    except paths.CheckoutError as err:
+        raise BuildError(str(err)) from None
+    magicrc = kit / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    if not magicrc.is_file():
+        raise BuildError(f"the kit's magicrc is missing: {magicrc}")
     run = out / "run" / cell
     if run.exists():
         shutil.rmtree(run)
     run.mkdir(parents=True)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
-    proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(tcl.resolve())],
+    env = dict(os.environ, PDK=paths.KIT, PDK_ROOT=str(kit.parent))
+    proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), str(tcl.resolve())],
                           cwd=run, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     (run / "magic.out").write_text(proc.stdout + proc.stderr)
     if proc.returncode != 0:

@@ -17,7 +17,8 @@ import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
-REPO = Path(__file__).resolve().parent.parent
+from tesmo import paths
+
 TIMEOUT_S = 300          # one OpenROAD read of a small block takes about a second
 
 DUMP_TCL = r"""
@@ -112,7 +113,7 @@ def default_lefs() -> list[Path]:
                           "$FLOW_HOME/platforms/ihp-sg13g2/lef")
     plat = Path(flow) / "platforms" / "ihp-sg13g2" / "lef"
     lefs = [plat / "sg13g2_tech.lef", plat / "sg13g2_stdcell.lef"]
-    lefs += sorted((REPO / "lef").glob("tesmo_*.lef"))
+    lefs += sorted(paths.LEF.glob("tesmo_*.lef"))
     return lefs
 
 
