@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from tesmo.qa import routed
+from tesmo.qa import isolation, routed
 
 REPO = Path(__file__).resolve().parent.parent
 CASES = REPO / "tests" / "cases" / "block"
@@ -27,6 +27,8 @@ CHANGES = {
     "joined": (".X(t1_n1), .VGND(vgnd1));", ".X(t1_n1), .VGND(vgnd0));"),
     # tile 0's clamp as sg13g2_and2_2, not the source's sg13g2_and2_1
     "resized": ("sg13g2_and2_1 t0_iso", "sg13g2_and2_2 t0_iso"),
+    # t1_buf1's VGND on the ground rail
+    "on_vss": (".X(t1_out), .VGND(vgnd1));", ".X(t1_out), .VGND(VSS));"),
 }
 
 
@@ -67,7 +69,7 @@ def test_source_against_itself_has_no_finding(tmp_path):
     assert routed.compare(src, rt) == []
     assert len(src.masters) == 17
     # the unrouted islands carry the rule but no wire: each is a finding
-    _, found = routed.vgnd_table(def_text, rt)
+    _, found = routed.vgnd_table(def_text, rt, ["vgnd0", "vgnd1"])
     assert {(f.kind, f.inst) for f in found} == {("rule", "vgnd0"), ("rule", "vgnd1")}
 
 
@@ -83,6 +85,33 @@ def test_joined_islands_fail(tmp_path):
     assert findings_of(tmp_path, "joined") == {("net", "t1_buf0", "VGND")}
 
 
+def test_vgnd_on_the_rail_is_a_net_finding_not_an_island(tmp_path):
+    src = routed.read_source(SOURCE, routed.default_lefs(), tmp_path / "src")
+    rt, def_text = routed.read_routed(make_odb(variant("on_vss", tmp_path), tmp_path / "odb"),
+                                      tmp_path / "rt")
+    assert {(f.kind, f.inst, f.pin, f.routed) for f in routed.compare(src, rt)} == \
+        {("net", "t1_buf1", "VGND", "VSS")}
+    _, found = routed.vgnd_table(def_text, rt, routed.vgnd_nets(src))
+    assert {f.inst for f in found} == {"vgnd0", "vgnd1"}      # unrouted here; no VSS row
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending, plan:part:block_joined_islands): "
+                   "a source that puts both tiles on one island passes tesmo routed and tesmo "
+                   "isolation; the block's pg spec, which names each island's tile, must catch it")
+def test_source_joining_the_islands_fails(tmp_path):
+    joined = tmp_path / "joined.v"
+    joined.write_text(SOURCE.read_text().replace("vgnd1", "vgnd0").replace(
+        "wire t1_in, t1_n1, t1_out, vgnd0;", "wire t1_in, t1_n1, t1_out;"))
+    src = routed.read_source(joined, routed.default_lefs(), tmp_path / "src")
+    rt, def_text = routed.read_routed(make_odb(joined, tmp_path / "odb"), tmp_path / "rt")
+    found = routed.compare(src, rt)
+    _, rule = routed.vgnd_table(def_text, rt, routed.vgnd_nets(src))
+    # the unplaced odb has no wire; every other finding counts
+    found += [f for f in rule if f.source != "a routed wire"]
+    isolated = isolation.main([str(joined), "--run-dir", str(tmp_path / "iso")])
+    assert found or isolated != 0
+
+
 def test_other_master_fails(tmp_path):
     assert findings_of(tmp_path, "resized") == {("master", "t0_iso", "-")}
 
@@ -90,7 +119,7 @@ def test_other_master_fails(tmp_path):
 def test_island_without_rule_fails(tmp_path):
     odb = make_odb(SOURCE, tmp_path / "odb", with_rule=False)
     rt, def_text = routed.read_routed(odb, tmp_path / "rt")
-    _, found = routed.vgnd_table(def_text, rt)
+    _, found = routed.vgnd_table(def_text, rt, ["vgnd0", "vgnd1"])
     assert {(f.kind, f.inst, f.pin) for f in found} == {("rule", "vgnd0", "VGND"),
                                                        ("rule", "vgnd1", "VGND")}
 
@@ -180,7 +209,7 @@ def test_vgnd_lengths_against_worked_sums():
     dump = routed.parse_dump(
         "DBU 1000\nLAYER Metal2 200\nLAYER Metal4 200\nINST f sg13g2_buf_1 1\n"
         "PIN f VGND vgnd0\nINST g sg13g2_buf_1 1\nPIN g VGND vgnd1\nEND\n", "t")
-    table, found = routed.vgnd_table(text, dump)
+    table, found = routed.vgnd_table(text, dump, ["vgnd0", "vgnd1"])
     assert found == []
     # 8.64 of 13.32 um at the rule's width
     assert "| vgnd0 | tesmo_vgnd | Metal2 0.96 at 0.80, Metal4 7.68 at 0.80 | Metal2 4.68 at 0.20 | 65% |" in table
@@ -195,4 +224,4 @@ def test_vgnd_def_garbled():
         routed.rule_nets(text.split("NETS 3")[0], 1000)
     dump = routed.parse_dump("DBU 1000\nEND\n", "t")
     with pytest.raises(routed.RoutedError, match="NONDEFAULTRULES"):
-        routed.vgnd_table(text.replace("- tesmo_vgnd\n", "- other\n"), dump)
+        routed.vgnd_table(text.replace("- tesmo_vgnd\n", "- other\n"), dump, ["vgnd0"])

@@ -297,18 +297,19 @@ def rule_nets(def_text: str, dbu: int) -> list[RuleNet]:
     return out
 
 
-def vgnd_nets(routed: Netlist) -> list[str]:
-    """Nets on a VGND pin: the islands."""
-    return sorted({n for (i, p), n in routed.pins.items() if p == "VGND" and n != "-"})
+def vgnd_nets(netlist: Netlist) -> list[str]:
+    """Nets on a VGND pin. The source's are the islands: a routed VGND pin on another
+    net (a rail, say) is a net finding of compare, not an island."""
+    return sorted({n for (i, p), n in netlist.pins.items() if p == "VGND" and n != "-"})
 
 
-def vgnd_table(def_text: str, routed: Netlist) -> tuple[str, list[Finding]]:
+def vgnd_table(def_text: str, routed: Netlist, islands: list[str]) -> tuple[str, list[Finding]]:
     """The report's second table, and a finding for each island that has no wide
     rule or no routed wire."""
     widths = rule_widths(def_text)
     nets = {n.name: n for n in rule_nets(def_text, routed.dbu)}
     findings = []
-    for name in vgnd_nets(routed):
+    for name in islands:
         if name not in nets:
             findings.append(Finding("rule", name, "VGND", "a non-default rule", "none"))
     lines = ["| net | rule | at the rule's width (um) | tapered at pins (um) | share at the rule's width |",
@@ -363,7 +364,7 @@ def main(argv=None) -> int:
         lefs = [Path(l) for l in a.lef] if a.lef else default_lefs()
         source = read_source(Path(a.source), lefs, run_dir / "source")
         routed, def_text = read_routed(Path(a.odb), run_dir / "routed")
-        table, rule_findings = vgnd_table(def_text, routed)
+        table, rule_findings = vgnd_table(def_text, routed, vgnd_nets(source))
     except (RoutedError, OSError) as err:
         print(f"routed: could not run: {err}", file=sys.stderr)
         return 2
