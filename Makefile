@@ -1,6 +1,6 @@
 # tesmo: one Makefile drives the library.
 #   make         set-up, slices (GDS, LEF), Liberty, the routed block, sign-off: the main job
-#   make test    set-up, build, Liberty, the routed block, the project's tests and checks,
+#   make test    set-up, build, QA, Liberty, the routed block, the project's tests and checks,
 #                and signoff run whole
 # Every step writes only under build/; jobs run in parallel by count.
 
@@ -18,28 +18,42 @@ export OMP_NUM_THREADS := 1
 # share one installed copy); set-up installs only the packages it imports.
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
-.PHONY: all setup build pitch lib lib-commit block specify sumcheck signoff pytest test pending clean
+# each step of make test logs its time to build/steps, for CI's budget table
+step_start = @mkdir -p build && date +%s > build/.start-$@
+step_end = @echo "$@ $$(( $$(date +%s) - $$(cat build/.start-$@) ))" >> build/steps
+
+.PHONY: all setup build pitch qa extract lib lib-commit block specify sumcheck signoff pytest test pending clean
 
 all: signoff
 
 setup: build/.setup
 build/.setup: pyproject.toml
-	$(PYTHON) -m pip install -q 'PyYAML>=6' 'klayout>=0.30' 'pytest>=7'
+	$(PYTHON) -m pip install -q 'setuptools>=70.1' 'PyYAML>=6' 'klayout>=0.30' 'pytest>=7'
 	@mkdir -p build && touch $@
 
 build: setup
-	@start=$$(date +%s); \
-	$(PYTHON) -m tesmo.cli build slices/ -j $(JOBS) && \
-	echo "make build: slices and the fabric, $(JOBS) jobs, $$(( $$(date +%s) - start )) s"
+	$(step_start)
+	$(PYTHON) -m tesmo.cli build slices/ -j $(JOBS)
+	$(step_end)
 
 pitch: build
 	$(PYTHON) -m tesmo.cli pitch
 
-lib: build
-	@start=$$(date +%s); \
-	signoff extract signoff/tesmo.toml && \
-	$(PYTHON) -m tesmo.cli char -j $(LIB_JOBS) && \
-	echo "make lib: typ and slow, $(LIB_JOBS) jobs, $$(( $$(date +%s) - start )) s"
+# the QA commands on what is built
+qa: build
+	$(step_start)
+	$(PYTHON) -m tesmo.cli pitch
+	$(step_end)
+
+extract: build
+	$(step_start)
+	signoff extract signoff/tesmo.toml
+	$(step_end)
+
+lib: extract
+	$(step_start)
+	$(PYTHON) -m tesmo.cli char -j $(LIB_JOBS)
+	$(step_end)
 
 # after a change that moves the figures: commit lib/ and the models' specify delays
 lib-commit: lib
@@ -52,16 +66,16 @@ lib-commit: lib
 # the routed netlist
 block: build
 	@test -n "$(FLOW_HOME)" || { echo "make block: FLOW_HOME is not set (OpenROAD-flow-scripts)"; exit 2; }
+	$(step_start)
 	rm -rf build/block && mkdir -p build/block
-	@start=$$(date +%s); \
 	$(MAKE) -C build/block -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
 		TESMO=$(CURDIR) WORK_HOME=$(CURDIR)/build/block/flow NUM_CORES=$(BLOCK_JOBS) \
-		> build/block/flow.out 2>&1 || { tail -40 build/block/flow.out; exit 1; }; \
-	echo "make block: ORFS, $(BLOCK_JOBS) jobs, $$(( $$(date +%s) - start )) s"
+		> build/block/flow.out 2>&1 || { tail -40 build/block/flow.out; exit 1; }
 	cp $(addprefix $(BLOCK_RESULTS)/6_final.,odb gds v) build/block/
 	$(PYTHON) -m tesmo.cli routed block/tesmo_block.v build/block/6_final.odb \
 		--run-dir build/block/routed --report build/block/routed.md
 	$(PYTHON) -m tesmo.cli isolation build/block/6_final.v --run-dir build/block/isolation
+	$(step_end)
 
 specify: setup
 	$(PYTHON) -m tesmo.cli specify --check
@@ -74,12 +88,16 @@ pending:
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || true
 
 signoff: build lib block pending
+	$(step_start)
 	signoff run signoff/tesmo.toml
+	$(step_end)
 
 pytest: lib
-	$(PYTHON) -m pytest -q
+	$(step_start)
+	$(PYTHON) -m pytest -q -rxX
+	$(step_end)
 
-test: build pitch lib block pytest specify sumcheck signoff
+test: build qa lib block pytest specify sumcheck signoff
 
 clean:
 	rm -rf build

@@ -1,24 +1,37 @@
 # tesmo
 
-tesmo is a cell library and a set of power-gating QA decks for IHP SG13G2.
-It draws pitch-matched, power-gated slices for eFPGA fabric (routing
-buffers, configuration latches, routing muxes, and the footers that gate
-them) on the kit's `CoreSite` rows, and it ships the checks that such a
-fabric needs beside the kit's own: net-aware power-gating rules, pitch
-checks, LVS and leakage. Layout is Magic Tcl written by Python and run with
-`magic -dnull -noconsole`.
+tesmo is a cell library and a set of power-gating QA decks for IHP SG13G2,
+for power-gated eFPGA fabric. Its slices are pitch-matched row cells on the
+kit's `CoreSite` rows that abut the kit's own cells. Drawn so far are a
+gated routing buffer (`tesmo_rbuf_4`), a configuration latch
+(`tesmo_cfglat_1`), plain footers in thick-oxide and thin-oxide flavours
+(`tesmo_foot1_hv`, `tesmo_foot1_lv`) and an edge tap (`tesmo_edgetap`); they
+are tiled into a 4 x 4 fabric and placed and routed in a small block. The
+routing mux and the multimodal footers are not drawn yet (`signoff/pending`
+lists every part still open). Beside the kit's own checks tesmo ships the
+checks that such a fabric needs; `tesmo pitch` is written, and the
+power-gating rules, LVS and leakage commands are to follow. Layout is Magic
+Tcl written by Python and run with `magic -dnull -noconsole`.
 
 ## Two commands
 
 On a fresh machine with the tools below, from the repository's root:
 
     make          # set-up, every slice through Magic (GDS, LEF), Liberty, the routed block, and signoff run
-    make test     # set-up, build, Liberty, the routed block, the project's tests and checks, and signoff run, whole
+    make test     # set-up, build, QA, Liberty, the routed block, the project's tests and checks, and signoff run, whole
 
-Both install the Python packages tesmo imports (PyYAML, klayout, pytest)
-first and run tesmo from the checkout (`PYTHONPATH`); `pip install .` gives
-the `tesmo` command for use elsewhere. CI runs `.ci/run`, which checks the
-tools, installs the Python packages and calls `make test`.
+Both install the Python packages tesmo imports (setuptools, PyYAML,
+klayout, pytest) first and run tesmo from the checkout (`PYTHONPATH`).
+`pip install .` gives a `tesmo` command that works on the checkout it is
+run in: tesmo reads its files from the nearest folder at or above the
+current directory that holds `template/sg13g2.yaml`, and exits 2 outside a
+checkout. The kit is read from `$PDK_ROOT/ihp-sg13g2`; `PDK_ROOT` must be
+set, and the Makefile and CI set it to `/opt/pdk` when it is not.
+
+CI runs `.ci/run`, which checks the tools, installs the Python packages,
+calls `make test` and prints each step's time beside its budget on 2 cores
+(`.ci/budgets`). A step over its budget is a miss that stands in
+`signoff/pending` with its figure.
 
 `make lib` characterises the extracted cells at typ and slow on two
 workers and prints its time; `make lib-commit` copies the Liberty files to
@@ -48,10 +61,14 @@ project's own spiceinit in its run folder.
 ## Layout of the repository
 
     template/sg13g2.yaml   the row template: rails, taps, wells, the VGND track, every pin
-    tesmo/                 the package: cli, template, magic/ (Tcl writer, footer drawing), build,
-                           spice (the ngspice runner), ioff (the Ioff(L) study), footsize (footer sizing),
-                           char/ (characteriser, Liberty writer and reader, sum check, specify writer),
-                           routed (the routed block against its source), isolation (its testbench)
+    tesmo/                 the package: cli, paths (the checkout's folders), template, spice (the
+                           ngspice runner), and one folder per job:
+      layout/              build, magic/ (Tcl writer, footer drawing), fabric (the tiler), lef (the
+                           LEF reader)
+      char/                characteriser, Liberty writer and reader, sum check, specify writer
+      qa/                  pitch, routed (the routed block against its source), isolation (its
+                           testbench)
+      study/               ioff (the Ioff(L) study), footsize (footer sizing)
     slices/<cell>/         layout.py (generator), <cell>.cdl (schematic), <cell>.v (model)
     benches/               ngspice decks: footer benches, the twin against sg13g2_buf_4, Ioff(L),
                            footer sizing, the tile in each mode (sum check); benches/review/ the
@@ -70,8 +87,8 @@ project's own spiceinit in its run folder.
 ## The routed block
 
 `make block` places and routes `block/tesmo_block.v` with the ORFS flow
-(platform ihp-sg13g2, two jobs) into `build/block/`, and prints its time
-(Routed block, section Figures, gives those of a run). It reads the
+(platform ihp-sg13g2, two jobs) into `build/block/` (Routed block, section
+Figures, gives the figures of a run). It reads the
 committed LEF and Liberty (`lef/`, `lib/`) and the GDS that `make build`
 draws, and copies `6_final.odb`, `6_final.gds` and `6_final.v` to
 `build/block/`, where `[routed]` of `signoff/tesmo.toml` finds them:
@@ -102,11 +119,16 @@ After the flow `make block` runs two checks, and fails when either fails:
   high, SLEEP low, a rewrite of the latch, ISO_N high, and holds the clamp
   outputs at 0 from ISO_N low to ISO_N high.
 
+Note that neither check reads which tile each island belongs to: a source
+netlist that puts both tiles on one island passes both, and signoff's
+routed check too. That case is a listed miss (`signoff/pending`) until
+`tesmo pg` reads the block with its own specification.
+
 Other commands: `tesmo pitch` (the slices' LEF against the row template),
 `tesmo char` (Liberty; see Slices, section Liberty),
 `tesmo sumcheck` (one tile's cells summed in each mode view against the tile
 bench), `tesmo specify` (the models' delays from Liberty), `tesmo ioff` (the
-Ioff(L) study that chooses the footers' L), `python3 -m tesmo.footsize
+Ioff(L) study that chooses the footers' L), `python3 -m tesmo.study.footsize
 --flavour hv` (the footer sizing run), `sh benches/review/run.sh` (the review
 decks).
 
