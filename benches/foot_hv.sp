@@ -1,15 +1,11 @@
 * tesmo_foot1_hv footer bench: the rated tile's footer of 8 slices, active and asleep
 *
-* Signoff runs this deck at each corner on the extracted tesmo_foot1_hv (sg13_hv_nmos, L = 0.60 um, 15 x 2.07 um = 31.05 um a slice)
-* and tesmo_rbuf_4; it supplies the models, the temperature and {vdd}.
+* Signoff runs this deck at each corner on the extracted tesmo_foot1_hv (its footer device is
+* the template's cells.tesmo_foot1_hv.footer) and tesmo_rbuf_4; it supplies the models, the
+* temperature and {vdd}.
 * The tile's footer is k = 8 slices of tesmo_foot1_hv in parallel on one VGND and one SLEEP
-* (template cells.tesmo_foot1_hv.tile_footer_slices). k = 8 is the least slice count
-* whose bounce holds 5% of VDD at slow for the rated tile (python3 -m tesmo.footsize
-* --flavour hv, schematic: 7 slices bounce 54.6 mV, 8 slices 48.4 mV; budget 54.0 mV).
-* One slice is a sane 40-site row cell; 220 um of hv footer in one cell is not.
-* The same run gives the sleeping tile's ratio at slow: 0.131 on 8 slices, 0.0997 on 6
-* (which bounce 62.6 mV): at slow this rated tile can't hold both the bounce and the
-* ratio on any count of these slices (Plain footers, Footer size).
+* (template cells.tesmo_foot1_hv.tile_footer_slices), the least slice count whose bounce
+* holds 5% of VDD at slow for the rated tile (Plain footers, Footer size).
 * (a) active, SLEEP = 0: the rated current forced into VGND of the 8 slices; VGND's voltage.
 *     irated = 0.97 mA: peak footer current of the rated tile (four tesmo_rbuf_4, each
 *     driving four sg13g2_buf_4 inputs, all switching at once) on 8 tesmo_foot1_hv slices

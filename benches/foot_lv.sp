@@ -1,7 +1,8 @@
 * tesmo_foot1_lv footer bench: the rated tile's footer of 8 slices, active and asleep
 *
-* Signoff runs this deck at each corner on the extracted tesmo_foot1_lv (sg13_lv_nmos, L = 0.13 um, 30 x 2.41 um = 72.30 um a slice)
-* and tesmo_rbuf_4; it supplies the models, the temperature and {vdd}.
+* Signoff runs this deck at each corner on the extracted tesmo_foot1_lv (its footer device is
+* the template's cells.tesmo_foot1_lv.footer) and tesmo_rbuf_4; it supplies the models, the
+* temperature and {vdd}.
 * The tile's footer is k = 8 slices of tesmo_foot1_lv in parallel on one VGND and one SLEEP:
 * the k of tesmo_foot1_hv (template cells.tesmo_foot1_hv.tile_footer_slices), so that
 * the two flavours' tile footers have equal area (tesmo_foot1_lv is the comparison).

@@ -43,12 +43,14 @@ SLEW_PS = 96.6         # sg13g2_stdcell Liberty, second input-slew index (0.0966
 MAX_SITES = 40         # one footer slice: a sane row cell
 
 
+# device, L, finger and fingers are the template's cells.tesmo_foot1_<flavour>.footer
+# (tests/test_footer_device.py holds them to it)
 @dataclass(frozen=True)
 class Flavour:
     device: str        # the footer's kit device
-    l_um: float        # its L: the Ioff(L) study's choice (tesmo.ioff)
-    finger_w: float    # um, one finger as drawn (slices/tesmo_foot1_<f>/layout.py, FOOT_Y)
-    ng: int            # fingers of one slice, what MAX_SITES sites hold (layout.py, FOOT_NG)
+    l_um: float        # its L
+    finger_w: float    # um, one finger
+    ng: int            # fingers of one slice
     ks: tuple          # slice counts swept
 
 

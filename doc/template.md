@@ -131,13 +131,32 @@ The footers' own profile, proved by DRC and abutment with the plain footers
 | key | value | source |
 |---|---|---|
 | `footer_profile.tgo_inside` | 0.43 | ThickGateOx at least 0.43 inside both sides: TGO.b (0.27) beside a neighbour's Activ at its edge (the kit's tap strips reach the side), and two footers abutted are 0.86 apart = TGO.e, so ThickGateOx never merges across a cell edge |
-| `footer_profile.hv_clear_side` | 0.92 | hv fingers 0.92 from a side where a neighbour's NWell overhang can reach: NW.d1 0.62 + 0.30, the widest overhang of a kit cell (0.86 = 0.62 + 0.24 was proposed first; it fails beside the cells below) |
-| `footer_profile.nwell_strip_y0` | 3.39 | NWell lowered to a strip over the ntap1 under VDD, as low as NW.e allows (3.63 - 3.39 = 0.24); the kit cells' NWell top (4.17) mirrored about VDD by the row above is at 3.39 too. NW.d1 then lets hv fingers reach 2.77 (Plain footers, Footer profile as drawn) |
+| `footer_profile.hv_clear_side` | 0.92 | hv fingers 0.92 from a side where a neighbour's NWell overhang can reach: NW.d1 0.62 + 0.30, the widest overhang of a kit cell (0.62 + 0.24, the overhang of most cells, fails beside the cells below) |
+| `footer_profile.nwell_strip_y0` | 3.39 | NWell lowered to a strip over the ntap1 under VDD, as low as NW.e allows (3.63 - 3.39 = 0.24); the kit cells' NWell top (4.17) mirrored about VDD by the row above is at 3.39 too. NW.d1 then lets hv fingers reach 2.77 (Plain footers, Footer profile, as drawn) |
 
 With the kit's wider overhangs (NWell section), NW.d1 + overhang is 0.92
 beside `sg13g2_slgcp_1` (either side) and `sg13g2_dlhq_1` (its right side),
 0.91 beside `o21ai_1`, 0.89 beside `nor2b_1`/`nor2b_2`. A footer may meet any
 of them in a routed block, so the template takes 0.92.
+
+## Footer slices
+
+A footer slice's `cells` entry holds its footer device MF (VGND to VSS),
+which its `layout.py` draws. The schematic (`<cell>.cdl`), the footer sizing
+run's flavour table (`tesmo/footsize.py`) and the deck that it writes from
+`benches/foot_size.sp` do not read the template; `tests/test_footer_device.py`
+holds each of them to it, and fails when one differs by a finger.
+
+| key | `tesmo_foot1_hv` | `tesmo_foot1_lv` | source |
+|---|---|---|---|
+| `width_sites` | 40 (19.20 um) | 40 (19.20 um) | design choice: one slice is a row cell of ordinary width, and a tile's footer is several slices; lv at equal area |
+| `footer.device` | `sg13_hv_nmos` | `sg13_lv_nmos` | hv is the fabric's footer kind; lv is the comparison study (Design reviews, DR7 and case 6) |
+| `footer.length` | 0.60 | 0.13 | the least Ioff*Ron (Plain footers, The footers' L) |
+| `footer.finger_width` | 2.07 | 2.41 | the Activ height the footer profile allows: y 0.70..2.77 (hv), 0.48..2.89 (lv) (Plain footers, Footer profile, as drawn) |
+| `footer.fingers` | 15 | 30 | what 40 sites hold at the gate pitch, 0.16 cut + 2 x 0.11 (Cnt.f) + L: 0.98 um (hv), 0.51 um (lv) |
+| W, fingers x finger_width | 31.05 um | 72.30 um | derived |
+| `tile_footer_slices` | 8 | 8 | hv: the least count that holds the rated tile's bounce (Plain footers, Footer size); lv: the hv count, so that the two tile footers have equal area |
+| `psd_bands` | [[-0.18, 0.18]] | [[-0.18, 0.18]] | the ptap1 strip only: the PMOS band would put the footer under pSD |
 
 ## Edge tap
 
@@ -217,6 +236,9 @@ pin are from the grid above.
 | | | | Q | Metal1 | [0.225, 1.52, 0.525, 1.84] | Metal1 x 0.48; Metal2 x 0.42, y 1.68 |
 | | | | QN | Metal1 | [1.155, 1.52, 1.405, 1.84] | Metal2 x 1.26, y 1.68 (no Metal1 x track) |
 | | | | VGND | Metal2 | [0.12, 0.64, 4.68, 1.04] | Metal2 y 0.84 |
+| | | | VDD, VSS | Metal1 | full width | rails |
+| `tesmo_foot1_hv`, `tesmo_foot1_lv` | 40 (19.20) | footer | SLEEP | Metal1 | [0.38, 1.70, 1.40, 2.14] | Metal1 x 0.48, 0.96; Metal2 x 0.42, 0.84, 1.26, y 2.10 |
+| | | | VGND | Metal2 | [0.12, 0.64, 19.08, 1.04] | Metal2 y 0.84 |
 | | | | VDD, VSS | Metal1 | full width | rails |
 | `tesmo_edgetap` | 3 (1.44) | no | VDD, VSS | Metal1 | full width | rails |
 
