@@ -90,7 +90,9 @@ Findings
        ``sg13g2_decap_4`` and ``sg13g2_tiehi``.
      - ``signoff run signoff/tesmo.toml``: drc on ``tesmo_foot1_hv`` and
        abutment (every pair and flip of the three slices and the three kit
-       cells) pass. Open: DRC of the routed block (``tesmo:routed``).
+       cells) pass; signoff's routed check passes the kit's DRC on the
+       routed block, where the footers sit beside the kit's cells (Routed
+       block, Checks).
    * - DR4
      - A pin moved by one site stays on the Metal1 track grid (0.48 um
        pitch), so a pitch check on the grid alone misses it.
@@ -109,8 +111,9 @@ Findings
      - Leakage per mode in Liberty, measured in the rated tile; one view
        per mode (case 5) with the footer-dependent part on the footers
        (R2.3).
-     - Open: ``tesmo:liberty``, ``plan:part:tesmo_char``,
-       ``plan:part:liberty_per_mode``.
+     - The active and sleep views of both corners in ``lib/`` (Slices,
+       Liberty), held to the tile bench by ``tesmo sumcheck``. Open:
+       ``plan:part:liberty_per_mode``, for the drowsy view.
    * - DR6
      - Magic's ``ptap`` and ``ntap`` types grow nBuLay (32/0) over the
        whole NWell; NBL.e then fails every NMOS of every slice.
@@ -138,7 +141,7 @@ Findings
        contain leaves ``tesmo pg`` on the fabric clean, so sign-off's
        ``faults`` check fails.
      - high
-     - Every fabric row uses one hv footer kind; the fault targets
+     - Every fabric tile uses one hv footer kind; the fault targets
        ``tesmo_footmm_hv``.
      - Open: ``plan:fault:ms2_cut``.
    * - DR9
@@ -180,7 +183,7 @@ Findings
      - 5 x 5 delay tables, 1-D constraints over 3 slews, secant search in
        at most 6 runs, one ngspice session per arc with ``alter``; a
        fault's build rebuilds one slice.
-     - Open: ``plan:spec:make_lib_time``.
+     - ``make lib`` prints its time on two workers.
    * - DR13
      - A latch's leakage by ``.op`` can settle on a metastable point
        (storage nodes both at 0.93 V, 52 nA against 0.28 nA resolved).
@@ -249,18 +252,20 @@ Findings
      - The bounce bench joins the footer slices at one node. With the
        Metal2 track (0.40 um, slow sheet resistance) and the 8 footer
        slices in a row at one end of the tile, the bounce is 5.61% of VDD
-       at slow against 4.48% lumped.
+       at slow against 4.48% lumped (the second round's schematic-level
+       decks).
      - medium
      - Footers are placed on both sides of the gated slices; the bounce
        bench runs on the tiler's tile extracted with wire resistance; the
        routed block gives VGND a wide routing rule.
      - The fabric's tile has 4 footer slices on each side of its gated
        slices, and the bench ``tile_bounce`` on the tile as tiled,
-       extracted with wire resistance, holds 5% at slow (4.70%; Fabric,
-       Bounce of the tile as tiled). The routed block's VGND rule, 0.80 um
-       on Metal2 to Metal5 (``block/pre_floorplan.tcl``); ``tesmo routed``
-       fails an island without it and reports the length at the rule's
-       width. Open: ``plan:review:R2.4``; the router tapers to 0.20 um
+       extracted with wire resistance, holds 5% at slow: 4.70%, against
+       4.43% from the bench ``foot_hv`` with the slices joined at one node
+       (Fabric, Bounce of the tile as tiled). The routed block's VGND rule,
+       0.80 um on Metal2 to Metal5 (``block/pre_floorplan.tcl``);
+       ``tesmo routed`` fails an island without it and reports the length
+       at the rule's width. Open: ``plan:review:R2.4``; the router tapers to 0.20 um
        near pins, which is most of each island in ``make block``.
    * - R2.5
      - "Bits go to x while VGND is not low" erases the bits in drowsy too,
@@ -326,8 +331,10 @@ Findings
      - One Liberty view per mode and corner; in each a gated slice carries
        its own current and a footer only its own; a sum check against the
        tile bench.
-     - Open: ``plan:part:liberty_per_mode``,
-       ``plan:spec:liberty_sum_check``.
+     - ``tesmo sumcheck`` holds the active and sleep views to the tile
+       bench: the rated tile on 8 and on 4 ``tesmo_foot1_hv`` slices, both
+       corners (Slices, Liberty). Open: ``plan:part:liberty_per_mode``, for
+       the drowsy view and its sum.
    * - case 6
      - No lv footer reaches the 0.1 ratio within the 5% bounce (above 0.33
        typ and 0.48 slow at any width that holds it; rated tile 0.96 typ,
@@ -389,8 +396,9 @@ All six cases held. One carried a figure that the runs do not bear out
 (case 6's "VGND about 20 mV at equal width"; noted there); its conclusion
 still stands. Every case touches a part that is not built, so each
 entry ends with the rule for that part's description and its pending rows:
-the rules stand in Slices, Descriptions of parts not built yet, the rows in
-``signoff/pending`` (under ``plan:``).
+the rules stand in Slices (Parts built to the reviews' rules, and
+Descriptions of parts not built yet), the rows in ``signoff/pending``
+(under ``plan:``).
 
 Case 1: no isolation between a sleeping or drowsy tile and awake logic
 ======================================================================
@@ -736,11 +744,12 @@ PMOS, held on by A = 0).
 
 **What the project does.** Decided: ``tesmo_foot1_lv`` and ``tesmo_footmm_lv``
 leave the released library and the fabric and stay as the comparison study
-(their benches and the study); the fabric's rows use the two hv footers; every
-released tile is held to 0.1 at both corners. The fabric and the release's
-cell list are not built yet, so until then the lv ratio rows stay on
-``signoff/pending`` as expected misses, and so does
-``plan:release:lv_footers_study_only``: the case is still open. And a footer's
+(their benches and the study); each tile of the fabric uses one hv footer
+kind, today ``tesmo_foot1_hv`` (Fabric, The tile); every released tile is
+held to 0.1 at both corners. The release's cell list is not built yet, so
+until then the lv ratio rows stay on ``signoff/pending`` as expected misses,
+and so does ``plan:release:lv_footers_study_only``: the case is still
+open. And a footer's
 width is at least what the tile's worst switching event needs for the bounce
 and at most what the ratio allows, the tile bench showing both at slow; a tile
 where the two cross is split or its switching bounded. Rows:

@@ -22,8 +22,9 @@ The tile is 176.64 um wide. Its footer is the 8 slices that the footer
 sizing gives (template `cells.tesmo_foot1_hv.tile_footer_slices`; Plain
 footers, Footer size), half on each side of the gated slices, so that the
 Metal2 VGND track carries each half of the current over half the distance.
-Every row uses `tesmo_foot1_hv`, the one hv footer drawn; the lv footers
-stay out of the fabric (Design reviews, case 6).
+Each tile uses one footer kind, and today every tile uses `tesmo_foot1_hv`,
+the one hv footer drawn; the lv footers stay out of the fabric (Design
+reviews, case 6).
 
 Inside a tile the VGND seams between two slices that both have the track
 are stitched with Metal2 on the track, 0.12 um each side of the seam: 12
@@ -50,6 +51,11 @@ ports' labels and a VGND label at the latch, in the middle of the tile.
   matches only if no two tiles' islands are joined (Design reviews, DR1).
 - signoff `[[cell]] tesmo_tile`: DRC and LVS of one tile, and its extraction
   with wire resistance (`parasitics = "rc"`) for the bench `tile_bounce`.
+- The bench `fabric_tiles` (`benches/fabric_tiles.sp`, written by `python3 -m
+  tesmo.fabric --bench benches/fabric_tiles.sp`) runs the extracted fabric
+  with tile r0t0 awake and every other tile asleep, and pulses A0 of r0t0.
+  Rows `fabric_awake_high` (X0 at least 0.9 of VDD with A0 high) and
+  `fabric_awake_low` (X0 at most 0.1 of VDD with A0 low again).
 - `tesmo pitch` holds every slice's LEF to the template, and the tiler
   places slices by the template's widths.
 - `tests/test_fabric.py` builds the fabric from stand-in slices and reads
@@ -65,12 +71,14 @@ at slow.
 
 | corner | peak VGND (mV) | % of VDD |
 |---|---|---|
-| typ | 48.38 | 4.03 |
+| typ | 48.37 | 4.03 |
 | slow | 50.73 | 4.70 |
 
-Figures from `signoff sim` of the bench on the tile built at commit
-fa4c274. The footer sizing run lumps the 8 slices at one node and gives
-4.43% at slow for the same event (bench `foot_hv`, row `foot1_hv_bounce`),
-so the track and the tile's wiring add 0.27% of VDD at slow. With 7 slices
-the lumped bounce is already over the budget (54.6 mV against 54.0 mV at
-slow), so 8 stays the least count for this tile.
+Figures from `signoff sim signoff/tesmo.toml tile_bounce --corner typ,slow`
+at 6667078, after `make build` and `signoff extract`. The bench `foot_hv`
+joins the 8 slices at one node and gives 4.43% at slow for the same event on
+the extracted slices (`signoff sim` at the same commit; Plain footers,
+Sign-off benches), so the track and the tile's wiring add 2.84 mV, 0.26% of
+VDD, at slow. With 7 slices the sizing run already bounces over the budget
+at one node (Plain footers, Footer size), so 8 stays the least count for
+this tile.

@@ -1,8 +1,9 @@
 # Slices: datasheet and descriptions
 
-The library's row cells on the kit's `CoreSite` (0.48 x 3.78 um), and the
-descriptions of the parts not built yet. Figures name their run; the
-footers' own figures are in Plain footers.
+The library's row cells on the kit's `CoreSite` (0.48 x 3.78 um), the rules
+that the design reviews set for them, and the descriptions of the parts not
+built yet. Figures name their run; the footers' own figures are in Plain
+footers.
 
 ## Built
 
@@ -11,11 +12,26 @@ footers' own figures are in Plain footers.
 | `tesmo_rbuf_4` | routing buffer, two inverters; stage 2 has the drive of `sg13g2_buf_4` (NMOS 4 x 0.74/0.13, PMOS 4 x 1.12/0.13) | 8 sites, 3.84 um | 14.515 um2 | `sg13g2_buf_4`: 8 sites, 3.84 um | A, X (Metal1), VGND (Metal2 track) | yes |
 | `tesmo_cfglat_1` | configuration latch, transparent while G = 1: G inverter, input clocked inverter (D to gates only), storage pair S/SN with its feedback clocked inverter, outputs Q and QN (NMOS 0.42, PMOS 0.64 um; outputs NMOS 0.74, PMOS 1.12 um; L 0.13 um) | 10 sites, 4.80 um (the bit pitch) | 18.144 um2 | `sg13g2_dlhq_1`: 17 sites, 8.16 um | D, G, Q, QN (Metal1), VGND (Metal2 track) | yes |
 | `tesmo_edgetap` | row-end slice: rails, rail taps, a wide substrate tie (3 x 3 contacts), NWell only as the strip over the VDD tie; closes a neighbour's NWell and PMOS pSD band (Row template, Edge tap) | 3 sites, 1.44 um | 5.4432 um2 | none | none | no |
-| `tesmo_foot1_hv` | plain footer slice, `sg13_hv_nmos` 15 x 2.07/0.60 um VGND to VSS, with its hv always-on driver (G = not SLEEP); a tile's footer is 8 slices (Plain footers, Footer size) | 40 sites, 19.20 um | 72.576 um2 | none (the kit has no power switch) | SLEEP (Metal1), VGND (Metal2 track) | footer |
-| `tesmo_foot1_lv` | the same with `sg13_lv_nmos` 30 x 2.41/0.13 um, equal area: the comparison study (below) | 40 sites, 19.20 um | 72.576 um2 | none | SLEEP, VGND | footer |
+| `tesmo_foot1_hv` | plain footer slice, one `sg13_hv_nmos` VGND to VSS (Row template, Footer slices), with its hv always-on driver (G = not SLEEP); a tile's footer is 8 slices (Plain footers, Footer size) | 40 sites, 19.20 um | 72.576 um2 | none (the kit has no power switch) | SLEEP (Metal1), VGND (Metal2 track) | footer |
+| `tesmo_foot1_lv` | the same with `sg13_lv_nmos` (Row template, Footer slices), equal area: the comparison study (below) | 40 sites, 19.20 um | 72.576 um2 | none | SLEEP, VGND | footer |
 
-Areas from `signoff run signoff/tesmo.toml` (figures `CELL.area_um2`).
-Every pin rectangle is in `template/sg13g2.yaml` (`cells.*.pins`).
+Every pin rectangle is in the template (Row template, Pins). The areas and
+the figures below are from `signoff run signoff/tesmo.toml --only
+drc,lvs,pex,lef,original,abutment -v` after `make build` at 6667078. Every
+cell passes drc (the kit's deck), lvs, pex and lef; every cell with a device
+passes original (against the kit's 168 cells); and abutment passes on 115
+side-by-side junctions in 15 rows, every pair and flip of the row cells and
+of `library.abuts`.
+
+| cell | lvs | pex, wiring capacitance |
+|---|---|---|
+| `tesmo_rbuf_4` | 4 devices, 5 ports | 3.42 fF |
+| `tesmo_cfglat_1` | 16 devices, 7 ports | 5.93 fF |
+| `tesmo_edgetap` | no device, 2 ports | 0.14 fF |
+| `tesmo_foot1_hv` | 3 devices, 4 ports | 11.74 fF |
+| `tesmo_foot1_lv` | 3 devices, 4 ports | 17.44 fF |
+
+The committed LEF in `lef/` is byte for byte the LEF of that build.
 
 ## Liberty
 
@@ -86,7 +102,7 @@ point; `make test` fails when a model differs from it.
 ### tesmo_rbuf_4 beside sg13g2_buf_4
 
 Table values at the kit's middle grid point (0.3294 ns, 0.2592 pF), from
-`lib/` as written by `make lib` in this commit and the kit's
+`lib/` as written by `make lib` at 9705cee and the kit's
 `sg13g2_stdcell` Liberty of the same corner. The tesmo figures include the
 footer share.
 
@@ -114,7 +130,7 @@ only. Every NMOS source is on VGND, so the latch works only while its
 tile's footer holds VGND low. Sleep loses the bit, and a tile is rewritten
 after every sleep before its isolation is released (below).
 
-Figures from `lib/` as `make lib` wrote it in this commit (typ and slow,
+Figures from `lib/` as `make lib` wrote it at 9705cee (typ and slow,
 with one `tesmo_foot1_hv` slice held on as the fixture), and from the kit's
 `sg13g2_stdcell` Liberty of the same corner. Delays are at the kit's middle
 grid point (0.3294 ns, 0.2592 pF); the kit's tables stop at 0.3 pF and have
@@ -158,7 +174,7 @@ between 10% and 90% of VDD, or on the other bit, is refused, never averaged
 tile (four `tesmo_rbuf_4` and 8 `tesmo_foot1_hv` slices) and runs write,
 2 ms of sleep with D held opposite, wake, read, rewrite and read, for a
 written 1 and a written 0. In `signoff sim signoff/tesmo.toml cfglat_sleep`
-(extracted) the low storage node passes 90% of VDD 0.82 ms (bit 1) and
+at 9705cee (extracted) the low storage node passes 90% of VDD 0.82 ms (bit 1) and
 0.93 ms (bit 0) after SLEEP rises at typ, 0.10 and 0.14 ms at slow; at the
 end of sleep both S and SN are above 90% of VDD for either bit, so nothing is
 stored. The value read after wake does not follow the written bit, and it
@@ -184,18 +200,22 @@ comparison study, outside the released library and the fabric
 least as much per unit of on-conductance as the gated pull-downs, so a
 footer that holds the 5% bounce gives a sleep ratio above 0.33 (typ) and
 0.48 (slow) with `tesmo_rbuf_4` (`benches/review/case6_footer_ratio_*.sp`).
-The fabric's rows use the hv footers. Until the fabric and the release's
-cell list are built, the lv rows stay on `signoff/pending`.
+Each tile of the fabric uses one hv footer kind, and today every tile uses
+`tesmo_foot1_hv` (Fabric, The tile). Until the release's cell list is built,
+the lv rows stay on `signoff/pending`.
 
 ## Footer sizing
 
 A tile's footer is k slices of `tesmo_foot1_hv` in parallel on one VGND and
-one SLEEP (template `tile_footer_slices`), k the least count that holds the
-tile's worst switching event to a VGND bounce of 5% of VDD at the slow
-corner; the tile bench (`benches/foot_hv.sp`) prints the bounce and the
-sleep ratio at both corners. Where the two cross, as they do at slow for the
-rated tile (bounce met on 8 slices, ratio 0.131), the miss stands on
-`signoff/pending` (second review, case 6).
+one SLEEP (template `tile_footer_slices`), where k is the least count that
+holds the tile's worst switching event to a VGND bounce of 5% of VDD at the
+slow corner. The bench `foot_hv` prints the bounce with the slices joined at
+one node, and the sleep ratio, at both corners (Plain footers, Sign-off
+benches). In the fabric the slices sit half on each side of the gated
+slices, and the bench `tile_bounce` judges the bounce on the tile as tiled
+(Fabric, Bounce of the tile as tiled). Where the bounce and the ratio cross,
+as they do at slow for the rated tile, the miss stands on `signoff/pending`
+(second review, case 6).
 
 ## Rules every gated slice keeps
 
@@ -207,24 +227,37 @@ rated tile (bounce met on 8 slices, ratio 0.131), the miss stands on
   near VDD. Its Verilog model gives x whenever VGND is not 0. A gated
   output reaches logic that can be in another mode (another VGND island, an
   ungated cell, a pin of the routed block) only through the isolation slice
-  `tesmo_iso` (second review, case 1; not built yet).
+  `tesmo_iso` (second review, case 1; not built yet). Until it exists a kit
+  `sg13g2_and2_1` clamp, enabled by the tile's own ISO_N, serves in the
+  routed block (Routed block, What it holds).
+
+## Parts built to the reviews' rules
+
+The design reviews set rules for parts before they existed (Design reviews,
+each finding with the run that showed it). These parts are built, keep the
+rules, and are described in the document named.
+
+| part | rule it keeps | finding | document |
+|---|---|---|---|
+| the fabric and its tiler (`tesmo build`) | every tile is its own VGND island; a tile's footer slices sit half on each side of its gated slices | DR1, R2.4 | Fabric |
+| the bench `tile_bounce` | the bounce is judged on the tile as tiled, extracted with wire resistance: at most 5% of VDD at slow | R2.4 | Fabric, Bounce of the tile as tiled |
+| the routed block | VGND is routed with a wide rule (the router's taper near pins stays on `signoff/pending`); a gated output leaves its island only through a clamp enabled by the tile's own ISO_N | R2.2, R2.4 | Routed block |
+| `tesmo_cfglat_1` and the bench `cfglat_sleep` | sleep erases the bit, and the tile is rewritten after sleep before its isolation is released; the bench writes, sleeps with D held opposite, wakes, reads, rewrites and reads | case 3 | Slices, tesmo_cfglat_1 beside sg13g2_dlhq_1 |
+| the Verilog models of the footers and the latch | a footer model drives VGND 0 in active and x in sleep; the latch model keeps its bit while VGND is 0 or z, makes it x while VGND is x and keeps x until the next write; outputs are x whenever VGND is not 0 | case 3, R2.5 | Plain footers, Verilog model; `tests/test_cfglat_model.py` (write, drowsy, wake and read keep the bit; write, sleep, wake and read give x; the rewrite gives the bit) |
 
 ## Descriptions of parts not built yet
 
 These rules come from the design reviews (Design reviews, each finding with
-the run that showed it); each part keeps them when it is built, and each
+the run that showed it). Each part keeps them when it is built, and each
 finding stands in `signoff/pending` until then.
 
 - **tesmo_iso (new slice, first release)** (second review, case 1): Always on: NMOS sources on real VSS, no VGND pin. Output = data AND ISO_N (clamped to 0 while ISO_N = 0). The gated data input reaches only a PMOS in parallel with one that ISO_N = 0 holds on and an NMOS in series with one that ISO_N = 0 holds off, so a floating or mid-level input draws no crowbar current. ISO_N falls before the driving tile's SLEEP or DROWSY rises, and rises only after that tile's footer is on and VGND is back under 5% of VDD (after sleep: after the rewrite of case 3). Each tile has its own ISO_N; SLEEP never serves as the enable, because at wake-up VGND is still high and the clamp output would show a false 1 for 4.46 ns typ, 7.61 ns slow (design review R2.2).
-- **the fabric, its tiler, and tesmo pg (new rule PG.ISO)** (second review, case 1): Every net from a tile's gated output to a tile that can be in another mode, and every output of the routed block, passes tesmo_iso. PG.ISO: a net driven by a gated slice and read by a device outside its VGND island is read only by a tesmo_iso data input.
+- **tesmo pg, rule PG.ISO** (second review, case 1): Every net from a tile's gated output to a tile that can be in another mode, and every output of the routed block, passes tesmo_iso. PG.ISO: a net driven by a gated slice and read by a device outside its VGND island is read only by a tesmo_iso data input.
 - **tesmo_rmux4_1** (second review, case 2): D0..D3 connect only to transistor gates inside the mux: each data pin enters an input stage on VGND before any pass device; no source or drain of any device is on a data pin.
 - **the ratio (tesmo leak; the tile bench)** (second review, case 2): In sleep and drowsy the measured current of a gated slice is its VDD current plus the current entering it through every signal pin driven from outside its tile. States include unequal data on the mux's inputs (at least the selected and one unselected input at opposite values, and the complement).
 - **PG.SNEAK** (second review, case 2): Under the sleep and drowsy modes every gated net is X. Besides VDD-to-VSS paths, a path between two signal pins, or from a signal pin to VDD or VSS, through devices that an X gate can turn on is a finding.
-- **tesmo_cfglat_1 and tesmo_rmux4_1, the datasheet and the study** (second review, case 3): Sleep erases the stored bits: after a sleep the tile is rewritten (a full frame write) before its outputs are used, and its isolation (case 1) stays on until then. Drowsy is the mode that keeps them.
-- **Verilog models** (second review, case 3): The footer models drive VGND 1'b0 in active, 1'bz in drowsy and 1'bx in sleep. A latch model keeps its bit while VGND is 0 or z, sets it to x while VGND is x, and keeps x until the next write (G = 1); outputs are x whenever VGND is not 0 (as tesmo_rbuf_4.v does now).
-- **bench (with tesmo_cfglat_1)** (second review, case 3): Write a bit, sleep (D held opposite), wake, read, rewrite, read. The SPICE bench passes when the rewrite reads back; the Verilog test passes when the read after wake is x and the read after the rewrite is the bit.
+- **tesmo_rmux4_1, the datasheet and the study** (second review, case 3): Sleep erases the stored bits: after a sleep the tile is rewritten (a full frame write) before its outputs are used, and its isolation (case 1) stays on until then. Drowsy is the mode that keeps them.
+- **Verilog model of tesmo_rmux4_1** (second review, case 3; design review R2.5): As `tesmo_cfglat_1.v`: the bits are kept while VGND is 0 or z, set to x while VGND is x, and kept x until the next write (G = 1); outputs are x whenever VGND is not 0. The multimodal footers' models drive VGND 1'bz in drowsy.
 - **the retention bench (tesmo_footmm_* and tesmo_cfglat_1)** (second review, case 4): The bench hangs the full rated tile (every gated slice of one tile, extracted) on VGND, holds D opposite to the stored bit, and tests both bits at each corner. It first measures the drowsy VGND operating point (a long drowsy interval, or .op with the latch state set by .nodeset) and prints it; it wakes only after VGND has reached 99% of that value, and prints the VGND at wake and the settle time. The footer's rated load is stated with its Liberty entries, and the VGND under ten times that load is printed beside.
 - **the drowsy view** (second review, case 5; design review R2.3): The multimodal footers add a drowsy view per corner. In it a gated slice carries only the current that bypasses the footer and each footer slice its own drowsy current at the rated load; the sum check covers a tile of each footer kind (case 5's split of the sleeping tile: slices 38.87 pA + footer 0.04 pA typ, 95.6 + 8.0 pA slow).
 - **tesmo_footmm_hv** (design review R2.1): In sleep VG is pulled to VSS, so that MS is off as well as MD. The lead paper's wiring, where MS2 holds VG at VGND in sleep and MS stays on, is drawn beside it for the study only: at equal bounce (MD and MS each twice the plain footer's width) its sleeping rated tile leaks 1.95 times the plain footer's, ratio 0.221 at slow. Both variants are benched at slow.
-- **the fabric tile's bounce** (design review R2.4): The footer slices are placed on both sides of the tile's gated slices, the bounce bench runs on the tiler's tile extracted with wire resistance, and the routed block routes VGND with a wide rule. With the Metal2 track and the 8 footer slices in a row at one end of the tile the bounce at slow is 5.61% of VDD, against 4.48% with the slices joined at one node.
-- **Verilog models in drowsy** (design review R2.5): The bits are erased in sleep (VGND x) and kept in drowsy (VGND z). Two Verilog tests come with the latch: write, drowsy, wake, read keeps the bit; write, sleep, wake, read gives x.
