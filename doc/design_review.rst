@@ -1,14 +1,18 @@
-===========================================================
-Design reviews: DR1 to DR14, R2.1 to R2.5, and cases 1 to 6
-===========================================================
+=========================================================================
+Design reviews: DR1 to DR14, R2.1 to R2.5, R3.1 to R3.5, and cases 1 to 6
+=========================================================================
 
 tesmo's design has had two reviews. The first review read the whole design
 with three readers, each looking for one kind of fault (ordinary operation;
 limits, errors and mode changes; the budgets), and raised DR1 to DR14. Its
 second round, with one reader, read the parts that had changed since and
-raised R2.1 to R2.5. The second review read the slices, the ratio and the
-power-gating checks and filed six cases, each checked here with a
-schematic-level ngspice run (How the second review's runs were made).
+raised R2.1 to R2.5. Its third round, with one reader, read the parts
+planned or changed after that (``tesmo pg`` on the slices, the fabric and
+the routed block, the characteriser's run time, the budgets, and the flow
+for a user's block) and raised R3.1 to R3.5. The second review read the
+slices, the ratio and the power-gating checks and filed six cases, each
+checked here with a schematic-level ngspice run (How the second review's
+runs were made).
 
 Every finding of both reviews is one row of the table below: the case that
 fails, its severity, the fix now in the design, and what covers it. A
@@ -35,8 +39,9 @@ models (tt, 27 C unless said). The R2 figures come from the second round's
 schematic-level decks on the project's CDL, which first reproduced the
 rated tile as the footer sizing run gives it (slow sleep ratio 0.131, bounce
 48.4 mV). Neither set of runs is in the repository; their figures are
-restated as the reviews gave them. The case figures come from the decks
-under ``benches/review/``.
+restated as the reviews gave them. The third round ran no simulation, and
+its figures are its own arithmetic on the design's figures. The case figures
+come from the decks under ``benches/review/``.
 
 Findings
 ========
@@ -183,7 +188,9 @@ Findings
      - 5 x 5 delay tables, 1-D constraints over 3 slews, secant search in
        at most 6 runs, one ngspice session per arc with ``alter``; a
        fault's build rebuilds one slice.
-     - ``make lib`` prints its time on two workers.
+     - ``make lib`` prints its time on two workers. Open:
+       ``plan:review:R3.4``, for CI's time of each step against its budget
+       row.
    * - DR13
      - A latch's leakage by ``.op`` can settle on a metastable point
        (storage nodes both at 0.93 V, 52 nA against 0.28 nA resolved).
@@ -278,6 +285,72 @@ Findings
        bit; write, sleep, wake, read gives x; a model that keeps the bit in
        sleep and one that loses it in drowsy both fail). Open:
        ``plan:review:R2.5`` for ``tesmo_rmux4_1``'s model.
+   * - R3.1
+     - The fabric's multimodal footer pulls VG to VSS in sleep through MP.
+       With MS2's gate on SLEEP, MS2 and MP are both on in sleep and tie
+       VGND to VSS past the footer. A structural PG.SRC flags the clean
+       slice, or passes this bypass if MS2 is named a footer device, and
+       PG.SNEAK (VDD to VSS) cannot see it.
+     - high
+     - MS2's gate is SLEEP and DROWSY, MP's is SLEEP and not DROWSY, both
+       from an always-on gate in the footer slice. PG.SRC is judged in each
+       mode with a switch-level evaluator: in sleep no path of conducting
+       devices joins VGND to VSS, and in active and drowsy only a path
+       through MS, MD or a plain footer's device does.
+     - Open: ``plan:review:R3.1``; comes with ``tesmo pg`` and the
+       multimodal footers, with its test: the clean multimodal footer
+       passes PG.SRC, and a deliberate test patch with MS2's gate on SLEEP
+       alone fails it.
+   * - R3.2
+     - The router joins VGND pins with vertical Metal2 and with Metal3, and
+       the fabric's rows are flipped in turn (the track is at y 0.64 to
+       1.04 um in row 0, 6.52 to 6.92 um in row 1), so a PG.TRACK with one
+       band flags every clean island of the routed block and every second
+       row of the fabric.
+     - high
+     - PG.TRACK judges each tesmo instance's own shapes in that instance's
+       frame. VGND that the router draws is judged for no Metal1, no
+       contact to a rail and the island's rule width; the router's taper is
+       reported as a length.
+     - Open: ``plan:review:R3.2``; comes with ``tesmo pg``, with its tests:
+       the clean routed block and the fabric pass, and a block VGND wire
+       moved onto a Metal1 rail fails.
+   * - R3.3
+     - A constraint search whose bracket is seeded from an earlier figure
+       can spend four of its six runs finding the bracket and end 25 ps
+       wide (``sg13g2_dlhq_1``'s setup moves from +46 ps to -72 ps over the
+       slew range), and nothing said what is then written.
+     - medium
+     - Both ends of a seeded bracket are simulated first, and the bracket
+       widens geometrically until it straddles the limit. The run count
+       follows the bracket's width and the resolution. A search that misses
+       its resolution, or a transient that ends unsettled, exits 2 and
+       writes nothing.
+     - Open: ``plan:review:R3.3``, until the seeded search is in
+       ``tesmo char`` with its test: a seed outside the contour gives the
+       unseeded search's figure.
+   * - R3.4
+     - The run-time budget summed to CI's 60 minutes for the first release
+       alone, with no row for ``tesmo pg`` or for a user's block; ten slice
+       kinds project to about 74 minutes on 2 cores.
+     - low
+     - The budget is sized for ten slice kinds with 10% margin (52 minutes
+       in all) and has a row for the QA commands. CI prints each step's
+       time beside its budget row, and a step over its row is a listed
+       miss.
+     - Open: ``plan:review:R3.4``, until CI prints each step's time against
+       its row.
+   * - R3.5
+     - The flow for a user's block set placement regions but no wide rule
+       for VGND, and it only reported the island's bounce: 41 um of VGND at
+       0.20 um is about 21 ohm, 25 mV (2.3% of VDD at slow) for five
+       buffers, on top of a footer sized to fill the 5%.
+     - medium
+     - The flow's Tcl assigns each VGND island its routing rule. The flow
+       mode of ``tesmo routed`` extracts each island's resistance and fails
+       a bounce at slow above 5% of VDD, footer and wire together.
+     - Open: ``plan:review:R3.5``; comes with ``tesmo/flow``, with its test:
+       an island spread over a region too large for it fails.
    * - case 1
      - A sleeping tile's output drifts to a false 1 and a drowsy tile's low
        level is its VGND; awake logic reading it flips (after 160 us typ,

@@ -253,6 +253,7 @@ finding stands in `signoff/pending` until then.
 
 - **tesmo_iso (new slice, first release)** (second review, case 1): Always on: NMOS sources on real VSS, no VGND pin. Output = data AND ISO_N (clamped to 0 while ISO_N = 0). The gated data input reaches only a PMOS in parallel with one that ISO_N = 0 holds on and an NMOS in series with one that ISO_N = 0 holds off, so a floating or mid-level input draws no crowbar current. ISO_N falls before the driving tile's SLEEP or DROWSY rises, and rises only after that tile's footer is on and VGND is back under 5% of VDD (after sleep: after the rewrite of case 3). Each tile has its own ISO_N; SLEEP never serves as the enable, because at wake-up VGND is still high and the clamp output would show a false 1 for 4.46 ns typ, 7.61 ns slow (design review R2.2).
 - **tesmo pg, rule PG.ISO** (second review, case 1): Every net from a tile's gated output to a tile that can be in another mode, and every output of the routed block, passes tesmo_iso. PG.ISO: a net driven by a gated slice and read by a device outside its VGND island is read only by a tesmo_iso data input.
+- **tesmo pg, rule PG.TRACK** (design review R3.2): PG.TRACK judges each tesmo instance's own shapes in that instance's frame, because the fabric's rows are flipped in turn and the router joins VGND pins with vertical Metal2 and with Metal3. VGND that the router draws is judged for no Metal1, no contact to a rail and the island's rule width, and the router's taper is reported as a length. The clean routed block and the fabric pass; a block VGND wire moved onto a Metal1 rail fails.
 - **tesmo_rmux4_1** (second review, case 2): D0..D3 connect only to transistor gates inside the mux: each data pin enters an input stage on VGND before any pass device; no source or drain of any device is on a data pin.
 - **the ratio (tesmo leak; the tile bench)** (second review, case 2): In sleep and drowsy the measured current of a gated slice is its VDD current plus the current entering it through every signal pin driven from outside its tile. States include unequal data on the mux's inputs (at least the selected and one unselected input at opposite values, and the complement).
 - **PG.SNEAK** (second review, case 2): Under the sleep and drowsy modes every gated net is X. Besides VDD-to-VSS paths, a path between two signal pins, or from a signal pin to VDD or VSS, through devices that an X gate can turn on is a finding.
@@ -261,3 +262,5 @@ finding stands in `signoff/pending` until then.
 - **the retention bench (tesmo_footmm_* and tesmo_cfglat_1)** (second review, case 4): The bench hangs the full rated tile (every gated slice of one tile, extracted) on VGND, holds D opposite to the stored bit, and tests both bits at each corner. It first measures the drowsy VGND operating point (a long drowsy interval, or .op with the latch state set by .nodeset) and prints it; it wakes only after VGND has reached 99% of that value, and prints the VGND at wake and the settle time. The footer's rated load is stated with its Liberty entries, and the VGND under ten times that load is printed beside.
 - **the drowsy view** (second review, case 5; design review R2.3): The multimodal footers add a drowsy view per corner. In it a gated slice carries only the current that bypasses the footer and each footer slice its own drowsy current at the rated load; the sum check covers a tile of each footer kind (case 5's split of the sleeping tile: slices 38.87 pA + footer 0.04 pA typ, 95.6 + 8.0 pA slow).
 - **tesmo_footmm_hv** (design review R2.1): In sleep VG is pulled to VSS, so that MS is off as well as MD. The lead paper's wiring, where MS2 holds VG at VGND in sleep and MS stays on, is drawn beside it for the study only: at equal bounce (MD and MS each twice the plain footer's width) its sleeping rated tile leaks 1.95 times the plain footer's, ratio 0.221 at slow. Both variants are benched at slow.
+- **tesmo_footmm_hv, its gates, and PG.SRC per mode** (design review R3.1): MS2's gate is SLEEP and DROWSY, and the VG pull-down MP's gate is SLEEP and not DROWSY, both from an always-on gate in the footer slice drawn with hv devices. With MS2 on SLEEP alone, MS2 and MP would both conduct in sleep and tie VGND to VSS past the footer. tesmo pg judges PG.SRC in each mode with a switch-level evaluator: in sleep no path of conducting devices joins VGND to VSS, and in active and drowsy only a path through MS, MD or a plain footer's device does. The clean multimodal footer passes PG.SRC, and a deliberate test patch with MS2's gate on SLEEP alone fails it.
+- **the user's-block flow (tesmo/flow) and the island's bounce** (design review R3.5): The flow Tcl assigns each VGND island its routing rule. The flow mode of tesmo routed extracts each island's resistance and fails a bounce at slow above 5% of VDD, footer and wire together; an island spread over a region too large for it fails.
