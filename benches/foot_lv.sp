@@ -1,14 +1,15 @@
 * tesmo_foot1_lv footer bench: the rated tile's footer of 8 slices, active and asleep
 *
-* Signoff runs this deck at each corner on the extracted tesmo_foot1_lv (sg13_lv_nmos, L = 0.13 um, 30 x 2.41 um = 72.30 um a slice)
-* and tesmo_rbuf_4; it supplies the models, the temperature and {vdd}.
+* Signoff runs this deck at each corner on the extracted tesmo_foot1_lv (its footer device is
+* the template's cells.tesmo_foot1_lv.footer) and tesmo_rbuf_4; it supplies the models, the
+* temperature and {vdd}.
 * The tile's footer is k = 8 slices of tesmo_foot1_lv in parallel on one VGND and one SLEEP:
 * the k of tesmo_foot1_hv (template cells.tesmo_foot1_hv.tile_footer_slices), so that
 * the two flavours' tile footers have equal area (tesmo_foot1_lv is the comparison).
 * (a) active, SLEEP = 0: the rated current forced into VGND of the 8 slices; VGND's voltage.
 *     irated = 0.97 mA: peak footer current of the rated tile (four tesmo_rbuf_4, each
 *     driving four sg13g2_buf_4 inputs, all switching at once) on 8 tesmo_foot1_hv slices
-*     at slow (python3 -m tesmo.footsize --flavour hv; Plain footers, Footer size); the same current
+*     at slow (python3 -m tesmo.study.footsize --flavour hv; Plain footers, Footer size); the same current
 *     for both footers and at every corner.
 * (b) sleep, SLEEP = VDD: VGND of the 8 slices held at VDD; the current through them, VGND
 *     to VSS. Normalised by the rated tile's twins: four tesmo_rbuf_4 with VGND tied to

@@ -1,6 +1,6 @@
 * tesmo footer sizing bench: VGND bounce and sleep ratio of the rated tile against the number of footer slices
 *
-* Template: tesmo/footsize.py fills @SECTION@ (mos_tt / mos_ss), @VDD@ (V), @TEMP@ (C),
+* Template: tesmo/study/footsize.py fills @SECTION@ (mos_tt / mos_ss), @VDD@ (V), @TEMP@ (C),
 * @FOOT@ (sg13_hv_nmos or sg13_lv_nmos), @LNM@ (footer L in nm), @FWNM@ (one finger's
 * W in nm), @NG@ (fingers of one footer slice), @KLIST@ (slice counts swept), @SLEW@
 * (input 20-80% slew in ps), @RBUF@ (tesmo_rbuf_4's CDL, rewritten with X device lines)

@@ -1,6 +1,6 @@
 * tesmo Ioff(L) bench: sg13_lv_nmos and sg13_hv_nmos off current and on-resistance against L
 *
-* Template: tesmo/ioff.py fills @SECTION@ (mos_tt / mos_ss), @VDD@ (V),
+* Template: tesmo/study/ioff.py fills @SECTION@ (mos_tt / mos_ss), @VDD@ (V),
 * @TEMP@ (C), @LV_LNM@ and @HV_LNM@ (L in nm) and runs it with tesmo.spice.
 * W = wum = 1 um, so every off current is A per um of W; Ron is Vds/Id * W in ohm*um.
 *   off:  Vgs = 0,   Vds = VDD,   source and bulk at 0  -> ioff_<flavour>_l<nm> (A)

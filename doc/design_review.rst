@@ -1,14 +1,18 @@
-===========================================================
-Design reviews: DR1 to DR14, R2.1 to R2.5, and cases 1 to 6
-===========================================================
+=========================================================================
+Design reviews: DR1 to DR14, R2.1 to R2.5, R3.1 to R3.5, and cases 1 to 6
+=========================================================================
 
 tesmo's design has had two reviews. The first review read the whole design
 with three readers, each looking for one kind of fault (ordinary operation;
 limits, errors and mode changes; the budgets), and raised DR1 to DR14. Its
 second round, with one reader, read the parts that had changed since and
-raised R2.1 to R2.5. The second review read the slices, the ratio and the
-power-gating checks and filed six cases, each checked here with a
-schematic-level ngspice run (How the second review's runs were made).
+raised R2.1 to R2.5. Its third round, with one reader, read the parts
+planned or changed after that (``tesmo pg`` on the slices, the fabric and
+the routed block, the characteriser's run time, the budgets, and the flow
+for a user's block) and raised R3.1 to R3.5. The second review read the
+slices, the ratio and the power-gating checks and filed six cases, each
+checked here with a schematic-level ngspice run (How the second review's
+runs were made).
 
 Every finding of both reviews is one row of the table below: the case that
 fails, its severity, the fix now in the design, and what covers it. A
@@ -35,8 +39,9 @@ models (tt, 27 C unless said). The R2 figures come from the second round's
 schematic-level decks on the project's CDL, which first reproduced the
 rated tile as the footer sizing run gives it (slow sleep ratio 0.131, bounce
 48.4 mV). Neither set of runs is in the repository; their figures are
-restated as the reviews gave them. The case figures come from the decks
-under ``benches/review/``.
+restated as the reviews gave them. The third round ran no simulation, and
+its figures are its own arithmetic on the design's figures. The case figures
+come from the decks under ``benches/review/``.
 
 Findings
 ========
@@ -90,7 +95,9 @@ Findings
        ``sg13g2_decap_4`` and ``sg13g2_tiehi``.
      - ``signoff run signoff/tesmo.toml``: drc on ``tesmo_foot1_hv`` and
        abutment (every pair and flip of the three slices and the three kit
-       cells) pass. Open: DRC of the routed block (``tesmo:routed``).
+       cells) pass; signoff's routed check passes the kit's DRC on the
+       routed block, where the footers sit beside the kit's cells (Routed
+       block, Checks).
    * - DR4
      - A pin moved by one site stays on the Metal1 track grid (0.48 um
        pitch), so a pitch check on the grid alone misses it.
@@ -109,8 +116,9 @@ Findings
      - Leakage per mode in Liberty, measured in the rated tile; one view
        per mode (case 5) with the footer-dependent part on the footers
        (R2.3).
-     - Open: ``tesmo:liberty``, ``plan:part:tesmo_char``,
-       ``plan:part:liberty_per_mode``.
+     - The active and sleep views of both corners in ``lib/`` (Slices,
+       Liberty), held to the tile bench by ``tesmo sumcheck``. Open:
+       ``plan:part:liberty_per_mode``, for the drowsy view.
    * - DR6
      - Magic's ``ptap`` and ``ntap`` types grow nBuLay (32/0) over the
        whole NWell; NBL.e then fails every NMOS of every slice.
@@ -138,7 +146,7 @@ Findings
        contain leaves ``tesmo pg`` on the fabric clean, so sign-off's
        ``faults`` check fails.
      - high
-     - Every fabric row uses one hv footer kind; the fault targets
+     - Every fabric tile uses one hv footer kind; the fault targets
        ``tesmo_footmm_hv``.
      - Open: ``plan:fault:ms2_cut``.
    * - DR9
@@ -167,7 +175,7 @@ Findings
      - The footer is sized per tile to a VGND bounce of 5% of VDD at slow;
        the gated penalty is measured against the slice's own twin, and the
        twin against the kit's cell.
-     - ``python3 -m tesmo.footsize --flavour hv`` (8 slices, 248.4 um);
+     - ``python3 -m tesmo.study.footsize --flavour hv`` (8 slices, 248.4 um);
        spec rows ``foot1_hv_bounce`` (4.43% at slow) and
        ``rbuf_4_twin_delay`` (1.040 at typ, bench ``rbuf_twin``); bench
        ``foot_hv`` prints the gated penalty (``rbuf_4_gated_penalty``:
@@ -180,7 +188,8 @@ Findings
      - 5 x 5 delay tables, 1-D constraints over 3 slews, secant search in
        at most 6 runs, one ngspice session per arc with ``alter``; a
        fault's build rebuilds one slice.
-     - Open: ``plan:spec:make_lib_time``.
+     - ``make lib`` prints its time on two workers, and CI prints it
+       beside its budget row (R3.4).
    * - DR13
      - A latch's leakage by ``.op`` can settle on a metastable point
        (storage nodes both at 0.93 V, 52 nA against 0.28 nA resolved).
@@ -249,18 +258,20 @@ Findings
      - The bounce bench joins the footer slices at one node. With the
        Metal2 track (0.40 um, slow sheet resistance) and the 8 footer
        slices in a row at one end of the tile, the bounce is 5.61% of VDD
-       at slow against 4.48% lumped.
+       at slow against 4.48% lumped (the second round's schematic-level
+       decks).
      - medium
      - Footers are placed on both sides of the gated slices; the bounce
        bench runs on the tiler's tile extracted with wire resistance; the
        routed block gives VGND a wide routing rule.
      - The fabric's tile has 4 footer slices on each side of its gated
        slices, and the bench ``tile_bounce`` on the tile as tiled,
-       extracted with wire resistance, holds 5% at slow (4.70%; Fabric,
-       Bounce of the tile as tiled). The routed block's VGND rule, 0.80 um
-       on Metal2 to Metal5 (``block/pre_floorplan.tcl``); ``tesmo routed``
-       fails an island without it and reports the length at the rule's
-       width. Open: ``plan:review:R2.4``; the router tapers to 0.20 um
+       extracted with wire resistance, holds 5% at slow: 4.70%, against
+       4.43% from the bench ``foot_hv`` with the slices joined at one node
+       (Fabric, Bounce of the tile as tiled). The routed block's VGND rule,
+       0.80 um on Metal2 to Metal5 (``block/pre_floorplan.tcl``);
+       ``tesmo routed`` fails an island without it and reports the length
+       at the rule's width. Open: ``plan:review:R2.4``; the router tapers to 0.20 um
        near pins, which is most of each island in ``make block``.
    * - R2.5
      - "Bits go to x while VGND is not low" erases the bits in drowsy too,
@@ -273,6 +284,73 @@ Findings
        bit; write, sleep, wake, read gives x; a model that keeps the bit in
        sleep and one that loses it in drowsy both fail). Open:
        ``plan:review:R2.5`` for ``tesmo_rmux4_1``'s model.
+   * - R3.1
+     - The fabric's multimodal footer pulls VG to VSS in sleep through MP.
+       With MS2's gate on SLEEP, MS2 and MP are both on in sleep and tie
+       VGND to VSS past the footer. A structural PG.SRC flags the clean
+       slice, or passes this bypass if MS2 is named a footer device, and
+       PG.SNEAK (VDD to VSS) cannot see it.
+     - high
+     - MS2's gate is SLEEP and DROWSY, MP's is SLEEP and not DROWSY, both
+       from an always-on gate in the footer slice. PG.SRC is judged in each
+       mode with a switch-level evaluator: in sleep no path of conducting
+       devices joins VGND to VSS, and in active and drowsy only a path
+       through MS, MD or a plain footer's device does.
+     - Open: ``plan:review:R3.1``; comes with ``tesmo pg`` and the
+       multimodal footers, with its test: the clean multimodal footer
+       passes PG.SRC, and a deliberate test patch with MS2's gate on SLEEP
+       alone fails it.
+   * - R3.2
+     - The router joins VGND pins with vertical Metal2 and with Metal3, and
+       the fabric's rows are flipped in turn (the track is at y 0.64 to
+       1.04 um in row 0, 6.52 to 6.92 um in row 1), so a PG.TRACK with one
+       band flags every clean island of the routed block and every second
+       row of the fabric.
+     - high
+     - PG.TRACK judges each tesmo instance's own shapes in that instance's
+       frame. VGND that the router draws is judged for no Metal1, no
+       contact to a rail and the island's rule width; the router's taper is
+       reported as a length.
+     - Open: ``plan:review:R3.2``; comes with ``tesmo pg``, with its tests:
+       the clean routed block and the fabric pass, and a block VGND wire
+       moved onto a Metal1 rail fails.
+   * - R3.3
+     - A constraint search whose bracket is seeded from an earlier figure
+       can spend four of its six runs finding the bracket and end 25 ps
+       wide (``sg13g2_dlhq_1``'s setup moves from +46 ps to -72 ps over the
+       slew range), and nothing said what is then written.
+     - medium
+     - Both ends of a seeded bracket are simulated first, and the bracket
+       widens geometrically until it straddles the limit. The run count
+       follows the bracket's width and the resolution. A search that misses
+       its resolution, or a transient that ends unsettled, exits 2 and
+       writes nothing.
+     - Open: ``plan:review:R3.3``, until the seeded search is in
+       ``tesmo char`` with its test: a seed outside the contour gives the
+       unseeded search's figure.
+   * - R3.4
+     - The run-time budget summed to CI's 60 minutes for the first release
+       alone, with no row for ``tesmo pg`` or for a user's block; ten slice
+       kinds project to about 74 minutes on 2 cores.
+     - low
+     - The budget is sized for ten slice kinds with 10% margin (52 minutes
+       in all) and has a row for the QA commands. CI prints each step's
+       time beside its budget row, and a step over its row is a listed
+       miss.
+     - ``.ci/run`` prints each step of ``make test`` beside its row of
+       ``.ci/budgets``; a step over its row stands in ``signoff/pending``
+       as ``plan:budget:<step>`` with its figure.
+   * - R3.5
+     - The flow for a user's block set placement regions but no wide rule
+       for VGND, and it only reported the island's bounce: 41 um of VGND at
+       0.20 um is about 21 ohm, 25 mV (2.3% of VDD at slow) for five
+       buffers, on top of a footer sized to fill the 5%.
+     - medium
+     - The flow's Tcl assigns each VGND island its routing rule. The flow
+       mode of ``tesmo routed`` extracts each island's resistance and fails
+       a bounce at slow above 5% of VDD, footer and wire together.
+     - Open: ``plan:review:R3.5``; comes with ``tesmo/flow``, with its test:
+       an island spread over a region too large for it fails.
    * - case 1
      - A sleeping tile's output drifts to a false 1 and a drowsy tile's low
        level is its VGND; awake logic reading it flips (after 160 us typ,
@@ -326,8 +404,10 @@ Findings
      - One Liberty view per mode and corner; in each a gated slice carries
        its own current and a footer only its own; a sum check against the
        tile bench.
-     - Open: ``plan:part:liberty_per_mode``,
-       ``plan:spec:liberty_sum_check``.
+     - ``tesmo sumcheck`` holds the active and sleep views to the tile
+       bench: the rated tile on 8 and on 4 ``tesmo_foot1_hv`` slices, both
+       corners (Slices, Liberty). Open: ``plan:part:liberty_per_mode``, for
+       the drowsy view and its sum.
    * - case 6
      - No lv footer reaches the 0.1 ratio within the 5% bounce (above 0.33
        typ and 0.48 slow at any width that holds it; rated tile 0.96 typ,
@@ -389,8 +469,9 @@ All six cases held. One carried a figure that the runs do not bear out
 (case 6's "VGND about 20 mV at equal width"; noted there); its conclusion
 still stands. Every case touches a part that is not built, so each
 entry ends with the rule for that part's description and its pending rows:
-the rules stand in Slices, Descriptions of parts not built yet, the rows in
-``signoff/pending`` (under ``plan:``).
+the rules stand in Slices (Parts built to the reviews' rules, and
+Descriptions of parts not built yet), the rows in ``signoff/pending``
+(under ``plan:``).
 
 Case 1: no isolation between a sleeping or drowsy tile and awake logic
 ======================================================================
@@ -736,11 +817,12 @@ PMOS, held on by A = 0).
 
 **What the project does.** Decided: ``tesmo_foot1_lv`` and ``tesmo_footmm_lv``
 leave the released library and the fabric and stay as the comparison study
-(their benches and the study); the fabric's rows use the two hv footers; every
-released tile is held to 0.1 at both corners. The fabric and the release's
-cell list are not built yet, so until then the lv ratio rows stay on
-``signoff/pending`` as expected misses, and so does
-``plan:release:lv_footers_study_only``: the case is still open. And a footer's
+(their benches and the study); each tile of the fabric uses one hv footer
+kind, today ``tesmo_foot1_hv`` (Fabric, The tile); every released tile is
+held to 0.1 at both corners. The release's cell list is not built yet, so
+until then the lv ratio rows stay on ``signoff/pending`` as expected misses,
+and so does ``plan:release:lv_footers_study_only``: the case is still
+open. And a footer's
 width is at least what the tile's worst switching event needs for the bounce
 and at most what the ratio allows, the tile bench showing both at slow; a tile
 where the two cross is split or its switching bounded. Rows:

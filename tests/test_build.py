@@ -4,6 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 import pytest
+import yaml
 
 from tesmo import template
 from tesmo.layout import build
@@ -111,11 +112,10 @@ def test_magic_error_fails(tmp_path):
 
 
 def test_layout_rule_check_fails_the_build(tmp_path):
-    d = tmp_path / "slices" / "tesmo_foot1_hv"
-    d.mkdir(parents=True)
-    src = (ROOT / "slices" / "tesmo_foot1_hv" / "layout.py").read_text()
     # one finger more than 40 sites hold: the slice's own hv_clear_side check refuses it
-    src = src.replace("    fingers=15,", "    fingers=16,")
-    (d / "layout.py").write_text(src)
+    data = yaml.safe_load(template.DEFAULT.read_text())
+    data["cells"]["tesmo_foot1_hv"]["footer"]["fingers"] = 16
+    copy = tmp_path / "sg13g2.yaml"
+    copy.write_text(yaml.safe_dump(data))
     with pytest.raises(build.BuildError, match="hv_clear_side"):
-        build.build(tmp_path / "slices", tmp_path / "out")
+        build.build(ROOT / "slices", tmp_path / "out", copy, only=["tesmo_foot1_hv"])

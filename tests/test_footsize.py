@@ -153,10 +153,10 @@ def test_flavour_is_the_drawn_footer(flavour):
     from tesmo.layout import build
     f = footsize.FLAVOURS[flavour]
     cell = f"tesmo_foot1_{flavour}"
-    mod = build.load_layout(paths.SLICES / cell / "layout.py")
-    assert round(mod.ROW.y[1] - mod.ROW.y[0], 3) == f.finger_w
-    assert mod.ROW.fingers == f.ng
-    assert mod.ROW.length == f.l_um
+    row = build.load_layout(paths.SLICES / cell / "layout.py").footer_row(template.load())
+    assert round(row.y[1] - row.y[0], 3) == f.finger_w
+    assert row.fingers == f.ng
+    assert row.length == f.l_um
     cdl = (paths.SLICES / cell / f"{cell}.cdl").read_text()
     w, l, ng = re.search(r"^MF VGND G VSS VSS \S+ w=([\d.]+)u l=([\d.]+)u ng=(\d+)", cdl, re.M).groups()
     assert (float(w), float(l), int(ng)) == (round(f.ng * f.finger_w, 4), f.l_um, f.ng)

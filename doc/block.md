@@ -16,12 +16,12 @@ Each tile also holds two `tesmo_edgetap`, which have no signal pin; the
 placer puts them where it likes. Each tile's footer takes its `SLEEP` from a
 port (`sleep0`, `sleep1`). Each
 VGND island is one signal net from the tile's footer slices to its gated
-slices (Design review, DR1); the two are never joined. A gated output leaves
+slices (Design reviews, DR1); the two are never joined. A gated output leaves
 its island only through its tile's clamp, whose enable is the tile's own
-`ISO_N`, never `SLEEP` (Design review, R2.2). The tiles are not rated tiles:
+`ISO_N`, never `SLEEP` (Design reviews, R2.2). The tiles are not rated tiles:
 they hold every row cell, not the footer count that the footer sizing gives
 (Plain footers, Footer size). The lv footer is in the block because it is a
-row cell of the configuration; the fabric leaves it out (Design review,
+row cell of the configuration; the fabric leaves it out (Design reviews,
 case 6).
 
 ## The flow
