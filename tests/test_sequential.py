@@ -55,6 +55,59 @@ class Latch:
         return figures
 
 
+def recorded_curve() -> list[tuple[float, float]]:
+    lines = (CASES / "pushout_setup_fall_typ.txt").read_text().splitlines()
+    return [(float(x), float(p)) for x, p in (line.split() for line in lines if not line.startswith("#"))]
+
+
+class Recorded(Latch):
+    """As Latch, but the push-out of setup, D falling at the enable's slowest slew is
+    the recorded curve, interpolated and held flat past its ends; the reference
+    trials (r...) get the open latch's delay, which the curve is relative to."""
+
+    POINT = Point("setup", 4, "fall")
+
+    def __init__(self):
+        super().__init__()
+        self.curve = recorded_curve()
+
+    def push_out(self, offset: float) -> float:
+        xs = [x for x, _ in self.curve]
+        if offset <= xs[0]:
+            return self.curve[0][1]
+        if offset >= xs[-1]:
+            return self.curve[-1][1]
+        k = next(i for i, x in enumerate(xs) if x >= offset)
+        (x0, p0), (x1, p1) = self.curve[k - 1], self.curve[k]
+        return p0 + (p1 - p0) * (offset - x0) / (x1 - x0)
+
+    def __call__(self, deck, run_dir, expect=()):
+        figures = super().__call__(deck, run_dir, expect)
+        for name, kind, slew, edge, offset in re.findall(
+                r"^\* trial (\S+) (\S+) (\d+) (\S+) (\S+)$", deck, re.M):
+            if Point(kind, int(slew), edge) == self.POINT:
+                share = 0.0 if name.startswith("r") else self.push_out(float(offset))
+                figures[f"m_{name}"] = DELAY_NS * 1e-9 * (1 + share)
+        return figures
+
+
+def first_crossing(curve) -> float:
+    """Walking inward from the largest offset, where the push-out first reaches PUSH_OUT."""
+    for (x0, p0), (x1, p1) in zip(curve[::-1], curve[-2::-1]):
+        if p1 >= PUSH_OUT > p0:
+            return x0 + (x1 - x0) * (PUSH_OUT - p0) / (p1 - p0)
+    raise AssertionError("the recorded curve never reaches PUSH_OUT")
+
+
+def test_recorded_curve_gives_the_first_crossing(tmp_path):
+    # push-out over 0.5% from 1.205 to 0.89 ns, under it from 0.78 to 0.30 ns
+    curve = recorded_curve()
+    assert first_crossing(curve) == pytest.approx(1.2044, abs=1e-3)
+    limits = sequential.search("setup", LATCH, "typ", tmp_path, CASES, Recorded())
+    assert limits[Recorded.POINT] * 1e9 == pytest.approx(first_crossing(curve),
+                                                         abs=sequential.RESOLUTION_NS)
+
+
 @pytest.mark.parametrize("kind", ["setup", "hold"])
 def test_search_finds_each_limit(kind, tmp_path):
     runner = Latch()
