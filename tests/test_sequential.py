@@ -38,9 +38,11 @@ class Latch:
     def __init__(self, spoil=None):
         self.runs = 0
         self.spoil = spoil or {}
+        self.folders = set()
 
     def __call__(self, deck, run_dir, expect=()):
         self.runs += 1
+        self.folders.add(Path(run_dir))
         figures = {}
         for name, kind, slew, edge, offset in re.findall(
                 r"^\* trial (\S+) (\S+) (\d+) (\S+) (\S+)$", deck, re.M):
@@ -115,23 +117,86 @@ def test_search_finds_each_limit(kind, tmp_path):
     assert set(limits) == set(sequential.points(kind))
     for point, value in limits.items():
         assert value * 1e9 == pytest.approx(knee(point), abs=0.5e-3), point
-    assert runner.runs <= sequential.RUNS
+    assert len(runner.folders) == runner.runs        # a folder of its own for every run
 
 
-def test_search_keeps_to_its_run_count(tmp_path, monkeypatch):
-    monkeypatch.setattr(sequential, "RESOLUTION_NS", 1e-9)
-    runner = Latch()
-    sequential.search("setup", LATCH, "typ", tmp_path, CASES, runner)
-    assert runner.runs == sequential.RUNS
+def drive(search: Search, curve) -> float:
+    """A search without ngspice: curve gives the criterion at each offset."""
+    while not search.done():
+        assert search.runs < sequential.RUNS
+        search.update([(x, curve(x)) for x in search.offsets()])
+    return search.limit()
 
 
-def test_bracket_that_does_not_straddle_fails(tmp_path):
+def recorded_criterion(offset: float) -> float:
+    return min(Recorded().push_out(offset) - PUSH_OUT, 1.0)
+
+
+def knee_criterion(point: Point):
+    share = PUSH_OUT if point.kind == "setup" else GLITCH
+    return lambda x: min(share * math.exp(-(x - knee(point)) / TAU_NS) - share, 1.0)
+
+
+@pytest.mark.parametrize("seed", [-10.0, -0.5, 0.29, 0.45, 0.8, 1.0, 1.3, 3.0, 10.0])
+def test_seed_anywhere_gives_the_first_crossing(seed):
+    # 0.29 and -0.5 miss, 0.45 and 0.8 meet in the dip, 1.0 misses in the hump
+    unseeded = drive(Search(Recorded.POINT), recorded_criterion)
+    assert unseeded == pytest.approx(first_crossing(recorded_curve()), abs=sequential.RESOLUTION_NS)
+    seeded = drive(Search(Recorded.POINT, seed), recorded_criterion)
+    assert seeded == pytest.approx(unseeded, abs=sequential.RESOLUTION_NS)
+
+
+@pytest.mark.parametrize("seed", [-10.0, -1.0, 0.0, 10.0])
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_seed_outside_the_contour_gives_the_unseeded_figure(kind, seed):
+    point = Point(kind, 2, "fall")
+    unseeded = drive(Search(point), knee_criterion(point))
+    assert drive(Search(point, seed), knee_criterion(point)) == pytest.approx(
+        unseeded, abs=sequential.RESOLUTION_NS)
+
+
+def test_second_crossing_inside_an_accepted_bracket_fails():
+    point = Point("setup", 0, "rise")
+    s = Search(point, probes={0.100: 0.5, 0.120: -0.002}, bracket=(0.100, 0.120))
+    with pytest.raises(SpiceError, match="3 crossings between 0.1 and 0.12 ns"):
+        s.update([(0.115, 0.001), (0.110, -0.001), (0.105, 0.3)])
+
+
+@pytest.mark.parametrize("signs, bracket", [((-1, -1, 1), (0.105, 0.110)),
+                                            ((1, 1, 1), (0.115, 0.120)),
+                                            ((-1, -1, -1), (0.100, 0.105))])
+def test_accepted_bracket_narrows_to_its_crossing(signs, bracket):
+    s = Search(Point("setup", 0, "rise"), probes={0.100: 0.5, 0.120: -0.002}, bracket=(0.100, 0.120))
+    s.update([(x, 0.001 * sign) for x, sign in zip((0.115, 0.110, 0.105), signs)])
+    assert s.bracket == pytest.approx(bracket)
+
+
+def test_search_that_misses_its_resolution_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(sequential, "RUNS", 6)
+    with pytest.raises(SpiceError, match="does not reach 5 ps in 6 runs"):
+        sequential.search("setup", LATCH, "typ", tmp_path, CASES, Latch())
+
+
+def test_missing_figure_fails(tmp_path):
+    class Short(Latch):
+        def __call__(self, deck, run_dir, expect=()):
+            figures = super().__call__(deck, run_dir, expect)
+            if self.runs == 3:
+                del figures[sorted(figures)[0]]
+            return figures
+    with pytest.raises(SpiceError, match="run 3: no figure"):
+        sequential.search("hold", LATCH, "typ", tmp_path, CASES, Short())
+
+
+@pytest.mark.parametrize("end, message", [("far", "undisturbed down to -0.6465 ns"),
+                                          ("clear", "disturbed up to 0.6465 ns")])
+def test_unseeded_ends_that_do_not_straddle_fail(end, message, tmp_path):
     point = Point("hold", 0, "rise")
-    met, missed = sequential.first_bracket(point)
-    # the missed end meets the criterion too: no limit inside the bracket
-    runner = Latch({(point, round(missed, 6)): 0.0})
-    with pytest.raises(SpiceError, match="does not straddle"):
-        sequential.search("hold", LATCH, "typ", tmp_path, CASES, runner)
+    clear, far = sequential.first_bracket(point)
+    # the far end undisturbed, or the clear end disturbed: no edge between them
+    spoil = {(point, round(far, 6)): 0.0} if end == "far" else {(point, round(clear, 6)): 0.5}
+    with pytest.raises(SpiceError, match=message):
+        sequential.search("hold", LATCH, "typ", tmp_path, CASES, Latch(spoil))
 
 
 def test_criterion_both_sides():
@@ -144,17 +209,24 @@ def test_criterion_both_sides():
         sequential.criterion(setup, 1e-10, None)
 
 
+@pytest.mark.parametrize("point, share", [(Point("setup", 0, "rise"), PUSH_OUT),
+                                          (Point("hold", 0, "rise"), GLITCH)])
+def test_quiet_just_inside_and_past_its_band(point, share):
+    band = sequential.QUIET * share
+    for value, want in ((0.98 * band, True), (1.02 * band, False), (-0.98 * band, True), (-1.02 * band, False)):
+        assert sequential.quiet(point, value - share) is want, value
+
+
+def test_spacing_is_the_resolution_times_a_power_of_four():
+    steps = [sequential.spacing(Point("setup", i, "rise")) for i in sequential.CONSTRAINT_SLEWS]
+    # ramps 0.031, 0.549 and 2.105 ns: a sixteenth is 0.002, 0.034 and 0.132 ns
+    assert steps == pytest.approx([0.020, 0.020, 0.080])
+
+
 def test_limit_is_the_secant_by_hand():
-    s = Search(Point("setup", 0, "rise"), met=(0.20, -0.04), missed=(0.10, 0.06))
+    s = Search(Point("setup", 0, "rise"), probes={0.20: -0.04, 0.10: 0.06}, bracket=(0.10, 0.20))
     # zero of the line through (0.20, -0.04) and (0.10, 0.06): 0.20 - 0.04 * 0.10 / 0.10
     assert s.limit() == pytest.approx(0.16)
-
-
-def test_update_never_lowers_the_limit_below_a_miss():
-    s = Search(Point("setup", 0, "rise"), met=(0.7, -0.1), missed=(-0.1, 1.0))
-    # a miss at 0.5 above meets at 0.3 and 0.4 (a non-monotonic criterion)
-    s.update([(0.3, -0.05), (0.4, -0.02), (0.5, 0.01), (0.6, -0.08)])
-    assert s.missed == (0.5, 0.01) and s.met == (0.6, -0.08)
 
 
 # leakage states

@@ -5,13 +5,24 @@ Setup is the data-to-enable time at which the data's delay to the output has
 grown by PUSH_OUT over its delay with the latch open; hold is the enable-to-data
 time at which a data change after the enable falls moves the output by GLITCH of
 VDD. Both are kept tight, so that the latch is disturbed well within 30% short of
-either. Each is found per point by a bracketing search: every ngspice run evaluates
-OFFSETS times across the current bracket, and the limit is the secant (linear)
-interpolation of the criterion between the last two offsets that straddle it.
+either.
+
+The criterion need not be monotonic in the offset, so each limit is the first
+crossing met walking inward from the safe side (the larger offset). The search
+finds the inner edge of the offsets where the latch is undisturbed (quiet twice
+within two steps), walks inward from it in steps of at most spacing() to the first
+offset that misses, and accepts that step as its bracket; REFINE offsets per run
+then narrow it to RESOLUTION_NS, and a run that shows a second crossing inside it,
+or a point not narrowed in RUNS runs, raises SpiceError. The first slew's bracket
+is the whole range and is halved; each later slew's is seeded from the same edge's
+brackets at the slews before it, both ends are run first and it widens
+geometrically until it holds the undisturbed edge, then is halved to one step. The
+limit is the secant between the bracket's ends.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
+import math
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from tesmo.spice import CORNERS, Corner, SpiceError, run
@@ -23,10 +34,14 @@ from .measure import (EXTRACTED, ArcTables, _arc_figures, _setup, _tag, _window_
 CONSTRAINT_SLEWS = (0, 2, 4)     # the enable's slews of the constraint tables (SLEWS_NS indices)
 PUSH_OUT = 0.005                 # setup: data-to-output delay 0.5% over the open latch's
 GLITCH = 0.25                    # hold: the output moves 25% of VDD toward the new data
-OFFSETS = 4                      # times per point in one run
-RUNS = 6                         # runs per point at most
+QUIET = 0.1                      # undisturbed: push-out or move within this share of its limit
 RESOLUTION_NS = 0.005            # the search stops once its bracket is this narrow
-REFERENCE_NS = 0.8               # setup's open-latch run: this much before the met end
+REFINE = 3                       # offsets per run inside an accepted bracket
+WIDEN = 4                        # a seeded bracket's first half-width, in steps
+WALK = 3                         # steps inward per run
+RUNS = 20                        # runs per point at most
+EPS = 1e-6                       # offsets this share of a step apart are one
+REFERENCE_NS = 0.8               # setup's open-latch run: this much past the clear end
 SETTLE_NS = 1.5                  # run on this long after the later edge
 STORED_LOW, STORED_HIGH = 0.10, 0.90   # a storage node between these shares of VDD is unresolved
 
@@ -134,8 +149,9 @@ def _times(point: Point, offset: float) -> tuple[float, float, float]:
 
 
 def first_bracket(point: Point) -> tuple[float, float]:
-    """(met, missed): the data's whole edge and the output's answer clear of the
-    enable's edge, and the data's edge past it on the wrong side."""
+    """(clear, far): the data's whole edge and the output's answer clear of the
+    enable's edge, so the latch is undisturbed, and the data's edge as far past it
+    on the wrong side, so it misses."""
     ramp = _ramp(SLEWS_NS[point.slew])
     clear = 1.5 * ramp + 0.6
     return clear, -clear
@@ -203,81 +219,233 @@ def criterion(point: Point, measured: float, reference: float | None) -> float:
     return measured - GLITCH
 
 
+def quiet(point: Point, value: float) -> bool:
+    """The criterion shows the latch undisturbed: the push-out or the output's move
+    is within QUIET of its limit from zero."""
+    share = PUSH_OUT if point.kind == "setup" else GLITCH
+    return abs(value + share) <= QUIET * share
+
+
+def spacing(point: Point) -> float:
+    """The walk's step: RESOLUTION_NS times a power of REFINE + 1, the largest not
+    above a sixteenth of the edges' ramp, and never less than one such power."""
+    ramp = _ramp(SLEWS_NS[point.slew])
+    step = RESOLUTION_NS * (REFINE + 1)
+    while step * (REFINE + 1) <= ramp / 16:
+        step *= REFINE + 1
+    return step
+
+
+def _describe(point: Point) -> str:
+    return f"{point.kind}, {point.edge} at slew {SLEWS_NS[point.slew]} ns"
+
+
 @dataclass
 class Search:
+    """One point's search, offsets in ns. probes holds every offset tried and its
+    criterion; bracket, once accepted, is (missed, met)."""
     point: Point
-    met: tuple[float, float]           # (offset, criterion < 0)
-    missed: tuple[float, float]        # (offset, criterion >= 0)
+    seed: float | None = None
+    probes: dict = field(default_factory=dict)
+    bracket: tuple[float, float] | None = None
     runs: int = 0
 
+    @property
+    def clear(self) -> float:
+        return first_bracket(self.point)[0]
+
+    @property
+    def step(self) -> float:
+        return spacing(self.point)
+
+    def _centre(self) -> float:
+        return min(max(self.seed, -self.clear), self.clear)
+
+    def _edge(self) -> tuple[float | None, float | None]:
+        """(the largest disturbed offset, the least quiet one above it)."""
+        xs = sorted(self.probes)
+        loud = [x for x in xs if not quiet(self.point, self.probes[x])]
+        top = loud[-1] if loud else None
+        above = [x for x in xs if top is None or x > top]
+        return top, (above[0] if above else None)
+
+    def _certified(self, low: float) -> bool:
+        """Quiet twice within two steps, or the clear end itself."""
+        if low >= self.clear - EPS * self.step:
+            return True
+        return any(low < x <= low + 2 * self.step * (1 + EPS) for x in self.probes)
+
+    def _walk(self, low: float) -> tuple[tuple[float, float] | None, float]:
+        """Inward from low through offsets at most one step apart: the first miss
+        and the offset above it, or None and the last offset reached."""
+        below = sorted((x for x in self.probes if x <= low), reverse=True)
+        last = below[0]
+        for x in below[1:]:
+            if last - x > self.step * (1 + EPS):
+                break
+            if self.probes[x] >= 0:
+                return (x, last), last
+            last = x
+        return None, last
+
+    def _ahead(self, last: float) -> list[float]:
+        """The next steps inward from last: up to WALK, fewer where the line through
+        last and the offset above it reaches zero sooner."""
+        floor = max([x for x in self.probes if x < last], default=-self.clear)
+        count = WALK
+        above = [x for x in self.probes if x > last]
+        if above:
+            prev = min(above)
+            rise = (self.probes[last] - self.probes[prev]) / (prev - last)
+            if rise > 0:
+                count = min(max(math.ceil(-self.probes[last] / rise / self.step), 1), WALK)
+        ahead = []
+        for k in range(1, count + 1):
+            x = last - k * self.step
+            if x <= floor + EPS * self.step:
+                if floor not in self.probes:
+                    ahead.append(floor)
+                break
+            ahead.append(x)
+        return ahead
+
     def offsets(self) -> list[float]:
-        lo, hi = sorted((self.met[0], self.missed[0]))
-        step = (hi - lo) / (OFFSETS + 1)
-        return [lo + step * (k + 1) for k in range(OFFSETS)]
+        clear, step = self.clear, self.step
+        if self.bracket:
+            missed, met = self.bracket
+            part = (met - missed) / (REFINE + 1)
+            return [met - part * k for k in range(1, REFINE + 1)]
+        if not self.probes:
+            if self.seed is None:
+                return [clear, -clear]
+            centre, half = self._centre(), WIDEN * step
+            return sorted({min(centre + half, clear), max(centre - half, -clear)}, reverse=True)
+
+        # widen: a miss inside, a quiet offset outside every disturbed one
+        xs = sorted(self.probes)
+        top, low = self._edge()
+        wanted = []
+        if top is None:
+            if self.seed is None or xs[0] <= -clear:
+                raise SpiceError(f"the latch is undisturbed down to {xs[0]:g} ns, its far end")
+            centre = self._centre()
+            wanted.append(max(centre - 2 * max(centre - xs[0], WIDEN * step), -clear))
+        if low is None:
+            if self.seed is None or xs[-1] >= clear:
+                raise SpiceError(f"the latch is disturbed up to {xs[-1]:g} ns, its clear end")
+            centre = self._centre()
+            wanted.append(min(centre + 2 * max(xs[-1] - centre, WIDEN * step), clear))
+        if wanted:
+            return wanted
+
+        # the edge of the quiet side to one step, twice quiet, then inward
+        if low - top > step * (1 + EPS):
+            return [(low + top) / 2]
+        _, last = self._walk(low)
+        if not self._certified(low):
+            return [min(low + step, clear), *self._ahead(last)]
+        return self._ahead(last)
 
     def update(self, results: list[tuple[float, float]]) -> None:
-        """The new bracket: the largest offset that still misses, and the next one
-        above it; a non-monotonic criterion thus never lowers the limit."""
-        seen = sorted([self.met, self.missed, *results])
-        if self.met[0] < self.missed[0]:          # offsets grow toward the met side only
-            raise SpiceError(f"{self.point}: bracket reversed")
-        missed = max((x for x in seen if x[1] >= 0), key=lambda x: x[0])
-        above = [x for x in seen if x[0] > missed[0] and x[1] < 0]
-        if not above:
-            raise SpiceError(f"{self.point}: no offset above {missed[0]:g} ns meets the criterion")
-        self.missed, self.met = missed, min(above, key=lambda x: x[0])
         self.runs += 1
+        if self.bracket is None:
+            self.probes.update(results)
+            top, low = self._edge()
+            if top is not None and low is not None and low - top <= self.step * (1 + EPS) \
+                    and self._certified(low):
+                self.bracket = self._walk(low)[0]
+            return
+        missed, met = self.bracket
+        seen = [(met, self.probes[met]), *sorted(results, reverse=True), (missed, self.probes[missed])]
+        self.probes.update(results)
+        flips = [k for k in range(len(seen) - 1) if (seen[k][1] >= 0) != (seen[k + 1][1] >= 0)]
+        if len(flips) != 1:
+            raise SpiceError(f"{len(flips)} crossings between {missed:g} and {met:g} ns; "
+                             "the limit is undecided")
+        k = flips[0]
+        self.bracket = (seen[k + 1][0], seen[k][0])
 
     def done(self) -> bool:
-        return abs(self.met[0] - self.missed[0]) <= RESOLUTION_NS
+        return self.bracket is not None and \
+            self.bracket[1] - self.bracket[0] <= RESOLUTION_NS * (1 + EPS)
 
     def limit(self) -> float:
-        """Secant between the straddling offsets: where the criterion is zero."""
-        (x0, f0), (x1, f1) = self.met, self.missed
+        """Secant between the accepted bracket's ends: where the criterion is zero."""
+        missed, met = self.bracket
+        f0, f1 = self.probes[met], self.probes[missed]
         if f1 == f0:
-            return x0
-        return x0 - f0 * (x1 - x0) / (f1 - f0)
+            return met
+        return met - f0 * (missed - met) / (f1 - f0)
+
+
+def _seed(point: Point, searches: dict) -> tuple[bool, float | None]:
+    """Whether the point can start, and its seed: the met end of the same edge's
+    accepted bracket at the previous slew, carried on in proportion to the ramp
+    along the line from the slew before that where there is one."""
+    k = CONSTRAINT_SLEWS.index(point.slew)
+    if k == 0:
+        return True, None
+    earlier = [Point(point.kind, CONSTRAINT_SLEWS[j], point.edge) for j in (k - 1, k - 2) if j >= 0]
+    if any(p not in searches or searches[p].bracket is None for p in earlier):
+        return False, None
+    seed = searches[earlier[0]].bracket[1]
+    if len(earlier) == 2:
+        ramps = [_ramp(SLEWS_NS[CONSTRAINT_SLEWS[j]]) for j in (k - 2, k - 1, k)]
+        seed += (seed - searches[earlier[1]].bracket[1]) * (ramps[2] - ramps[1]) / (ramps[1] - ramps[0])
+    return True, seed
 
 
 def search(kind: str, cell: Cell, corner_name: str, run_dir: Path,
            extracted: Path = EXTRACTED, runner=run) -> dict[Point, float]:
-    """The limit of every point of one kind (setup or hold), in s, all points run
-    together: first the bracket's ends (and for setup the open latch's delay), then
-    OFFSETS times per point per run, at most RUNS runs in all."""
+    """The limit of every point of one kind (setup or hold), in s. Every run holds
+    the next offsets of each point under way, and for setup the open latch's delay
+    in a point's first run; a point starts once the same edge at the previous slew
+    has accepted its bracket, whose met end is its seed."""
     corner = CORNERS[corner_name]
     pts = points(kind)
-    trials = []
-    for k, p in enumerate(pts):
-        met, missed = first_bracket(p)
-        trials += [(f"a{k}", p, met), (f"b{k}", p, missed)]
-        if kind == "setup":
-            trials.append((f"r{k}", p, met + REFERENCE_NS))
-    figures = runner(constraint_deck(cell, corner, trials, extracted), run_dir / "run1",
-                     [f"m_{n}" for n, _, _ in trials])
-    searches, reference = [], {}
-    for k, p in enumerate(pts):
-        reference[p] = figures.get(f"m_r{k}")
-        met, missed = first_bracket(p)
-        fa = criterion(p, figures[f"m_a{k}"], reference[p])
-        fb = criterion(p, figures[f"m_b{k}"], reference[p])
-        if not (fa < 0 <= fb):
-            raise SpiceError(f"{cell.name} {corner_name} {kind} {p.edge} at slew "
-                             f"{SLEWS_NS[p.slew]} ns: the first bracket does not straddle the "
-                             f"limit ({met:g} ns gives {fa:.3g}, {missed:g} ns gives {fb:.3g})")
-        searches.append(Search(p, (met, fa), (missed, fb), runs=1))
-    run_index = 1
-    while run_index < RUNS and not all(s.done() for s in searches):
-        run_index += 1
-        trials = [(f"t{k}_{n}", s.point, x) for k, s in enumerate(searches) if not s.done()
-                  for n, x in enumerate(s.offsets())]
-        figures = runner(constraint_deck(cell, corner, trials, extracted),
-                         run_dir / f"run{run_index}", [f"m_{n}" for n, _, _ in trials])
-        for k, s in enumerate(searches):
+    searches: dict[Point, Search] = {}
+    reference: dict[Point, float] = {}
+    run_index = 0
+    while len(searches) < len(pts) or not all(s.done() for s in searches.values()):
+        for p in pts:
+            ready, seed = _seed(p, searches)
+            if ready and p not in searches:
+                searches[p] = Search(p, seed)
+
+        trials, sent = [], {}
+        for p, s in searches.items():
             if s.done():
                 continue
-            s.update([(x, criterion(s.point, figures[f"m_t{k}_{n}"], reference[s.point]))
-                      for n, x in enumerate(s.offsets())])
-    return {s.point: s.limit() * 1e-9 for s in searches}
+            k = pts.index(p)
+            if s.runs >= RUNS:
+                raise SpiceError(f"{cell.name} {corner_name} {_describe(p)}: the search does not "
+                                 f"reach {RESOLUTION_NS * 1e3:g} ps in {RUNS} runs")
+            if kind == "setup" and p not in reference:
+                trials.append((f"r{k}", p, s.clear + REFERENCE_NS))
+            try:
+                sent[p] = s.offsets()
+            except SpiceError as err:
+                raise SpiceError(f"{cell.name} {corner_name} {_describe(p)}: {err}") from None
+            trials += [(f"t{k}_{n}", p, x) for n, x in enumerate(sent[p])]
+
+        run_index += 1
+        expect = [f"m_{name}" for name, _, _ in trials]
+        figures = runner(constraint_deck(cell, corner, trials, extracted),
+                         run_dir / f"run{run_index}", expect)
+        missing = [name for name in expect if name not in figures]
+        if missing:
+            raise SpiceError(f"{cell.name} {corner_name} {kind} run {run_index}: no figure "
+                             f"{', '.join(missing)}")
+        for p, offsets in sent.items():
+            k = pts.index(p)
+            if kind == "setup" and p not in reference:
+                reference[p] = figures[f"m_r{k}"]
+            try:
+                searches[p].update([(x, criterion(p, figures[f"m_t{k}_{n}"], reference.get(p)))
+                                    for n, x in enumerate(offsets)])
+            except SpiceError as err:
+                raise SpiceError(f"{cell.name} {corner_name} {_describe(p)}: {err}") from None
+    return {p: searches[p].limit() * 1e-9 for p in pts}
 
 
 # -- leakage states with the stored bit
