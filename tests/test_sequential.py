@@ -223,6 +223,19 @@ def test_spacing_is_the_resolution_times_a_power_of_four():
     assert steps == pytest.approx([0.020, 0.020, 0.080])
 
 
+@pytest.mark.parametrize("kind, offset, first", [("setup", 1.2, "data"), ("setup", -0.3, "enable"),
+                                                 ("hold", -0.6, "data"), ("hold", 0.3, "enable")])
+def test_earlier_edge_starts_after_the_operating_point(kind, offset, first):
+    point = Point(kind, 4, "fall")
+    ramp = cells.SLEWS_NS[4] / (cells.SLEW_HIGH - cells.SLEW_LOW)
+    enable_mid, data_mid, stop = sequential._times(point, offset)
+    starts = {"enable": enable_mid - ramp / 2, "data": data_mid - ramp / 2}
+    assert starts[first] == pytest.approx(sequential.START_NS)
+    assert min(starts.values()) == starts[first]
+    assert (enable_mid - data_mid if kind == "setup" else data_mid - enable_mid) == pytest.approx(offset)
+    assert stop == pytest.approx(max(enable_mid, data_mid) + sequential.SETTLE_NS)
+
+
 def test_limit_is_the_secant_by_hand():
     s = Search(Point("setup", 0, "rise"), probes={0.20: -0.04, 0.10: 0.06}, bracket=(0.10, 0.20))
     # zero of the line through (0.20, -0.04) and (0.10, 0.06): 0.20 - 0.04 * 0.10 / 0.10

@@ -42,6 +42,7 @@ WALK = 3                         # steps inward per run
 RUNS = 20                        # runs per point at most
 EPS = 1e-6                       # offsets this share of a step apart are one
 REFERENCE_NS = 0.8               # setup's open-latch run: this much past the clear end
+START_NS = 0.2                   # the earlier edge starts here, after the operating point
 SETTLE_NS = 1.5                  # run on this long after the later edge
 STORED_LOW, STORED_HIGH = 0.10, 0.90   # a storage node between these shares of VDD is unresolved
 
@@ -141,10 +142,11 @@ def points(kind: str) -> list[Point]:
 def _times(point: Point, offset: float) -> tuple[float, float, float]:
     """(the enable's 50% crossing, the data's, stop) in ns; offset is setup (data
     before the enable) or hold (data after it). The data's edge has the enable's
-    slew, and the earliest one a run can ask for starts at 0.2 ns."""
+    slew, and the earlier edge starts at START_NS."""
     ramp = _ramp(SLEWS_NS[point.slew])
-    enable_mid = first_bracket(point)[0] + REFERENCE_NS + ramp / 2 + 0.2
-    data_mid = enable_mid - offset if point.kind == "setup" else enable_mid + offset
+    lead = offset if point.kind == "setup" else -offset      # data before the enable
+    enable_mid = START_NS + ramp / 2 + max(lead, 0.0)
+    data_mid = enable_mid - lead
     return enable_mid, data_mid, max(enable_mid, data_mid) + SETTLE_NS
 
 
