@@ -16,8 +16,9 @@ then narrow it to RESOLUTION_NS, and a run that shows a second crossing inside i
 or a point not narrowed in RUNS runs, raises SpiceError. The first slew's bracket
 is the whole range and is halved; each later slew's is seeded from the same edge's
 brackets at the slews before it, both ends are run first and it widens
-geometrically until it holds the undisturbed edge, then is halved to one step. The
-limit is the secant between the bracket's ends.
+geometrically until it holds the undisturbed edge, then is halved to one step.
+Offsets above that edge are taken to be undisturbed, and a hump narrower than one
+step is not seen. The limit is the secant between the bracket's ends.
 """
 from __future__ import annotations
 

@@ -142,12 +142,28 @@ kit's 2.3 fF.
 Setup and hold are 1-D tables over three G slews (0.0186, 0.3294 and
 1.263 ns), with the D edge at the same slew. Setup is where the D to Q delay
 has grown 0.5% over its delay with the latch open; hold is where a D change
-after G falls moves Q by 25% of VDD. Each is found per point by a bracketing
-search in at most six ngspice runs: each run tries four times across the
-bracket, and the value is the secant interpolation between the last two
-times that straddle the limit. signoff's arcs check holds each table to
-ngspice: the latch works at the table's value and is disturbed 30% short of
-it. The kit states its constraints in 2-D tables, under its own definition.
+after G falls moves Q by 25% of VDD. The push-out is not monotonic in the
+offset: at typ, G slew 1.263 ns, D falling, it is over 0.5% from 1.204 to
+0.891 ns (0.78% at its peak near 1.03 ns), under it from 0.891 to 0.303 ns
+(down to -1.6% near 0.39 ns), and over it again below 0.303 ns
+(`tests/cases/char/pushout_setup_fall_typ.txt`, written by
+`python3 tests/cases/char/pushout_sweep.py` at 53bcde9).
+
+Each value is therefore the first crossing met walking inward from the safe
+side (the larger offset): the search finds the inner edge of the offsets at
+which the latch is undisturbed (push-out or move within a tenth of its
+limit, twice within two steps), walks inward from it in steps of at most 20,
+20 and 80 ps at the three slews to the first offset that fails, and narrows
+that step to 5 ps with three offsets per ngspice run. A second crossing
+inside the step, or a point not narrowed in 20 runs, stops `tesmo char` with
+exit 2. The first slew halves the whole range; a later slew's first bracket
+is seeded from the same edge's results at the slews before it in the same
+run, and widens geometrically until the undisturbed edge lies inside.
+Offsets above that edge are taken to be undisturbed, and a dip or hump
+narrower than one step is not seen. The value is the secant between the last
+two offsets. signoff's arcs check holds each table to ngspice: the latch
+works at the table's value and is disturbed 30% short of it. The kit states
+its constraints in 2-D tables, under its own definition.
 
 Leakage states are the inputs and the stored bit. Each is an operating point
 with the storage nodes set by `.nodeset`, and a state whose S or SN settles
