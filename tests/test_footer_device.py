@@ -248,3 +248,16 @@ def test_template_entry_not_read_fails(t, key, value):
         data["cells"]["tesmo_foot1_hv"]["footer"][key] = value
     with pytest.raises(ValueError):
         template_device(template.Template(data, t.path), "tesmo_foot1_hv")
+
+
+# the characteriser's test input, written from the CDL
+CASE_XF = re.compile(r"^xf VGND g VSS VSS (\S+) w=([0-9.]+)u l=([0-9.]+)u ng=(\d+)$", re.M)
+
+
+def test_char_case_is_the_template(t):
+    text = (ROOT / "tests" / "cases" / "char" / "tesmo_foot1_hv.spice").read_text()
+    found = CASE_XF.findall(text)
+    assert len(found) == 1, "one footer device in the test input"
+    device, width, length, fingers = found[0]
+    assert differences(template_device(t, "tesmo_foot1_hv"), device, int(fingers),
+                       float(width), float(length)) == []
