@@ -2,9 +2,9 @@ from pathlib import Path
 
 import pytest
 
-from tesmo.char import cells, characterise, liberty, libread, measure
+from tesmo.char import cells, characterise, deck, liberty, libread, measure
 from tesmo.char.cells import LOADS_PF, SLEWS_NS, CellError
-from tesmo.char.measure import ArcTables, Point
+from tesmo.char.deck import ArcTables, Point
 from tesmo.spice import CORNERS, SpiceError
 
 CASES = Path(__file__).parent / "cases" / "char"
@@ -70,9 +70,10 @@ class FakeRun:
 
 def fake_run(monkeypatch, figures):
     run = FakeRun(figures)
+    lines = lambda name: cells.fixture(name, CASES / "fixture.toml")
     monkeypatch.setattr(measure, "run", run)
-    monkeypatch.setattr(measure, "fixture",
-                        lambda name: cells.fixture(name, CASES / "fixture.toml"))
+    monkeypatch.setattr(measure, "fixture", lines)
+    monkeypatch.setattr(deck, "fixture", lines)
     return run
 
 
@@ -100,12 +101,18 @@ def arc_run(**change):
             figures[f"q_{t}"] = 1.5e-12 if edge == "rise" else 0.05e-12
             figures[f"c_{t}"] = -2.0e-15 if edge == "rise" else 1.5e-15
             figures[f"l_{t}"] = 1e-9
+            figures[f"v_{t}"] = 1.2 if edge == "rise" else 0.0
+            figures[f"i_{t}"] = 1e-9
     figures.update(change)
     return figures
 
 
+def tables_of(figures, sense="positive_unate"):
+    return deck.arc_figures(figures, TYP, sense, measure.arc_samples())
+
+
 def test_delay_and_slew_of_each_point():
-    tables = measure._arc_figures(arc_run(), TYP, "positive_unate")
+    tables = tables_of(arc_run())
     for edge in ("rise", "fall"):
         table = getattr(tables, edge)
         assert sorted(table) == GRID
@@ -116,8 +123,8 @@ def test_delay_and_slew_of_each_point():
 
 @pytest.mark.parametrize("i, j", [(2, 2), (0, 4), (4, 0)])
 def test_energy_takes_the_load_off_a_rise_only(i, j):
-    tables = measure._arc_figures(arc_run(), TYP, "positive_unate")
-    stop = (0.05 + SLEWS_NS[i] / 0.6 + 1.0 + 15 * LOADS_PF[j]) * 1e-9    # s
+    tables = tables_of(arc_run())
+    stop = (0.05 + SLEWS_NS[i] / 0.6 + 1.0 + 5 * LOADS_PF[j]) * 1e-9    # s
     leak = 1.2 * 1e-9 * stop
     load = LOADS_PF[j] * 1e-12 * 1.2 ** 2
     assert tables.rise[(i, j)].energy == pytest.approx(1.2 * 1.5e-12 - leak - load, rel=1e-9)
@@ -133,7 +140,7 @@ def test_input_charge_sign(sense, c_rise, c_fall, want_rise, want_fall):
     for i, j in GRID:
         figures[f"c_rise_{i}_{j}"] = c_rise
         figures[f"c_fall_{i}_{j}"] = c_fall
-    tables = measure._arc_figures(figures, TYP, sense)
+    tables = tables_of(figures, sense)
     assert tables.rise[(1, 3)].charge == pytest.approx(want_rise)
     assert tables.fall[(1, 3)].charge == pytest.approx(want_fall)
 
@@ -142,30 +149,117 @@ def test_input_charge_sign(sense, c_rise, c_fall, want_rise, want_fall):
 @pytest.mark.parametrize("value", [0.0, -1e-12])
 def test_no_transition_fails(name, value):
     with pytest.raises(SpiceError, match=name[2:] + ".*not a transition"):
-        measure._arc_figures(arc_run(**{name: value}), TYP, "positive_unate")
+        tables_of(arc_run(**{name: value}))
 
 
 def test_shortest_transition_passes():
-    tables = measure._arc_figures(arc_run(d_rise_1_3=1e-15, s_fall_3_1=1e-15), TYP,
-                                  "positive_unate")
+    tables = tables_of(arc_run(d_rise_1_3=1e-15, s_fall_3_1=1e-15))
     assert tables.rise[(1, 3)].delay == 1e-15 and tables.fall[(3, 1)].slew == 1e-15
 
 
 @pytest.mark.parametrize("name", ["d_rise_0_0", "s_fall_4_4", "q_rise_2_3",
-                                  "c_fall_1_0", "l_rise_4_1"])
+                                  "c_fall_1_0", "l_rise_4_1", "v_fall_2_2", "i_rise_4_4"])
 def test_missing_figure_fails(name):
     figures = arc_run()
     del figures[name]
     with pytest.raises(SpiceError, match=f"figure '{name}' missing"):
-        measure._arc_figures(figures, TYP, "positive_unate")
+        tables_of(figures)
 
 
 def test_run_arc_asks_for_every_figure(monkeypatch):
     run = fake_run(monkeypatch, arc_run())
     tables = measure.run_arc(RBUF, 0, "typ", Path("unused"), CASES)
-    assert len(run.expects[0]) == 2 * len(GRID) * 5
-    assert {"d_rise_0_0", "s_fall_4_4", "q_rise_2_3", "c_fall_1_0", "l_rise_4_1"} <= set(run.expects[0])
+    assert len(run.expects[0]) == 2 * len(GRID) * 7
+    assert {"d_rise_0_0", "s_fall_4_4", "q_rise_2_3", "c_fall_1_0", "l_rise_4_1",
+            "v_fall_2_2", "i_rise_4_4"} <= set(run.expects[0])
     assert tables.fall[(2, 2)].delay == pytest.approx(delay_ns("fall", 2, 2) * 1e-9)
+
+
+# settling at the end of a transient
+
+MIDDLE_FALL = [x for x in measure.arc_samples() if x.tag == "fall_2_2"][0]
+MIDDLE_RISE = [x for x in measure.arc_samples() if x.tag == "rise_2_2"][0]
+
+
+@pytest.mark.parametrize("sample, rail", [(MIDDLE_RISE, 1.2), (MIDDLE_FALL, 0.0)])
+@pytest.mark.parametrize("side", [1, -1])
+def test_output_share_limit(sample, rail, side):
+    t = sample.tag
+    limit = 1.2 * deck.SETTLED_SHARE * side
+    assert deck.unsettled(sample, arc_run(**{f"v_{t}": rail + 0.99 * limit}), 1.2) == ""
+    assert "of VDD from its rail" in deck.unsettled(sample, arc_run(**{f"v_{t}": rail + 1.01 * limit}), 1.2)
+    with pytest.raises(SpiceError, match=f"{t}: unsettled"):
+        tables_of(arc_run(**{f"v_{t}": rail + 1.01 * limit}))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_current_limit(sign):
+    """The VDD current's excess over the leakage, for one output slew, against
+    SETTLED_ENERGY of the point's energy, above and below the leakage."""
+    t = MIDDLE_FALL.tag
+    figures = arc_run()
+    point = deck.energy(MIDDLE_FALL, figures, 1.2)
+    limit = deck.SETTLED_ENERGY * point / (1.2 * figures[f"s_{t}"])
+    near = arc_run(**{f"i_{t}": 1e-9 + sign * 0.99 * limit})
+    over = arc_run(**{f"i_{t}": 1e-9 + sign * 1.01 * limit})
+    assert deck.unsettled(MIDDLE_FALL, near, 1.2) == ""
+    assert "over the leakage" in deck.unsettled(MIDDLE_FALL, over, 1.2)
+
+
+class SettlingRun:
+    """Stands in for ngspice: the samples named in late are unsettled in the first
+    session (and in every session if stubborn); each deck's stops are recorded."""
+
+    def __init__(self, late, stubborn=False):
+        self.late, self.stubborn = late, stubborn
+        self.decks = []
+
+    def __call__(self, deck, run_dir, expect=()):
+        self.decks.append((Path(run_dir).name, deck))
+        figures = {k: v for k, v in arc_run().items() if k in expect}
+        assert sorted(figures) == sorted(expect)
+        if len(self.decks) == 1 or self.stubborn:
+            for t in self.late:
+                if f"v_{t}" in figures:
+                    figures[f"v_{t}"] = 0.6
+        return figures
+
+
+def run_grid(runner):
+    samples = measure.arc_samples()
+    return deck.run_samples(lambda chosen: "\n".join(f"{x.tag} {x.stop:.6g} {x.step:.6g}" for x in chosen),
+                            samples, TYP, "positive_unate", Path("run"), runner)
+
+
+def test_settled_run_is_one_session():
+    runner = SettlingRun([])
+    tables = run_grid(runner)
+    assert len(runner.decks) == 1 and sorted(tables.rise) == GRID
+
+
+def test_unsettled_samples_run_again_over_a_longer_window():
+    runner = SettlingRun(["rise_4_4", "fall_0_1"])
+    tables = run_grid(runner)
+    assert [name for name, _ in runner.decks] == ["run", "longer"]
+    again = {line.split()[0]: [float(x) for x in line.split()[1:]] for line in runner.decks[1][1].splitlines()}
+    assert sorted(again) == ["fall_0_1", "rise_4_4"]
+    first = {x.tag: x for x in measure.arc_samples()}
+    for t, (stop, step) in again.items():
+        edge, i, j = t.split("_")
+        d, s = delay_ns(edge, int(i), int(j)), slew_ns(edge, int(i), int(j))
+        want = max(2 * first[t].stop, first[t].mid + d + deck.RETRY_SLEWS * s)
+        assert stop == pytest.approx(want, rel=1e-5)
+        assert step == pytest.approx(max(first[t].step, s / deck.RETRY_STEPS), rel=1e-5)
+    # energy is counted over the longer window
+    stop = again["rise_4_4"][0]
+    load = LOADS_PF[4] * 1e-12
+    assert tables.rise[(4, 4)].energy == pytest.approx(1.2 * 1.5e-12 - 1.2e-9 * stop * 1e-9
+                                                       - load * 1.44, rel=1e-9)
+
+
+def test_sample_unsettled_over_the_longer_window_fails():
+    with pytest.raises(SpiceError, match="rise_4_4: unsettled"):
+        run_grid(SettlingRun(["rise_4_4"], stubborn=True))
 
 
 # arc decks
@@ -413,8 +507,8 @@ def test_char_refuses_arguments(monkeypatch, tmp_path, capsys, argv):
 def test_char_without_extracted_netlists(monkeypatch, tmp_path, capsys):
     empty = tmp_path / "extracted"
     empty.mkdir()
-    lookup = measure.netlist
-    monkeypatch.setattr(measure, "netlist", lambda name, extracted=None: lookup(name, empty))
+    lookup = deck.netlist
+    monkeypatch.setattr(deck, "netlist", lambda name, extracted=None: lookup(name, empty))
     monkeypatch.setattr(measure, "run", no_run)
     out = tmp_path / "lib"
     argv = ["tesmo_rbuf_4", "tesmo_foot1_hv", "--corner", "typ", "-j", "1",
@@ -451,3 +545,55 @@ def test_char_writes_both_views_of_each_corner(monkeypatch, tmp_path, capsys):
         assert active.number(active.cell("tesmo_foot1_hv"), "area") == pytest.approx(72.576)
         rise = active.timing("tesmo_rbuf_4", "X", "A", "cell_rise")
         assert rise.values[2][2] == pytest.approx(delay_ns("rise", 2, 2))
+
+
+# jobs
+
+def test_jobs_of_a_latch():
+    jobs = characterise.jobs_for("tesmo_cfglat_1", "slow", Path("root"))
+    assert [(j.corner, j.cell) for j in jobs] == [("slow", "tesmo_cfglat_1")] * len(jobs)
+    assert [(j.what, j.key) for j in jobs] == [
+        ("leakage", "active"), ("leakage", "sleep"), ("constraint", "setup"), ("constraint", "hold"),
+        ("capacitance", "D"), ("capacitance", "G"), ("arc", 0), ("arc", 1), ("arc", 2), ("arc", 3)]
+
+
+def test_arc_jobs_go_to_their_own_runner(monkeypatch):
+    called = []
+    monkeypatch.setattr(measure, "run_arc", lambda cell, k, *rest: called.append(("measure", k)))
+    monkeypatch.setattr(characterise.sequential, "run_edge_arc",
+                        lambda cell, k, *rest: called.append(("sequential", k)))
+    for job in characterise.jobs_for("tesmo_cfglat_1", "typ", Path("root")):
+        if job.what == "arc":
+            job.thunk()
+    assert called == [("measure", 0), ("measure", 1), ("sequential", 2), ("sequential", 3)]
+
+
+def test_job_is_frozen():
+    job = characterise.Job("typ", "tesmo_rbuf_4", "arc", 0, lambda: None)
+    with pytest.raises(AttributeError):
+        job.key = 1
+
+
+@pytest.mark.parametrize("what, key", [("arcs", 0), ("leakage", "drowsy"), ("leakage", None)])
+def test_job_of_no_figure_is_refused(what, key):
+    with pytest.raises(CellError, match="tesmo_rbuf_4 at typ"):
+        characterise.Job("typ", "tesmo_rbuf_4", what, key, lambda: None)
+
+
+def test_results_are_stored_by_the_job_fields(monkeypatch, tmp_path):
+    def jobs_for(name, corner, root):
+        return [characterise.Job(corner, name, "leakage", "active", lambda: [("active", corner, name)]),
+                characterise.Job(corner, name, "leakage", "sleep", lambda: [("sleep", corner, name)]),
+                characterise.Job(corner, name, "capacitance", "A", lambda: (corner, name)),
+                characterise.Job(corner, name, "constraint", "hold", lambda: {"hold": corner}),
+                characterise.Job(corner, name, "arc", 3, lambda: (name, corner))]
+    monkeypatch.setattr(characterise, "jobs_for", jobs_for)
+    figures = characterise.characterise(["tesmo_rbuf_4", "tesmo_foot1_hv"], ["typ", "slow"], 2,
+                                        tmp_path, CASES)
+    for corner in ("typ", "slow"):
+        for name in ("tesmo_rbuf_4", "tesmo_foot1_hv"):
+            fig = figures[(corner, name)]
+            assert fig.active == [("active", corner, name)] and fig.sleep == [("sleep", corner, name)]
+            assert fig.capacitance == {"A": (corner, name)}
+            assert fig.constraints == {"hold": {"hold": corner}}
+            assert fig.arcs == {3: (name, corner)}

@@ -132,32 +132,49 @@ def test_state_holding_the_other_bit_is_refused():
 
 
 def test_leakage_deck_sets_the_stored_bit():
-    state = {"D": 1, "G": 0, "Q": 0}
-    deck = sequential.latch_leakage_deck(LATCH, CORNERS["typ"], state, CASES)
-    assert ".nodeset v(xdut.S)=0 v(xdut.SN)=1.2" in deck
-    assert "vin_D D 0 1.2" in deck and "vin_G G 0 0" in deck
-    assert "xfoot1" in deck and "vmeas VDD VDDC 0" in deck
+    states = [{"D": 1, "G": 0, "Q": 0}, {"D": 0, "G": 0, "Q": 1}]
+    deck = sequential.latch_leakage_deck(LATCH, CORNERS["typ"], states, CASES).splitlines()
+    assert ".nodeset v(xdut.S)={stored * vdd} v(xdut.SN)={(1 - stored) * vdd}" in deck
+    assert "xfoot1 VSS VGND VDD VSS tesmo_foot1_hv" in deck and "vmeas VDD VDDC 0" in deck
+    control = deck[deck.index(".control"):]
+    first, second = control.index("op"), len(control) - 1 - control[::-1].index("op")
+    assert control[1:first + 1] == ["alterparam stored = 0", "reset", "alter vin_D dc = 1.2",
+                                    "alter vin_G dc = 0", "op"]
+    assert control[second - 4:second + 1] == ["alterparam stored = 1", "reset",
+                                              "alter vin_D dc = 0", "alter vin_G dc = 0", "op"]
+    assert "print power_1 stored_1 stored_n_1" in control
+
+
+def latch_runner(seen, spoil=None):
+    """Stands in for ngspice on a leakage deck: each state's figures from the bit that
+    its alterparam line sets."""
+    def runner(deck, run_dir, expect=()):
+        seen.append(deck)
+        bits = [int(line.split()[-1]) for line in deck.splitlines()
+                if line.startswith("alterparam stored")]
+        figures = {}
+        for k, bit in enumerate(bits):
+            figures.update({f"power_{k}": 2e-10 + bit * 1e-11 + k * 1e-13,
+                            f"stored_{k}": float(bit), f"stored_n_{k}": 1.0 - bit})
+        figures.update(spoil or {})
+        assert sorted(figures) == sorted(expect)
+        return figures
+    return runner
 
 
 def test_leakage_refuses_a_mid_rail_state(tmp_path):
-    def runner(deck, run_dir, expect=()):
-        bit = 1.0 if "v(xdut.S)=1.2" in deck else 0.0
-        return {"power": 2e-10, "stored": 0.5 if "!D&!G&Q" in deck else bit,
-                "stored_n": 1.0 - bit}
+    # state 1 is !D&!G&Q
     with pytest.raises(SpiceError, match="!D&!G&Q"):
-        sequential.run_latch_leakage(LATCH, "typ", tmp_path, CASES, runner)
+        sequential.run_latch_leakage(LATCH, "typ", tmp_path, CASES,
+                                     latch_runner([], {"stored_1": 0.5}))
 
 
-def test_leakage_measures_both_bits(tmp_path):
+def test_leakage_measures_both_bits_in_one_session(tmp_path):
     seen = []
-
-    def runner(deck, run_dir, expect=()):
-        bit = 1.0 if "v(xdut.S)=1.2" in deck else 0.0
-        seen.append(bit)
-        return {"power": 2e-10 + bit * 1e-11, "stored": bit, "stored_n": 1.0 - bit}
-    result = sequential.run_latch_leakage(LATCH, "typ", tmp_path, CASES, runner)
-    assert len(result) == 6 and sorted(set(seen)) == [0.0, 1.0]
-    assert [p for s, p in result if s == {"D": 0, "G": 0, "Q": 1}] == [pytest.approx(2.1e-10)]
+    result = sequential.run_latch_leakage(LATCH, "typ", tmp_path, CASES, latch_runner(seen))
+    assert len(seen) == 1 and len(result) == 6
+    assert [s for s, _ in result] == sequential.latch_states(LATCH)
+    assert [p for s, p in result if s == {"D": 0, "G": 0, "Q": 1}] == [pytest.approx(2.101e-10)]
 
 
 # liberty

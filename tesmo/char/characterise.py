@@ -6,7 +6,9 @@ import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
 from pathlib import Path
+from typing import Callable
 
 from tesmo.spice import CORNERS, SpiceError
 
@@ -17,49 +19,67 @@ BUILD = REPO / "build"
 COMMAND = "tesmo char (make lib)"
 
 
-def jobs_for(name: str, corner: str, root: Path) -> list[tuple[str, callable]]:
-    """(label, thunk) per ngspice session; each has its own run folder."""
+@dataclass(frozen=True)
+class Job:
+    """One ngspice session of a cell at a corner; each has its own run folder."""
+    corner: str
+    cell: str
+    what: str                        # leakage, constraint, capacitance or arc
+    key: str | int                   # the mode, the constraint, the pin or the arc index
+    thunk: Callable = field(compare=False, repr=False)
+
+    def __post_init__(self):
+        if self.what not in ("leakage", "constraint", "capacitance", "arc"):
+            raise CellError(f"{self.cell} at {self.corner}: no figure for a {self.what!r} job")
+        if self.what == "leakage" and self.key not in ("active", "sleep"):
+            raise CellError(f"{self.cell} at {self.corner}: no leakage view {self.key!r}")
+
+
+def jobs_for(name: str, corner: str, root: Path) -> list[Job]:
     c = cell(name)
     where = root / corner / name
     if c.latch:
         active = lambda: sequential.run_latch_leakage(c, corner, where / "active")
     else:
         active = lambda: measure.run_leakage(c, corner, "active", where / "active")
-    jobs = [("active", active),
-            ("sleep", lambda: measure.run_leakage(c, corner, "sleep", where / "sleep"))]
+    jobs = [Job(corner, name, "leakage", "active", active),
+            Job(corner, name, "leakage", "sleep",
+                lambda: measure.run_leakage(c, corner, "sleep", where / "sleep"))]
     if c.latch:
         for kind in ("setup", "hold"):
-            jobs.append((f"constraint_{kind}", lambda kind=kind: sequential.search(
+            jobs.append(Job(corner, name, "constraint", kind, lambda kind=kind: sequential.search(
                 kind, c, corner, where / kind)))
     for pin in c.inputs:
-        jobs.append((f"cap_{pin}", lambda pin=pin: measure.run_capacitance(
+        jobs.append(Job(corner, name, "capacitance", pin, lambda pin=pin: measure.run_capacitance(
             c, pin, corner, where / f"cap_{pin}")))
     for k, arc in enumerate(c.arcs):
-        jobs.append((f"arc_{k}", lambda k=k, arc=arc: measure.run_arc(
+        run_arc = measure.run_arc if arc.timing_type == "combinational" else sequential.run_edge_arc
+        jobs.append(Job(corner, name, "arc", k, lambda k=k, arc=arc, run_arc=run_arc: run_arc(
             c, k, corner, where / f"arc_{arc.related}_{arc.output}")))
     return jobs
+
+
+def store(fig: liberty.CellFigures, job: Job, result) -> None:
+    if job.what == "leakage":
+        setattr(fig, job.key, result)
+    elif job.what == "constraint":
+        fig.constraints[job.key] = result
+    elif job.what == "capacitance":
+        fig.capacitance[job.key] = result
+    else:
+        fig.arcs[job.key] = result
 
 
 def characterise(names, corners, workers: int, root: Path, lef_dir: Path):
     figures = {(corner, name): liberty.CellFigures(cell(name), area_um2(lef_dir / f"{name}.lef"))
                for corner in corners for name in names}
-    work = [(corner, name, label, thunk) for corner in corners for name in names
-            for label, thunk in jobs_for(name, corner, root)]
+    work = [job for corner in corners for name in names for job in jobs_for(name, corner, root)]
     # arcs and constraint searches first: they are the longest sessions
-    work.sort(key=lambda w: not w[2].startswith(("arc", "constraint")))
+    work.sort(key=lambda job: job.what not in ("arc", "constraint"))
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [(w, pool.submit(w[3])) for w in work]
-        for (corner, name, label, _), future in futures:
-            result = future.result()
-            fig = figures[(corner, name)]
-            if label in ("active", "sleep"):
-                setattr(fig, label, result)
-            elif label.startswith("cap_"):
-                fig.capacitance[label[4:]] = result
-            elif label.startswith("constraint_"):
-                fig.constraints[label[11:]] = result
-            else:
-                fig.arcs[int(label[4:])] = result
+        futures = [(job, pool.submit(job.thunk)) for job in work]
+        for job, future in futures:
+            store(figures[(job.corner, job.cell)], job, future.result())
     return figures
 
 

@@ -17,8 +17,8 @@ from pathlib import Path
 from tesmo.spice import CORNERS, Corner, SpiceError, run
 
 from .cells import LOADS_PF, SLEW_HIGH, SLEW_LOW, SLEWS_NS, Cell, CellError, fixture, when
-from .measure import (EXTRACTED, ArcTables, _arc_figures, _setup, _tag, _window_ns, arc_measures,
-                      other_outputs)
+from .deck import (EDGES, EXTRACTED, GRID, WINDOW, ArcTables, Sample, Window, arc_measures,
+                   other_outputs, run_samples, setup, window_ns)
 
 CONSTRAINT_SLEWS = (0, 2, 4)     # the enable's slews of the constraint tables (SLEWS_NS indices)
 PUSH_OUT = 0.005                 # setup: data-to-output delay 0.5% over the open latch's
@@ -41,27 +41,27 @@ def _pwl(points) -> str:
 
 # -- the enable's arcs: the latch opens on data that differs from the stored bit
 
-def _edge_times(slew_ns: float, load_pf: float) -> tuple[float, float, float, float]:
-    """(enable falls, data changes, enable starts to rise, stop) in ns."""
-    _, stop, _ = _window_ns(slew_ns, load_pf)
-    rise = 0.6
-    return 0.1, 0.3, rise, rise + stop
+# the enable falls, the data changes and the enable starts to rise at these times (ns)
+EDGE_FALLS, EDGE_DATA, EDGE_RISES = 0.1, 0.3, 0.6
 
 
-def _edge_start(slew_ns: float, load_pf: float) -> float:
-    return _edge_times(slew_ns, load_pf)[2] - 0.05
+def edge_samples(grid=GRID, window: Window = WINDOW) -> list[Sample]:
+    """Both output edges at each grid point; energy is counted from just before the
+    enable starts to rise."""
+    samples = []
+    for edge in EDGES:
+        for i, j in grid:
+            ramp, stop, step = window_ns(SLEWS_NS[i], LOADS_PF[j], window)
+            samples.append(Sample(edge, i, j, EDGE_RISES + ramp / 2, EDGE_RISES - 0.05,
+                                  EDGE_RISES + stop, step))
+    return samples
 
 
-def _edge_window(slew_ns: float, load_pf: float) -> tuple[float, float, float]:
-    ramp, _, step = _window_ns(slew_ns, load_pf)
-    return ramp, _edge_times(slew_ns, load_pf)[3], step
-
-
-def edge_arc_deck(cell: Cell, arc_index: int, corner: Corner,
-                  extracted: Path = EXTRACTED) -> str:
-    """One session for an enable arc (rising_edge) over the whole grid. The latch
-    starts open on the old value, closes, the data moves to the new value, and the
-    measured edge opens it again."""
+def edge_arc_deck(cell: Cell, arc_index: int, corner: Corner, extracted: Path = EXTRACTED,
+                  samples=None) -> str:
+    """One session for an enable arc (rising_edge) over the grid (default every
+    sample of edge_samples). The latch starts open on the old value, closes, the
+    data moves to the new value, and the measured edge opens it again."""
     arc = cell.arcs[arc_index]
     latch = cell.latch
     if latch is None or arc.related != latch.enable or arc.timing_type != "rising_edge":
@@ -72,42 +72,38 @@ def edge_arc_deck(cell: Cell, arc_index: int, corner: Corner,
     nodes = {arc.related: "IN", latch.data: "DATA", arc.output: "OUT",
              "VDD": "VDDC", "VSS": "VSS", "VGND": "VGND"}
     extra = other_outputs(cell, arc.output, nodes)
-    lines = _setup(cell, corner, f"{cell.name} {arc.related} to {arc.output} at {corner.name}: "
-                   "delay, slew, energy and input charge over the grid",
-                   extracted, nodes, with_fixture=True)
+    lines = setup(cell, corner, f"{cell.name} {arc.related} to {arc.output} at {corner.name}: "
+                  "delay, slew, energy and input charge over the grid",
+                  extracted, nodes, with_fixture=True)
     lines += ["vmeas VDD VDDC 0", "vvdd VDD 0 {vdd}", "vvss VSS 0 0",
               "vin IN 0 pwl(0 0 1 0)", "vdata DATA 0 pwl(0 0 1 0)", "cload OUT 0 1f",
               *extra, ".control"]
     inverted = cell.functions[arc.output] == latch.state_n
-    for out_edge in ("rise", "fall"):
-        new = (out_edge == "rise") != inverted          # the data bit that makes this edge
+    for sample in edge_samples() if samples is None else samples:
+        new = (sample.edge == "rise") != inverted          # the data bit that makes this edge
         d_old, d_new = (0.0, vdd) if new else (vdd, 0.0)
-        for i, slew in enumerate(SLEWS_NS):
-            for j, load in enumerate(LOADS_PF):
-                ramp, stop, step = _edge_window(slew, load)
-                falls, data, rises, _ = _edge_times(slew, load)
-                start = _edge_start(slew, load)
-                enable = [(0, vdd), (falls, vdd), (falls + 0.02, 0.0), (rises, 0.0),
-                          (rises + ramp, vdd), (stop + 1, vdd)]
-                data_wave = [(0, d_old), (data, d_old), (data + 0.02, d_new), (stop + 1, d_new)]
-                lines += [
-                    f"alter @vin[pwl] = [ {_pwl(enable)} ]",
-                    f"alter @vdata[pwl] = [ {_pwl(data_wave)} ]",
-                    f"alter cload = {load:g}p",
-                    f"tran {step / 4:.6g}n {stop:.6g}n 0 {step:.6g}n",
-                    *arc_measures(_tag(out_edge, i, j), "rise", out_edge, vdd, start, stop, start),
-                ]
+        ramp, stop = _ramp(SLEWS_NS[sample.slew]), sample.stop
+        enable = [(0, vdd), (EDGE_FALLS, vdd), (EDGE_FALLS + 0.02, 0.0), (EDGE_RISES, 0.0),
+                  (EDGE_RISES + ramp, vdd), (stop + 1, vdd)]
+        data_wave = [(0, d_old), (EDGE_DATA, d_old), (EDGE_DATA + 0.02, d_new), (stop + 1, d_new)]
+        lines += [
+            f"alter @vin[pwl] = [ {_pwl(enable)} ]",
+            f"alter @vdata[pwl] = [ {_pwl(data_wave)} ]",
+            f"alter cload = {LOADS_PF[sample.load]:g}p",
+            f"tran {sample.step / 4:.6g}n {stop:.6g}n 0 {sample.step:.6g}n",
+            # leakage is read with the latch open, before the enable falls: once the data has
+            # changed, the closed latch draws a current that decays over tens of ns
+            *arc_measures(sample, "rise", vdd, EDGE_FALLS / 2),
+        ]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def run_edge_arc(cell: Cell, arc_index: int, corner_name: str, run_dir: Path,
-                 extracted: Path = EXTRACTED) -> ArcTables:
+                 extracted: Path = EXTRACTED, grid=GRID, window: Window = WINDOW) -> ArcTables:
     corner = CORNERS[corner_name]
-    expect = [f"{k}_{_tag(e, i, j)}" for e in ("rise", "fall") for i in range(len(SLEWS_NS))
-              for j in range(len(LOADS_PF)) for k in "dsqcl"]
-    figures = run(edge_arc_deck(cell, arc_index, corner, extracted), run_dir, expect)
-    return _arc_figures(figures, corner, "non_unate", _edge_start, _edge_window)
+    return run_samples(lambda samples: edge_arc_deck(cell, arc_index, corner, extracted, samples),
+                       edge_samples(grid, window), corner, "non_unate", run_dir, run)
 
 
 # -- setup and hold of the data against the enable's falling edge
@@ -158,8 +154,8 @@ def constraint_deck(cell: Cell, corner: Corner, trials, extracted: Path = EXTRAC
     nodes = {latch.enable: "EN", latch.data: "DATA", out: "OUT", "VDD": "VDD",
              "VSS": "VSS", "VGND": "VGND"}
     extra = other_outputs(cell, out, nodes)
-    lines = _setup(cell, corner, f"{cell.name} setup and hold of {latch.data} against "
-                   f"{latch.enable} falling at {corner.name}", extracted, nodes, with_fixture=True)
+    lines = setup(cell, corner, f"{cell.name} setup and hold of {latch.data} against "
+                  f"{latch.enable} falling at {corner.name}", extracted, nodes, with_fixture=True)
     lines += ["vvdd VDD 0 {vdd}", "vvss VSS 0 0", "ven EN 0 pwl(0 0 1 0)",
               "vdata DATA 0 pwl(0 0 1 0)", "cload OUT 0 1f", *extra, ".control"]
     for name, point, offset in trials:
@@ -295,29 +291,35 @@ def latch_states(cell: Cell) -> list[dict]:
     return states
 
 
-def latch_leakage_deck(cell: Cell, corner: Corner, state: dict,
+def latch_leakage_deck(cell: Cell, corner: Corner, states: list[dict],
                        extracted: Path = EXTRACTED) -> str:
-    """One operating point of the active latch on its footer: .nodeset puts the
-    storage nodes at the state's bit, and the result prints them so that an
-    unresolved one is refused."""
+    """One session for the active latch on its footer: an operating point per
+    state. .nodeset puts the storage nodes at the state's bit through the
+    parameter stored, which alterparam and reset change between states; each
+    state prints its storage nodes so that an unresolved one is refused."""
     latch = cell.latch
     vdd = corner.vdd
-    out = cell.state_output
     bit, bit_n = latch.storage
     nodes = {p: p for p in cell.inputs}
     nodes.update({o: o for o in cell.functions})
     nodes.update({"VSS": "VSS", "VGND": "VGND", "VDD": "VDDC"})
-    lines = _setup(cell, corner, f"{cell.name} active leakage at {corner.name}, {when(state)}",
-                   extracted, nodes, with_fixture=True)
-    stored = state[out]
+    lines = setup(cell, corner, f"{cell.name} active leakage at {corner.name}, "
+                  f"{', '.join(when(s) for s in states)}", extracted, nodes, with_fixture=True)
     lines += ["vvdd VDD 0 {vdd}", "vvss VSS 0 0", "vmeas VDD VDDC 0",
-              *[f"vin_{p} {p} 0 {vdd * state[p]:g}" for p in cell.inputs],
-              f".nodeset v(xdut.{bit})={vdd * stored:g} v(xdut.{bit_n})={vdd * (1 - stored):g}",
-              ".control", "op"]
-    terms = [f"{vdd:g} * i(vmeas)"] + [f"- {vdd * state[p]:g} * i(vin_{p})" for p in cell.inputs]
-    lines += [f"let power = {' '.join(terms)}", f"let stored = v(xdut.{bit}) / {vdd:g}",
-              f"let stored_n = v(xdut.{bit_n}) / {vdd:g}",
-              "print power stored stored_n", ".endc", ".end"]
+              *[f"vin_{p} {p} 0 0" for p in cell.inputs],
+              ".param stored=0",
+              f".nodeset v(xdut.{bit})={{stored * vdd}} v(xdut.{bit_n})={{(1 - stored) * vdd}}",
+              ".control"]
+    out = cell.state_output
+    for k, state in enumerate(states):
+        # reset undoes every alter, so the inputs are set after it
+        lines += [f"alterparam stored = {state[out]}", "reset",
+                  *[f"alter vin_{p} dc = {vdd * state[p]:g}" for p in cell.inputs], "op"]
+        terms = [f"{vdd:g} * i(vmeas)"] + [f"- {vdd * state[p]:g} * i(vin_{p})" for p in cell.inputs]
+        lines += [f"let power_{k} = {' '.join(terms)}", f"let stored_{k} = v(xdut.{bit}) / {vdd:g}",
+                  f"let stored_n_{k} = v(xdut.{bit_n}) / {vdd:g}",
+                  f"print power_{k} stored_{k} stored_n_{k}"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -333,18 +335,21 @@ def resolved(state: dict, stored: float, stored_n: float, bit: int, what: str) -
                              "other bit")
 
 
-def run_latch_leakage(cell: Cell, corner_name: str, run_dir: Path,
-                      extracted: Path = EXTRACTED, runner=run) -> list[tuple[dict, float]]:
+def run_latch_leakage(cell: Cell, corner_name: str, run_dir: Path, extracted: Path = EXTRACTED,
+                      runner=run, states=None) -> list[tuple[dict, float]]:
+    """[(state, power in W)] of the given states (default every one), in one session."""
     corner = CORNERS[corner_name]
     out = cell.state_output
+    states = latch_states(cell) if states is None else states
+    figures = runner(latch_leakage_deck(cell, corner, states, extracted), run_dir,
+                     [f"{name}_{k}" for k in range(len(states))
+                      for name in ("power", "stored", "stored_n")])
     results = []
-    for k, state in enumerate(latch_states(cell)):
-        figures = runner(latch_leakage_deck(cell, corner, state, extracted), run_dir / f"state{k}",
-                         ["power", "stored", "stored_n"])
-        resolved(state, figures["stored"], figures["stored_n"], state[out],
+    for k, state in enumerate(states):
+        resolved(state, figures[f"stored_{k}"], figures[f"stored_n_{k}"], state[out],
                  f"{cell.name} {corner_name}")
-        if figures["power"] <= 0:
+        if figures[f"power_{k}"] <= 0:
             raise SpiceError(f"{cell.name} {corner_name} {when(state)}: power "
-                             f"{figures['power']:g} W is not positive")
-        results.append((state, figures["power"]))
+                             f"{figures[f'power_{k}']:g} W is not positive")
+        results.append((state, figures[f"power_{k}"]))
     return results

@@ -1,0 +1,223 @@
+"""What the combinational and the latch decks share: a deck's set-up, an arc's
+transients and measures, and the figures read from an arc run."""
+from __future__ import annotations
+
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+from tesmo.spice import Corner, SpiceError
+
+from .cells import (DELAY_POINT, LOADS_PF, REPO, SLEW_HIGH, SLEW_LOW, SLEWS_NS, Cell, CellError,
+                    fixture, ports)
+
+EXTRACTED = REPO / "build" / "extracted"
+T0_NS = 0.05                     # input edge starts here, after the operating point
+OPTIONS = ".option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-18 gmin=1e-15"
+GRID = tuple((i, j) for i in range(len(SLEWS_NS)) for j in range(len(LOADS_PF)))
+EDGES = ("rise", "fall")
+MEASURES = "dsqclvi"             # delay, slew, charges, leakage, OUT and VDD current at the end
+SETTLED_SHARE = 1e-3             # OUT within this share of VDD of its rail at the end
+SETTLED_ENERGY = 1e-3            # VDD's excess over the leakage for one slew, against the energy
+RETRY_SLEWS = 10                 # a second window ends this many output slews after OUT's 50%
+RETRY_STEPS = 50                 # output slew over the second window's largest time step
+
+
+@dataclass(frozen=True)
+class Window:
+    tail: float = 8.0            # ns per pF of load, after the input's edge and 1 ns
+    floor: float = 0.005         # ns, the largest time step is never set below this
+
+
+WINDOW = Window()
+
+
+@dataclass(frozen=True)
+class Point:
+    delay: float                 # s, input 50% to output 50%
+    slew: float                  # s, output 20% to 80%
+    energy: float                # J, internal: supplies less leakage and the load's CV2
+    charge: float                # C, delivered by the input source over the event
+
+
+@dataclass(frozen=True)
+class ArcTables:
+    rise: dict                   # (slew index, load index) -> Point, output rising
+    fall: dict
+
+
+@dataclass(frozen=True)
+class Sample:
+    """One transient of an arc run: an output edge at one grid point. The related
+    input crosses 50% at mid; energy is counted from start to stop, where the
+    output must have settled; step is the largest time step (all in ns)."""
+    edge: str
+    slew: int
+    load: int
+    mid: float
+    start: float
+    stop: float
+    step: float
+
+    @property
+    def tag(self) -> str:
+        return f"{self.edge}_{self.slew}_{self.load}"
+
+
+def netlist(name: str, extracted: Path = EXTRACTED) -> Path:
+    path = Path(extracted).resolve() / f"{name}.spice"
+    if not path.is_file():
+        raise CellError(f"no extracted netlist {path}: run `signoff extract signoff/tesmo.toml`")
+    return path
+
+
+def fixture_cells(lines) -> list[str]:
+    names = []
+    for line in lines:
+        words = line.split()
+        if words and words[0][:1].upper() == "X" and words[-1] not in names:
+            names.append(words[-1])
+    return names
+
+
+def setup(cell: Cell, corner: Corner, title: str, extracted: Path, nodes: dict,
+          with_fixture: bool) -> list[str]:
+    """Title, corner, includes, the cell instance and, with_fixture, the cell's
+    fixture; nodes maps a port to its net."""
+    order = ports(netlist(cell.name, extracted), cell.name)
+    missing = [p for p in order if p not in nodes]
+    if missing:
+        raise CellError(f"{cell.name}: no net for port(s) {', '.join(missing)}")
+    lines = [f"* {title}", corner.header().rstrip(), OPTIONS,
+             f".include {netlist(cell.name, extracted)}"]
+    fixture_lines = fixture(cell.name) if with_fixture else []
+    for name in fixture_cells(fixture_lines):
+        if name != cell.name:
+            lines.append(f".include {netlist(name, extracted)}")
+    lines.append(f"xdut {' '.join(nodes[p] for p in order)} {cell.name}")
+    return lines + fixture_lines
+
+
+def window_ns(slew_ns: float, load_pf: float, window: Window = WINDOW) -> tuple[float, float, float]:
+    """Ramp, stop time and largest step of one grid point's transient (ns)."""
+    ramp = slew_ns / (SLEW_HIGH - SLEW_LOW)
+    stop = T0_NS + ramp + 1.0 + window.tail * load_pf
+    # the largest step grows with the load, whose edges are slower
+    step = min(max(ramp / 15.0, window.floor), 0.01 + 0.02 * load_pf)
+    return ramp, stop, step
+
+
+def other_outputs(cell: Cell, output: str, nodes: dict) -> list[str]:
+    """Every output but the measured one, on its own net with 1 fF."""
+    lines = []
+    for other in cell.functions:
+        if other != output:
+            nodes[other] = f"OUT_{other}"
+            lines.append(f"cside_{other} OUT_{other} 0 1f")
+    return lines
+
+
+def arc_measures(sample: Sample, in_edge: str, vdd: float, leak_at: float) -> list[str]:
+    """One transient's measures: delay from IN to OUT, OUT's slew, the charge from
+    VDD and from IN over the sample, the leakage current at leak_at, and OUT and
+    the VDD current at the sample's stop."""
+    t, out_edge = sample.tag, sample.edge
+    lo, mid, hi = SLEW_LOW * vdd, DELAY_POINT * vdd, SLEW_HIGH * vdd
+    first, second = (lo, hi) if out_edge == "rise" else (hi, lo)
+    return [
+        f"meas tran d_{t} trig v(IN) val={mid:.6g} {in_edge}=1 targ v(OUT) val={mid:.6g} {out_edge}=1",
+        f"meas tran a_{t} when v(OUT)={first:.6g} {out_edge}=1",
+        f"meas tran b_{t} when v(OUT)={second:.6g} {out_edge}=1",
+        f"meas tran q_{t} integ i(vmeas) from={sample.start:.6g}n to={sample.stop:.6g}n",
+        f"meas tran c_{t} integ i(vin) from={sample.start:.6g}n to={sample.stop:.6g}n",
+        f"meas tran l_{t} find i(vmeas) at={leak_at:.6g}n",
+        f"let s_{t} = b_{t} - a_{t}",
+        f"let v_{t} = v(OUT)[length(time) - 1]",
+        f"let i_{t} = i(vmeas)[length(time) - 1]",
+        f"print s_{t} v_{t} i_{t}",
+        "destroy all",
+    ]
+
+
+def expected(samples) -> list[str]:
+    return [f"{k}_{s.tag}" for s in samples for k in MEASURES]
+
+
+def _figure(figures: dict, name: str) -> float:
+    try:
+        return figures[name]
+    except KeyError:
+        raise SpiceError(f"figure '{name}' missing from the arc run") from None
+
+
+def energy(sample: Sample, figures: dict, vdd: float) -> float:
+    """Internal energy (J): the VDD pin's over the sample, less its leakage and, for a
+    rising output, less the load's CV2."""
+    t = sample.tag
+    leak = _figure(figures, f"l_{t}")
+    value = vdd * _figure(figures, f"q_{t}") - vdd * leak * (sample.stop - sample.start) * 1e-9
+    if sample.edge == "rise":
+        value -= LOADS_PF[sample.load] * 1e-12 * vdd * vdd
+    return value
+
+
+def unsettled(sample: Sample, figures: dict, vdd: float) -> str:
+    """Why the output had not settled at the sample's stop, or "": OUT further than
+    SETTLED_SHARE of VDD from its rail, or the VDD current so far above the leakage
+    that, kept up for one more output slew, it would add SETTLED_ENERGY of the
+    point's energy."""
+    t = sample.tag
+    rail = vdd if sample.edge == "rise" else 0.0
+    share = abs(_figure(figures, f"v_{t}") - rail) / vdd
+    excess = _figure(figures, f"i_{t}") - _figure(figures, f"l_{t}")
+    more = vdd * abs(excess) * _figure(figures, f"s_{t}")
+    point = energy(sample, figures, vdd)
+    if share <= SETTLED_SHARE and more <= SETTLED_ENERGY * abs(point):
+        return ""
+    return (f"{t}: unsettled at {sample.stop:.4g} ns, the end of its window: OUT {share:.3%} "
+            f"of VDD from its rail, VDD current {excess:.3g} A over the leakage, "
+            f"{more:.3g} J in one more slew against {point:.3g} J")
+
+
+def lengthened(sample: Sample, figures: dict) -> Sample:
+    """The sample over a second window: the longer of twice the first and RETRY_SLEWS
+    output slews after the output's 50% crossing."""
+    t = sample.tag
+    after = (_figure(figures, f"d_{t}") + RETRY_SLEWS * _figure(figures, f"s_{t}")) * 1e9
+    return replace(sample, stop=max(2 * sample.stop - sample.start, sample.mid + after),
+                   step=max(sample.step, _figure(figures, f"s_{t}") * 1e9 / RETRY_STEPS))
+
+
+def run_samples(make_deck, samples, corner: Corner, sense: str, run_dir: Path,
+                runner) -> ArcTables:
+    """One session over the samples; those whose output has not settled by their
+    stop run again in a second session over a longer window, and must settle there."""
+    vdd = corner.vdd
+    figures = runner(make_deck(samples), run_dir, expected(samples))
+    late = [s for s in samples if unsettled(s, figures, vdd)]
+    if late:
+        longer = {s.tag: lengthened(s, figures) for s in late}
+        figures.update(runner(make_deck(list(longer.values())), Path(run_dir) / "longer",
+                              expected(longer.values())))
+        samples = [longer.get(s.tag, s) for s in samples]
+    return arc_figures(figures, corner, sense, samples)
+
+
+def arc_figures(figures: dict, corner: Corner, sense: str, samples) -> ArcTables:
+    """Tables from an arc run; an enable arc is non_unate (its related pin rises
+    for both edges). A sample whose output has not settled is refused."""
+    vdd = corner.vdd
+    tables = {edge: {} for edge in EDGES}
+    for sample in samples:
+        t = sample.tag
+        delay, slew = _figure(figures, f"d_{t}"), _figure(figures, f"s_{t}")
+        in_charge = _figure(figures, f"c_{t}")
+        if delay <= 0 or slew <= 0:
+            raise SpiceError(f"{t}: delay {delay:g} s, slew {slew:g} s: not a transition")
+        reason = unsettled(sample, figures, vdd)
+        if reason:
+            raise SpiceError(reason)
+        # the input source delivers charge on a rising input and takes it back on a falling one
+        in_rises = sense == "non_unate" or (sample.edge == "rise") == (sense == "positive_unate")
+        tables[sample.edge][(sample.slew, sample.load)] = Point(
+            delay, slew, energy(sample, figures, vdd), -in_charge if in_rises else in_charge)
+    return ArcTables(tables["rise"], tables["fall"])
