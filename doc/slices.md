@@ -51,9 +51,21 @@ SLEEP at 0. The same two slices are the cell's `fixture` in the sign-off
 configuration, and VGND is left to them (`bias = {VGND = "open"}`), so that
 signoff's logic and arcs checks see the same VGND. The cell's own power is
 read through its VDD pin, so the fixture's drivers are not counted.
-Internal energy is the supplies' energy over an event that is long enough
-for the output to settle, less the leakage and, for a rising output, less
-the load's CV².
+Internal energy is the VDD pin's energy over the event, less the leakage
+and, for a rising output, less the load's CV².
+
+Each grid point's transient ends 1 ns plus 8 ns per pF of load after the
+input's edge. Its largest time step is 1/15 of the input's ramp, but not
+less than 5 ps and not more than 10 ps plus 20 ps per pF. The deck prints
+the output and the VDD current at the end of the transient. The point has
+settled when the output is within 0.1% of VDD of its rail and the VDD
+current's excess over the leakage, kept up for one more output slew, would
+add less than 0.1% to the point's energy. The points that have not settled
+run again in a second session, over a window that ends ten output slews
+after the output's 50% crossing (and is at least twice the first), with a
+largest time step of 1/50 of the output slew. A point that has not settled
+at the end of its second window stops `tesmo char` with exit 2, and no
+Liberty file is written.
 
 **Footers.** A footer is a coarse-grain switch cell
 (`switch_cell_type : coarse_grain`): VGND is a pg_pin of type
@@ -149,10 +161,15 @@ times that straddle the limit. signoff's arcs check holds each table to
 ngspice: the latch works at the table's value and is disturbed 30% short of
 it. The kit states its constraints in 2-D tables, under its own definition.
 
-Leakage states are the inputs and the stored bit. Each is an operating point
-with the storage nodes set by `.nodeset`, and a state whose S or SN settles
-between 10% and 90% of VDD, or on the other bit, is refused, never averaged
-(Design reviews, DR13).
+The enable's arcs read the leakage with the latch open, before G falls.
+After D changes, the closed latch draws a current that decays over tens of
+nanoseconds, so the current just before G rises is not its leakage.
+
+Leakage states are the inputs and the stored bit, all in one ngspice
+session. Each is an operating point with the storage nodes set by
+`.nodeset`, whose value is a parameter that `alterparam` and `reset` change
+between states, and a state whose S or SN settles between 10% and 90% of
+VDD, or on the other bit, is refused, never averaged (Design reviews, DR13).
 
 **Sleep and wake.** The bench `cfglat_sleep` places the latch in the rated
 tile (four `tesmo_rbuf_4` and 8 `tesmo_foot1_hv` slices) and runs write,
