@@ -6,10 +6,9 @@ from pathlib import Path
 import pytest
 
 from tesmo.char import cells, deck, measure, sequential
-from tesmo.char.cells import REPO
 from tesmo.spice import CORNERS, SpiceError, run
 
-BUILD = REPO / "build"
+BUILD = Path(__file__).resolve().parent.parent / "build"
 RBUF = cells.cell("tesmo_rbuf_4")
 LATCH = cells.cell("tesmo_cfglat_1")
 # the settings before the settled windows: a 15 ns per pF tail and a 1 ps step floor; the
