@@ -15,7 +15,6 @@ from pathlib import Path
 from tesmo import paths
 from tesmo.layout import lef
 
-REPO = paths.ROOT
 CONFIG = paths.CONFIG
 
 SLEWS_NS = (0.0186, 0.0966, 0.3294, 0.6408, 1.263)   # 20-80% input transition

@@ -10,12 +10,13 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
+from tesmo import paths
 from tesmo.spice import CORNERS, SpiceError
 
 from . import liberty, measure, sequential
-from .cells import CELLS, MIDDLE, REPO, CellError, area_um2, cell
+from .cells import CELLS, MIDDLE, CellError, area_um2, cell
 
-BUILD = REPO / "build"
+BUILD = paths.BUILD
 COMMAND = "tesmo char (make lib)"
 
 

@@ -5,12 +5,13 @@ from __future__ import annotations
 from dataclasses import dataclass, replace
 from pathlib import Path
 
+from tesmo import paths
 from tesmo.spice import Corner, SpiceError
 
-from .cells import (DELAY_POINT, LOADS_PF, REPO, SLEW_HIGH, SLEW_LOW, SLEWS_NS, Cell, CellError,
+from .cells import (DELAY_POINT, LOADS_PF, SLEW_HIGH, SLEW_LOW, SLEWS_NS, Cell, CellError,
                     fixture, ports)
 
-EXTRACTED = REPO / "build" / "extracted"
+EXTRACTED = paths.EXTRACTED
 T0_NS = 0.05                     # input edge starts here, after the operating point
 OPTIONS = ".option method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-18 gmin=1e-15"
 GRID = tuple((i, j) for i in range(len(SLEWS_NS)) for j in range(len(LOADS_PF)))

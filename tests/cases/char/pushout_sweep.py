@@ -7,13 +7,14 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from tesmo import paths
 from tesmo.char import cells, sequential
 from tesmo.char.measure import EXTRACTED
 from tesmo.spice import CORNERS, run
 
 HERE = Path(__file__).resolve().parent
 OUT = HERE / "pushout_setup_fall_typ.txt"
-RUNS = cells.REPO / "build" / "pushout_sweep"
+RUNS = paths.BUILD / "pushout_sweep"
 POINT = sequential.Point("setup", 4, "fall")
 FIRST, LAST = 0.2, 2.3          # ns
 COARSE, FINE = 0.010, 0.0025    # ns
