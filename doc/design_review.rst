@@ -325,9 +325,11 @@ Findings
        follows the bracket's width and the resolution. A search that misses
        its resolution, or a transient that ends unsettled, exits 2 and
        writes nothing.
-     - Open: ``plan:review:R3.3``, until the seeded search is in
-       ``tesmo char`` with its test: a seed outside the contour gives the
-       unseeded search's figure.
+     - ``tesmo char``'s latch search (Slices, ``tesmo_cfglat_1``,
+       Constraints) and its tests in ``tests/test_sequential.py``: seeds
+       outside the contour give the unseeded search's figure, and a search
+       that misses its resolution exits 2; ``tests/test_char_settings.py``
+       holds an unsettled transient to exit 2.
    * - R3.4
      - The run-time budget summed to CI's 60 minutes for the first release
        alone, with no row for ``tesmo pg`` or for a user's block; ten slice
