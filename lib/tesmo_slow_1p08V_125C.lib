@@ -100,7 +100,7 @@ library (tesmo_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0936, 0.2592, 0.432, 0.72");
           values ( \
-            "0.0913618, 0.204278, 0.383356, 0.569769, 0.880339", \
+            "0.0914277, 0.204359, 0.38341, 0.569821, 0.880388", \
             "0.126856, 0.23998, 0.419052, 0.605463, 0.915998", \
             "0.222742, 0.339115, 0.518003, 0.704361, 1.01488", \
             "0.308193, 0.435923, 0.613625, 0.799285, 1.10935", \
@@ -111,7 +111,7 @@ library (tesmo_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0936, 0.2592, 0.432, 0.72");
           values ( \
-            "0.0280646, 0.163112, 0.417685, 0.684396, 1.12905", \
+            "0.0282461, 0.163139, 0.417699, 0.684407, 1.12906", \
             "0.0282509, 0.163294, 0.41776, 0.684457, 1.12909", \
             "0.0394074, 0.16419, 0.417903, 0.684561, 1.12925", \
             "0.0572171, 0.17059, 0.418998, 0.684881, 1.12921", \
@@ -122,7 +122,7 @@ library (tesmo_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0936, 0.2592, 0.432, 0.72");
           values ( \
-            "0.101896, 0.237374, 0.450704, 0.672694, 1.04305", \
+            "0.101966, 0.237415, 0.450735, 0.672723, 1.04308", \
             "0.136643, 0.27196, 0.485378, 0.707394, 1.07778", \
             "0.230947, 0.368339, 0.581663, 0.803726, 1.17417", \
             "0.313869, 0.460968, 0.673252, 0.894743, 1.26476", \
@@ -133,7 +133,7 @@ library (tesmo_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0936, 0.2592, 0.432, 0.72");
           values ( \
-            "0.03198, 0.184608, 0.468153, 0.765725, 1.26334", \
+            "0.0321562, 0.18464, 0.468171, 0.765738, 1.26334", \
             "0.0321555, 0.184829, 0.468252, 0.765784, 1.26337", \
             "0.0416087, 0.185448, 0.468363, 0.765852, 1.26354", \
             "0.0588847, 0.191499, 0.469314, 0.766018, 1.26348", \
@@ -147,22 +147,22 @@ library (tesmo_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0936, 0.2592, 0.432, 0.72");
           values ( \
-            "0.0101378, 0.0106178, 0.0106074, 0.0105967, 0.0105847", \
-            "0.00998135, 0.0105225, 0.0105348, 0.0105155, 0.0104926", \
-            "0.0101029, 0.0103576, 0.0104649, 0.0104661, 0.0104508", \
-            "0.0107121, 0.0106352, 0.010656, 0.010668, 0.010655", \
-            "0.0123096, 0.0113534, 0.0113224, 0.0112848, 0.0112393" \
+            "0.010155, 0.0106688, 0.0106543, 0.0106299, 0.0106165", \
+            "0.00998137, 0.0105239, 0.0105374, 0.0105184, 0.0104964", \
+            "0.0101029, 0.0103578, 0.0104664, 0.010469, 0.0104546", \
+            "0.0107121, 0.0106354, 0.0106576, 0.010671, 0.0106587", \
+            "0.0123096, 0.0113537, 0.011324, 0.0112888, 0.0112441" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0936, 0.2592, 0.432, 0.72");
           values ( \
-            "0.013758, 0.0150213, 0.0152067, 0.0152542, 0.0152856", \
-            "0.0135846, 0.0147384, 0.0149821, 0.0150476, 0.0150898", \
-            "0.0137246, 0.0144338, 0.0148029, 0.01493, 0.015021", \
-            "0.0143784, 0.014521, 0.0149081, 0.0150645, 0.0151854", \
-            "0.0159955, 0.0151158, 0.0154379, 0.0156095, 0.0157542" \
+            "0.013766, 0.0150191, 0.0152027, 0.0152503, 0.0152798", \
+            "0.0135846, 0.0147378, 0.0149802, 0.0150444, 0.0150844", \
+            "0.0137247, 0.014433, 0.0148011, 0.0149267, 0.0150158", \
+            "0.0143784, 0.0145203, 0.0149062, 0.0150614, 0.0151801", \
+            "0.0159955, 0.0151151, 0.0154361, 0.0156062, 0.015749" \
           );
         }
       }
@@ -301,20 +301,20 @@ library (tesmo_slow_1p08V_125C) {
         related_pin : "G";
         timing_type : hold_falling;
         rise_constraint (constraint_3) {
-          values ("-0.127381, -0.358864, -0.773482");
+          values ("-0.127315, -0.35882, -0.773467");
         }
         fall_constraint (constraint_3) {
-          values ("-0.126889, -0.178777, -0.304545");
+          values ("-0.126869, -0.178752, -0.304536");
         }
       }
       timing () {
         related_pin : "G";
         timing_type : setup_falling;
         rise_constraint (constraint_3) {
-          values ("0.199456, 0.511162, 1.39378");
+          values ("0.200362, 0.511131, 1.39372");
         }
         fall_constraint (constraint_3) {
-          values ("0.225938, 0.466985, 1.30034");
+          values ("0.226047, 0.466676, 1.30058");
         }
       }
     }
@@ -342,44 +342,44 @@ library (tesmo_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0936, 0.2592, 0.432, 0.72");
           values ( \
-            "0.170959, 0.619867, 1.33438, 2.0798, 3.32207", \
-            "0.20321, 0.652427, 1.36688, 2.11228, 3.35452", \
-            "0.293725, 0.743812, 1.45829, 2.20365, 3.44588", \
-            "0.393173, 0.852345, 1.56668, 2.31197, 3.55411", \
-            "0.538129, 1.02213, 1.73609, 2.48116, 3.72311" \
+            "0.171016, 0.620002, 1.33455, 2.07999, 3.32231", \
+            "0.20321, 0.652447, 1.36694, 2.11234, 3.35466", \
+            "0.293725, 0.743822, 1.45831, 2.20372, 3.44602", \
+            "0.393173, 0.852328, 1.56663, 2.31202, 3.55427", \
+            "0.538129, 1.02213, 1.73585, 2.48093, 3.72302" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0936, 0.2592, 0.432, 0.72");
           values ( \
-            "0.0474385, 0.601583, 1.62071, 2.68802, 4.46688", \
-            "0.0479376, 0.601644, 1.62074, 2.68803, 4.46689", \
-            "0.049363, 0.601621, 1.62076, 2.68806, 4.46693", \
-            "0.059401, 0.601805, 1.6208, 2.68807, 4.46692", \
-            "0.078188, 0.604742, 1.62113, 2.68818, 4.46697" \
+            "0.0477465, 0.601671, 1.62095, 2.68841, 4.46754", \
+            "0.0479376, 0.601665, 1.62093, 2.6884, 4.46753", \
+            "0.049363, 0.601604, 1.62094, 2.68838, 4.46747", \
+            "0.059401, 0.601804, 1.62094, 2.68842, 4.46755", \
+            "0.078188, 0.604774, 1.6213, 2.68844, 4.46759" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0936, 0.2592, 0.432, 0.72");
           values ( \
-            "0.199771, 0.677053, 1.40457, 2.16398, 3.43112", \
-            "0.229288, 0.706423, 1.43392, 2.19333, 3.46047", \
-            "0.308555, 0.785907, 1.51353, 2.27298, 3.54015", \
-            "0.395273, 0.880186, 1.60776, 2.36717, 3.6343", \
-            "0.516643, 1.02436, 1.75169, 2.51095, 3.77794" \
+            "0.199813, 0.677068, 1.40461, 2.16404, 3.43124", \
+            "0.229288, 0.706413, 1.43396, 2.1934, 3.46056", \
+            "0.308555, 0.785907, 1.51359, 2.27305, 3.54026", \
+            "0.395273, 0.880186, 1.6077, 2.36714, 3.63435", \
+            "0.516643, 1.02436, 1.75148, 2.51074, 3.77784" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0936, 0.2592, 0.432, 0.72");
           values ( \
-            "0.0536731, 0.579845, 1.55116, 2.57157, 4.27541", \
-            "0.0542308, 0.579928, 1.55118, 2.57158, 4.27542", \
-            "0.0549418, 0.579923, 1.55122, 2.57163, 4.27547", \
-            "0.0639072, 0.580322, 1.55125, 2.57164, 4.27548", \
-            "0.080818, 0.584187, 1.55175, 2.5718, 4.27553" \
+            "0.0539267, 0.579938, 1.55141, 2.57201, 4.27613", \
+            "0.0542308, 0.579936, 1.5514, 2.572, 4.27604", \
+            "0.0549418, 0.579923, 1.55141, 2.57199, 4.27613", \
+            "0.0639072, 0.580322, 1.5514, 2.57198, 4.27611", \
+            "0.080818, 0.584187, 1.55196, 2.57218, 4.27621" \
           );
         }
       }
@@ -389,22 +389,22 @@ library (tesmo_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0936, 0.2592, 0.432, 0.72");
           values ( \
-            "0.0103167, 0.010231, 0.00896442, 0.00680018, 0.00262071", \
-            "0.0102903, 0.010246, 0.00902798, 0.00690046, 0.00275123", \
-            "0.0102345, 0.0102542, 0.00919815, 0.00718511, 0.0031428", \
-            "0.0102841, 0.0102978, 0.00944051, 0.00760459, 0.0037286", \
-            "0.0105644, 0.0104769, 0.00995549, 0.00849649, 0.00502658" \
+            "0.0103269, 0.0103177, 0.0102968, 0.0102905, 0.0102878", \
+            "0.0102902, 0.0103111, 0.0102805, 0.0102731, 0.0102682", \
+            "0.0102345, 0.0103032, 0.0102737, 0.0102598, 0.0102506", \
+            "0.010284, 0.0103265, 0.0102981, 0.010282, 0.0102696", \
+            "0.0105643, 0.0104909, 0.0104625, 0.0104432, 0.0104253" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0936, 0.2592, 0.432, 0.72");
           values ( \
-            "0.0147065, 0.0150074, 0.0150533, 0.0150697, 0.0150842", \
-            "0.0146811, 0.0149728, 0.0150221, 0.0150373, 0.0150515", \
-            "0.0146255, 0.0148921, 0.0149542, 0.0149735, 0.0149892", \
-            "0.0146723, 0.0148632, 0.0149339, 0.0149564, 0.0149744", \
-            "0.0149473, 0.0149865, 0.0150699, 0.0150979, 0.0151184" \
+            "0.0147134, 0.0150398, 0.0150991, 0.01512, 0.0151348", \
+            "0.0146809, 0.0150026, 0.0150626, 0.0150836, 0.0150991", \
+            "0.0146253, 0.014921, 0.0149929, 0.0150172, 0.0150352", \
+            "0.0146722, 0.0148904, 0.0149706, 0.0149983, 0.015019", \
+            "0.0149471, 0.0149781, 0.0151017, 0.015135, 0.0151592" \
           );
         }
       }
@@ -416,44 +416,44 @@ library (tesmo_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0936, 0.2592, 0.432, 0.72");
           values ( \
-            "0.156403, 0.602717, 1.31661, 2.06184, 3.30397", \
-            "0.185396, 0.632818, 1.34673, 2.09192, 3.33402", \
-            "0.278432, 0.727565, 1.44145, 2.18657, 3.4286", \
-            "0.372696, 0.836976, 1.55059, 2.2956, 3.5375", \
-            "0.501781, 1.00283, 1.71565, 2.46024, 3.70182" \
+            "0.15646, 0.602843, 1.31676, 2.06201, 3.30421", \
+            "0.185396, 0.63282, 1.34679, 2.09203, 3.33422", \
+            "0.278432, 0.727573, 1.44149, 2.18669, 3.42876", \
+            "0.372696, 0.836969, 1.55063, 2.2957, 3.5377", \
+            "0.501781, 1.00284, 1.71568, 2.4603, 3.702" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0936, 0.2592, 0.432, 0.72");
           values ( \
-            "0.0476827, 0.60187, 1.62071, 2.68802, 4.46689", \
-            "0.0481781, 0.60187, 1.62074, 2.68803, 4.46689", \
-            "0.052411, 0.601756, 1.62075, 2.68805, 4.46693", \
-            "0.069124, 0.60197, 1.62081, 2.68809, 4.46697", \
-            "0.095527, 0.607116, 1.62129, 2.68807, 4.46693" \
+            "0.0479642, 0.601973, 1.62095, 2.6884, 4.46748", \
+            "0.0481781, 0.601899, 1.62092, 2.6884, 4.46753", \
+            "0.052411, 0.601773, 1.62092, 2.68835, 4.4674", \
+            "0.069124, 0.60196, 1.62093, 2.68845, 4.46757", \
+            "0.095527, 0.607144, 1.62142, 2.68835, 4.46753" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0936, 0.2592, 0.432, 0.72");
           values ( \
-            "0.234816, 0.712, 1.43959, 2.19904, 3.46624", \
-            "0.269454, 0.74651, 1.47408, 2.23354, 3.50073", \
-            "0.347866, 0.824985, 1.55255, 2.312, 3.5792", \
-            "0.418257, 0.894612, 1.6222, 2.38163, 3.6488", \
-            "0.518178, 0.993966, 1.72157, 2.48106, 3.7482" \
+            "0.234881, 0.712038, 1.43964, 2.1991, 3.46636", \
+            "0.269454, 0.746517, 1.47412, 2.23359, 3.50082", \
+            "0.347866, 0.824985, 1.55258, 2.31204, 3.5793", \
+            "0.418257, 0.894612, 1.62216, 2.38165, 3.64892", \
+            "0.518178, 0.993966, 1.72136, 2.48093, 3.74823" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0936, 0.2592, 0.432, 0.72");
           values ( \
-            "0.0536805, 0.579928, 1.55123, 2.57168, 4.27555", \
-            "0.0541372, 0.580014, 1.55125, 2.57169, 4.27555", \
-            "0.054141, 0.580041, 1.55127, 2.57171, 4.27559", \
-            "0.053753, 0.580196, 1.55135, 2.57175, 4.27562", \
-            "0.054316, 0.57917, 1.55146, 2.57197, 4.27573" \
+            "0.0538506, 0.580025, 1.55148, 2.572, 4.27614", \
+            "0.0541372, 0.580025, 1.55147, 2.57199, 4.27605", \
+            "0.054141, 0.580041, 1.55148, 2.572, 4.27615", \
+            "0.053753, 0.580196, 1.55146, 2.57202, 4.27626", \
+            "0.054316, 0.57917, 1.55164, 2.57236, 4.27627" \
           );
         }
       }
@@ -463,22 +463,22 @@ library (tesmo_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0936, 0.2592, 0.432, 0.72");
           values ( \
-            "0.0104322, 0.00998586, 0.0087328, 0.00659785, 0.00242735", \
-            "0.0101762, 0.00985417, 0.00866164, 0.00656207, 0.00242368", \
-            "0.0101351, 0.00990163, 0.00885149, 0.00686201, 0.0028253", \
-            "0.0104522, 0.0101873, 0.00931959, 0.00749703, 0.00362261", \
-            "0.0113915, 0.0109844, 0.0104027, 0.0089442, 0.0054732" \
+            "0.0104582, 0.0101039, 0.010002, 0.00997082, 0.00995084", \
+            "0.0101943, 0.00995689, 0.00985395, 0.00981734, 0.00979305", \
+            "0.0101586, 0.00999866, 0.00989356, 0.00984615, 0.0098089", \
+            "0.0104831, 0.0102812, 0.0101728, 0.0101168, 0.0100676", \
+            "0.0114373, 0.0110838, 0.0109517, 0.0108817, 0.0108163" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0936, 0.2592, 0.432, 0.72");
           values ( \
-            "0.0135497, 0.0138095, 0.0137696, 0.01369, 0.0135464", \
-            "0.0133827, 0.0136376, 0.0135992, 0.0135192, 0.0133749", \
-            "0.0133105, 0.0135699, 0.0135279, 0.0134461, 0.0132983", \
-            "0.01343, 0.0136882, 0.0136445, 0.0135621, 0.0134141", \
-            "0.013782, 0.0140406, 0.0139968, 0.013914, 0.0137652" \
+            "0.0135972, 0.0139119, 0.0139776, 0.0140001, 0.0140172", \
+            "0.0134287, 0.0137418, 0.0138067, 0.0138292, 0.0138464", \
+            "0.0133706, 0.0136841, 0.0137476, 0.0137702, 0.0137872", \
+            "0.0135089, 0.0138149, 0.0138791, 0.0139022, 0.01392", \
+            "0.0138985, 0.0141613, 0.0142617, 0.0142862, 0.0143044" \
           );
         }
       }
@@ -497,44 +497,44 @@ library (tesmo_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0936, 0.2592, 0.432, 0.72");
           values ( \
-            "0.338603, 0.747478, 1.46066, 2.20562, 3.44749", \
-            "0.36798, 0.776893, 1.49008, 2.23504, 3.47693", \
-            "0.447231, 0.856341, 1.56955, 2.31455, 3.55645", \
-            "0.542179, 0.951967, 1.66501, 2.40992, 3.65177", \
-            "0.684114, 1.09594, 1.80878, 2.55354, 3.79525" \
+            "0.338615, 0.747606, 1.46083, 2.20585, 3.44772", \
+            "0.36798, 0.776881, 1.49012, 2.23515, 3.47708", \
+            "0.447231, 0.856345, 1.56963, 2.31464, 3.55661", \
+            "0.542179, 0.951963, 1.665, 2.40994, 3.65191", \
+            "0.684114, 1.09594, 1.80857, 2.55342, 3.79524" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0936, 0.2592, 0.432, 0.72");
           values ( \
-            "0.0412482, 0.597104, 1.61967, 2.68697, 4.46583", \
-            "0.0414398, 0.597172, 1.61969, 2.68698, 4.46584", \
-            "0.0415007, 0.597148, 1.61972, 2.68702, 4.46588", \
-            "0.042529, 0.59719, 1.6197, 2.68702, 4.46588", \
-            "0.04599, 0.59731, 1.61972, 2.68702, 4.46588" \
+            "0.0414328, 0.597187, 1.61991, 2.68724, 4.46647", \
+            "0.0414398, 0.597154, 1.61991, 2.68737, 4.46642", \
+            "0.0415007, 0.597184, 1.6199, 2.68734, 4.46649", \
+            "0.042529, 0.597203, 1.61987, 2.68731, 4.46635", \
+            "0.04599, 0.597299, 1.61993, 2.68723, 4.46643" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0936, 0.2592, 0.432, 0.72");
           values ( \
-            "0.297942, 0.7206, 1.44759, 2.20677, 3.47369", \
-            "0.330095, 0.752798, 1.47977, 2.23895, 3.50587", \
-            "0.420823, 0.84353, 1.57051, 2.32968, 3.59661", \
-            "0.529969, 0.953104, 1.68009, 2.43924, 3.70616", \
-            "0.697825, 1.12306, 1.85008, 2.60923, 3.87607" \
+            "0.29797, 0.720697, 1.44771, 2.20693, 3.47387", \
+            "0.330095, 0.752793, 1.47979, 2.23902, 3.50599", \
+            "0.420823, 0.84353, 1.57053, 2.32975, 3.59671", \
+            "0.529969, 0.953104, 1.68009, 2.43927, 3.70623", \
+            "0.697825, 1.12306, 1.84989, 2.60905, 3.87602" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0936, 0.2592, 0.432, 0.72");
           values ( \
-            "0.0387845, 0.572438, 1.54838, 2.56881, 4.27265", \
-            "0.0390068, 0.572509, 1.54841, 2.56883, 4.27266", \
-            "0.0390596, 0.572524, 1.54844, 2.56885, 4.2727", \
-            "0.039975, 0.572513, 1.54842, 2.56887, 4.27269", \
-            "0.043374, 0.572796, 1.54844, 2.56887, 4.2727" \
+            "0.0389695, 0.572512, 1.54863, 2.56923, 4.27321", \
+            "0.0390068, 0.572513, 1.54862, 2.56923, 4.27337", \
+            "0.0390596, 0.572524, 1.54862, 2.56924, 4.27336", \
+            "0.039975, 0.572513, 1.54861, 2.56918, 4.27321", \
+            "0.043374, 0.572796, 1.54864, 2.56921, 4.27318" \
           );
         }
       }
@@ -546,44 +546,44 @@ library (tesmo_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0936, 0.2592, 0.432, 0.72");
           values ( \
-            "0.374105, 0.780985, 1.49171, 2.23583, 3.47716", \
-            "0.408619, 0.815782, 1.52658, 2.27072, 3.51207", \
-            "0.487277, 0.894402, 1.60516, 2.34924, 3.59055", \
-            "0.557381, 0.964417, 1.67514, 2.41913, 3.66036", \
-            "0.657636, 1.06541, 1.77616, 2.51996, 3.76091" \
+            "0.374129, 0.781108, 1.49187, 2.23605, 3.47748", \
+            "0.408619, 0.81579, 1.52665, 2.27084, 3.51221", \
+            "0.487277, 0.894413, 1.6052, 2.34935, 3.59076", \
+            "0.557381, 0.964406, 1.67515, 2.41921, 3.66057", \
+            "0.657636, 1.06542, 1.77599, 2.51987, 3.76102" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0936, 0.2592, 0.432, 0.72");
           values ( \
-            "0.0417451, 0.597112, 1.61967, 2.68698, 4.46583", \
-            "0.041881, 0.597177, 1.61969, 2.68698, 4.46584", \
-            "0.041883, 0.597194, 1.61971, 2.68702, 4.46587", \
-            "0.041742, 0.597189, 1.61972, 2.68701, 4.46588", \
-            "0.042123, 0.597424, 1.61972, 2.68702, 4.46589" \
+            "0.0419023, 0.597166, 1.61991, 2.68737, 4.46645", \
+            "0.041881, 0.597186, 1.61989, 2.6873, 4.46643", \
+            "0.041883, 0.597167, 1.61991, 2.68735, 4.46643", \
+            "0.041742, 0.59719, 1.61989, 2.68737, 4.46643", \
+            "0.042123, 0.597455, 1.61982, 2.68737, 4.46631" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0936, 0.2592, 0.432, 0.72");
           values ( \
-            "0.284337, 0.707063, 1.43409, 2.1933, 3.46025", \
-            "0.313368, 0.736127, 1.46313, 2.22234, 3.48929", \
-            "0.407069, 0.829841, 1.55685, 2.31607, 3.58303", \
-            "0.518679, 0.942203, 1.66927, 2.42849, 3.69546", \
-            "0.682312, 1.10879, 1.83587, 2.5951, 3.86206" \
+            "0.284349, 0.707137, 1.43418, 2.19343, 3.46044", \
+            "0.313368, 0.736128, 1.46317, 2.22239, 3.48938", \
+            "0.407069, 0.829841, 1.5569, 2.31612, 3.58313", \
+            "0.518679, 0.942203, 1.66928, 2.42853, 3.69556", \
+            "0.682312, 1.10879, 1.83587, 2.59511, 3.86216" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0936, 0.2592, 0.432, 0.72");
           values ( \
-            "0.0391181, 0.572464, 1.54844, 2.5689, 4.27276", \
-            "0.0392952, 0.572514, 1.54846, 2.5689, 4.27276", \
-            "0.039448, 0.572544, 1.54849, 2.56894, 4.27279", \
-            "0.040977, 0.572586, 1.54851, 2.56896, 4.27282", \
-            "0.046051, 0.572861, 1.54852, 2.56897, 4.27283" \
+            "0.0392984, 0.572518, 1.54865, 2.56933, 4.27348", \
+            "0.0392952, 0.572522, 1.54869, 2.5693, 4.27342", \
+            "0.039448, 0.572544, 1.54869, 2.56931, 4.27346", \
+            "0.040977, 0.572586, 1.54867, 2.56924, 4.27348", \
+            "0.046051, 0.572861, 1.54874, 2.56924, 4.27341" \
           );
         }
       }
