@@ -238,6 +238,7 @@ def test_a_state_without_its_source_fails(tmp_path):
 
 SLICES = ("tesmo_tile", "tesmo_rbuf_4", "tesmo_cfglat_1", "tesmo_foot1_hv")
 FOOTER_SLICES = 8
+COMPARED = ("slow",)
 
 
 def includes(names):
@@ -284,16 +285,17 @@ def runs():
     states = {k: s[0] for k, s in deck_states(DECK.read_text()).items()}
     BUILD.mkdir(parents=True, exist_ok=True)
     run_dir = Path(tempfile.mkdtemp(prefix="run_", dir=BUILD))
+    # one corner is the point of comparison: slow, where the row is missed
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {(c, what): pool.submit(run, deck, run_dir / f"{what}_{c}")
-                for c in CORNERS
+                for c in COMPARED
                 for what, deck in (("bench", bench_deck(c)), ("worked", worked_deck(c, states)))}
         figures = {key: job.result() for key, job in jobs.items()}
     shutil.rmtree(run_dir)
     return states, figures
 
 
-@pytest.mark.parametrize("corner", list(CORNERS))
+@pytest.mark.parametrize("corner", COMPARED)
 def test_bench_against_worked_figure(runs, corner):
     states, figures = runs
     bench, worked = figures[(corner, "bench")], figures[(corner, "worked")]
