@@ -169,9 +169,11 @@ def test_missing_figure_fails(name):
 def test_run_arc_asks_for_every_figure(monkeypatch):
     run = fake_run(monkeypatch, arc_run())
     tables = measure.run_arc(RBUF, 0, "typ", Path("unused"), CASES)
-    assert len(run.expects[0]) == 2 * len(GRID) * 7
+    probe, grid = run.expects
+    assert len(probe) == 4 * 7 and {"s_rise_0_0", "s_fall_0_4"} <= set(probe)
+    assert len(grid) == 2 * len(GRID) * 7
     assert {"d_rise_0_0", "s_fall_4_4", "q_rise_2_3", "c_fall_1_0", "l_rise_4_1",
-            "v_fall_2_2", "i_rise_4_4"} <= set(run.expects[0])
+            "v_fall_2_2", "i_rise_4_4"} <= set(grid)
     assert tables.fall[(2, 2)].delay == pytest.approx(delay_ns("fall", 2, 2) * 1e-9)
 
 
@@ -260,6 +262,136 @@ def test_unsettled_samples_run_again_over_a_longer_window():
 def test_sample_unsettled_over_the_longer_window_fails():
     with pytest.raises(SpiceError, match="rise_4_4: unsettled"):
         run_grid(SettlingRun(["rise_4_4"], stubborn=True))
+
+
+# the probe: output slew against load, and the first windows it sets
+
+PROBES = measure.arc_samples(deck.PROBE_GRID, deck.PROBE)
+
+
+class ProbeRun:
+    """Stands in for ngspice: each output edge's slew (ns) at the lightest and the
+    heaviest load, both samples settled unless named in late."""
+
+    def __init__(self, slews, late=()):
+        self.slews, self.late = slews, late
+        self.decks = []
+
+    def __call__(self, deck, run_dir, expect=()):
+        self.decks.append(Path(run_dir).name)
+        figures = {k: v for k, v in arc_run().items() if k in expect}
+        for (edge, load), slew in self.slews.items():
+            if f"s_{edge}_0_{load}" in figures:
+                figures[f"s_{edge}_0_{load}"] = slew * 1e-9
+        for t in self.late:
+            if f"v_{t}" in figures:
+                figures[f"v_{t}"] = 0.6
+        return figures
+
+
+SLEWS = {("rise", 0): 0.03, ("rise", 4): 2.91, ("fall", 0): 0.05, ("fall", 4): 2.21}
+
+
+def test_probe_samples():
+    assert sorted((x.edge, x.slew, x.load) for x in PROBES) == [
+        ("fall", 0, 0), ("fall", 0, 4), ("rise", 0, 0), ("rise", 0, 4)]
+    assert all(x.stop > x.mid + deck.PROBE.tail * LOADS_PF[x.load] for x in PROBES)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_probe_line_through_two_points(order):
+    """Slope and intercept of each edge's line, the loads in either order."""
+    lines = deck.probe(lambda chosen: "", PROBES[::order], TYP, Path("probe"), ProbeRun(SLEWS))
+    for edge in ("rise", "fall"):
+        slope = (SLEWS[(edge, 4)] - SLEWS[(edge, 0)]) / (LOADS_PF[4] - LOADS_PF[0])
+        assert lines[edge].slope == pytest.approx(slope, rel=1e-9)
+        intercept = SLEWS[(edge, 0)] - slope * LOADS_PF[0]
+        assert lines[edge].intercept == pytest.approx(intercept, rel=1e-9)
+        assert lines[edge].slew(LOADS_PF[4]) == pytest.approx(SLEWS[(edge, 4)], rel=1e-9)
+
+
+@pytest.mark.parametrize("points", [[(0.72, 2.9), (0.001, 0.03)], [(0.001, 0.03), (0.72, 2.9)]])
+def test_line_of_unequal_loads_in_both_orders(points):
+    line = deck.line(points)
+    assert line.slope == pytest.approx((2.9 - 0.03) / (0.72 - 0.001), rel=1e-12)
+    assert line.slew(0.001) == pytest.approx(0.03, rel=1e-12)
+
+
+@pytest.mark.parametrize("points, message", [
+    ([(0.72, 2.9)], "two points"),
+    ([(0.001, 0.03), (0.72, 2.9), (0.26, 1.0)], "two points"),
+    ([(0.72, 2.9), (0.72, 2.8)], "two loads"),
+    ([(0.001, 0.0), (0.72, 2.9)], "grows with the load"),
+    ([(0.001, 0.03), (0.72, 0.029)], "grows with the load"),
+])
+def test_line_refuses_garbled_points(points, message):
+    with pytest.raises(SpiceError, match=message):
+        deck.line(points)
+
+
+def test_line_of_a_flat_slew_passes():
+    assert deck.line([(0.001, 0.03), (0.72, 0.03)]).slope == 0.0
+
+
+@pytest.mark.parametrize("late", ["rise_0_4", "fall_0_0"])
+def test_probe_unsettled_fails(late):
+    with pytest.raises(SpiceError, match=f"probe {late}: unsettled"):
+        deck.probe(lambda chosen: "", PROBES, TYP, Path("probe"), ProbeRun(SLEWS, [late]))
+
+
+def test_probe_missing_slew_fails():
+    def runner(deck_text, run_dir, expect=()):
+        figures = ProbeRun(SLEWS)(deck_text, run_dir, expect)
+        del figures["s_fall_0_4"]
+        return figures
+    with pytest.raises(SpiceError, match="figure 's_fall_0_4' missing"):
+        deck.probe(lambda chosen: "", PROBES, TYP, Path("probe"), runner)
+
+
+@pytest.mark.parametrize("tag", ["rise_4_4", "fall_0_4", "rise_0_0", "fall_2_1"])
+def test_fitted_window(tag):
+    """At least FIRST_SLEWS predicted slews after the input's edge, and never
+    shorter or finer than the rule without a probe."""
+    lines = {"rise": deck.Line(0.01, 4.0), "fall": deck.Line(0.02, 3.0)}
+    sample = [x for x in measure.arc_samples() if x.tag == tag][0]
+    new = deck.fitted(sample, lines)
+    predicted = lines[sample.edge].slew(LOADS_PF[sample.load])
+    edge_end = sample.mid + SLEWS_NS[sample.slew] / 0.6 / 2
+    assert new.stop == pytest.approx(max(sample.stop, edge_end + deck.FIRST_SLEWS * predicted))
+    assert new.step == pytest.approx(max(sample.step, predicted / deck.RETRY_STEPS))
+    assert (new.edge, new.slew, new.load, new.mid, new.start) == \
+        (sample.edge, sample.slew, sample.load, sample.mid, sample.start)
+
+
+def test_fitted_window_keeps_the_longer_rule():
+    lines = {"rise": deck.Line(0.001, 0.0), "fall": deck.Line(0.001, 0.0)}
+    for sample in measure.arc_samples():
+        assert deck.fitted(sample, lines) == sample
+
+
+def test_probe_runs_before_the_grid():
+    runner = SettlingRun([])
+    probes = ProbeRun(SLEWS)
+    calls = []
+
+    def both(deck_text, run_dir, expect=()):
+        calls.append(Path(run_dir).name)
+        return (probes if Path(run_dir).name == "probe" else runner)(deck_text, run_dir, expect)
+
+    deck.run_samples(lambda chosen: "\n".join(f"{x.tag} {x.stop:.6g} {x.step:.6g}" for x in chosen),
+                     measure.arc_samples(), TYP, "positive_unate", Path("run"), both, PROBES)
+    assert calls == ["probe", "run"]
+    stops = {line.split()[0]: float(line.split()[1]) for line in runner.decks[0][1].splitlines()}
+    heavy = [x for x in measure.arc_samples() if x.tag == "rise_0_4"][0]
+    want = heavy.mid + SLEWS_NS[0] / 1.2 + deck.FIRST_SLEWS * SLEWS[("rise", 4)]
+    assert stops["rise_0_4"] == pytest.approx(want, rel=1e-5)
+
+
+def test_no_probe_without_slews():
+    runner = SettlingRun([])
+    deck.run_samples(lambda chosen: "", measure.arc_samples(), TYP, "positive_unate", Path("run"),
+                     runner, PROBES, deck.Window(slews=0))
+    assert [name for name, _ in runner.decks] == ["run"]
 
 
 # arc decks

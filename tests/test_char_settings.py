@@ -11,10 +11,10 @@ from tesmo.spice import CORNERS, SpiceError, run
 BUILD = Path(__file__).resolve().parent.parent / "build"
 RBUF = cells.cell("tesmo_rbuf_4")
 LATCH = cells.cell("tesmo_cfglat_1")
-# the settings before the settled windows: a 15 ns per pF tail and a 1 ps step floor; the
-# latch's output settles in a first window only with a longer tail
-SLOWER = deck.Window(tail=15.0, floor=0.001)
-SLOWER_LATCH = deck.Window(tail=60.0, floor=0.001)
+# the settings before the settled windows: a 15 ns per pF tail, a 1 ps step floor and no
+# probe; the latch's output settles in a first window only with a longer tail
+SLOWER = deck.Window(tail=15.0, floor=0.001, slews=0)
+SLOWER_LATCH = deck.Window(tail=60.0, floor=0.001, slews=0)
 # the kit's middle point, and the heaviest load at the slowest slew
 POINTS = [(2, 2), (4, 4)]
 
@@ -60,6 +60,7 @@ def test_enable_arc_to_slower_settings(run_dir):
                                         window=SLOWER_LATCH))
     assert_close(new, old)
     assert not (run_dir / "slower" / "longer").exists()
+    assert not (run_dir / "new" / "longer").exists()
 
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])
@@ -83,3 +84,13 @@ def test_window_too_short_raises(run_dir):
     with pytest.raises(SpiceError, match="rise_4_4: unsettled"):
         deck.arc_figures(figures, CORNERS["typ"], "positive_unate", samples)
     assert deck.unsettled(samples[1], figures, CORNERS["typ"].vdd)
+
+
+def test_probe_too_short_raises(run_dir):
+    """The probe's samples stopped 1 ns after the input's edge: the heaviest load's
+    output is short of its rail, and no line is drawn."""
+    corner = CORNERS["typ"]
+    samples = measure.arc_samples(deck.PROBE_GRID, deck.Window(tail=0.0, slews=0))
+    with pytest.raises(SpiceError, match="probe rise_0_4: unsettled"):
+        deck.probe(lambda chosen: measure.arc_deck(LATCH, 0, corner, deck.EXTRACTED, chosen),
+                   samples, corner, run_dir, run)

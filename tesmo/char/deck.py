@@ -21,15 +21,22 @@ SETTLED_SHARE = 1e-3             # OUT within this share of VDD of its rail at t
 SETTLED_ENERGY = 1e-3            # VDD's excess over the leakage for one slew, against the energy
 RETRY_SLEWS = 10                 # a second window ends this many output slews after OUT's 50%
 RETRY_STEPS = 50                 # output slew over the second window's largest time step
+FIRST_SLEWS = 6                  # a first window: predicted output slews after the input's edge
 
 
 @dataclass(frozen=True)
 class Window:
     tail: float = 8.0            # ns per pF of load, after the input's edge and 1 ns
     floor: float = 0.005         # ns, the largest time step is never set below this
+    slews: float = FIRST_SLEWS   # predicted output slews after the input's edge; 0: no probe
 
 
 WINDOW = Window()
+# the probe: the fastest input slew at the lightest and the heaviest load, over a window
+# long enough for a _1 drive at the slow corner
+PROBE_GRID = ((0, 0), (0, len(LOADS_PF) - 1))
+PROBE = Window(tail=80.0, slews=0)
+PROBE_STEPS = 500                # the probe's window over its largest time step
 
 
 @dataclass(frozen=True)
@@ -188,11 +195,66 @@ def lengthened(sample: Sample, figures: dict) -> Sample:
                    step=max(sample.step, _figure(figures, f"s_{t}") * 1e9 / RETRY_STEPS))
 
 
-def run_samples(make_deck, samples, corner: Corner, sense: str, run_dir: Path,
-                runner) -> ArcTables:
-    """One session over the samples; those whose output has not settled by their
-    stop run again in a second session over a longer window, and must settle there."""
+@dataclass(frozen=True)
+class Line:
+    """Output slew against load, in ns and ns per pF."""
+    intercept: float
+    slope: float
+
+    def slew(self, load_pf: float) -> float:
+        return self.intercept + self.slope * load_pf
+
+
+def line(points) -> Line:
+    """The straight line through two (load in pF, slew in ns) points."""
+    if len(points) != 2:
+        raise SpiceError(f"a slew line needs two points, not {len(points)}")
+    (x0, y0), (x1, y1) = sorted(points)
+    if x1 <= x0:
+        raise SpiceError(f"a slew line needs two loads, not {x0:g} pF twice")
+    if y0 <= 0 or y1 < y0:
+        raise SpiceError(f"output slew {y0:g} ns at {x0:g} pF and {y1:g} ns at {x1:g} pF: "
+                         "not a slew that grows with the load")
+    slope = (y1 - y0) / (x1 - x0)
+    return Line(y0 - slope * x0, slope)
+
+
+def probe(make_deck, samples, corner: Corner, run_dir: Path, runner) -> dict[str, Line]:
+    """One session over the probe's samples: a line of output slew against load for
+    each output edge. Every sample must settle in its window."""
     vdd = corner.vdd
+    # the settled tail is most of the window: a coarse largest step keeps it cheap, and
+    # the edge's own steps are set by the truncation error
+    samples = [replace(s, step=max(s.step, (s.stop - s.start) / PROBE_STEPS)) for s in samples]
+    figures = runner(make_deck(samples), run_dir, expected(samples))
+    for sample in samples:
+        reason = unsettled(sample, figures, vdd)
+        if reason:
+            raise SpiceError(f"probe {reason}")
+    return {edge: line([(LOADS_PF[s.load], _figure(figures, f"s_{s.tag}") * 1e9)
+                        for s in samples if s.edge == edge]) for edge in EDGES}
+
+
+def fitted(sample: Sample, lines: dict, window: Window = WINDOW) -> Sample:
+    """The sample's first window from the probe: at least window.slews predicted
+    output slews after the input's edge, with a largest step of at least 1/RETRY_STEPS
+    of the predicted slew."""
+    predicted = lines[sample.edge].slew(LOADS_PF[sample.load])
+    ramp = SLEWS_NS[sample.slew] / (SLEW_HIGH - SLEW_LOW)
+    return replace(sample, stop=max(sample.stop, sample.mid + ramp / 2 + window.slews * predicted),
+                   step=max(sample.step, predicted / RETRY_STEPS))
+
+
+def run_samples(make_deck, samples, corner: Corner, sense: str, run_dir: Path,
+                runner, probes=(), window: Window = WINDOW) -> ArcTables:
+    """One session over the samples; those whose output has not settled by their
+    stop run again in a second session over a longer window, and must settle there.
+    Given the probe's samples and window.slews, a probe session first sets each
+    sample's window (fitted)."""
+    vdd = corner.vdd
+    if probes and window.slews:
+        lines = probe(make_deck, probes, corner, Path(run_dir) / "probe", runner)
+        samples = [fitted(s, lines, window) for s in samples]
     figures = runner(make_deck(samples), run_dir, expected(samples))
     late = [s for s in samples if unsettled(s, figures, vdd)]
     if late:

@@ -11,8 +11,8 @@ from pathlib import Path
 from tesmo.spice import CORNERS, Corner, SpiceError, run
 
 from .cells import LOADS_PF, SLEW_HIGH, SLEW_LOW, SLEWS_NS, Cell, CellError, fixture
-from .deck import (EDGES, EXTRACTED, GRID, T0_NS, WINDOW, ArcTables, Sample, Window, arc_measures,
-                   netlist, other_outputs, run_samples, setup, window_ns)
+from .deck import (EDGES, EXTRACTED, GRID, PROBE, PROBE_GRID, T0_NS, WINDOW, ArcTables, Sample,
+                   Window, arc_measures, netlist, other_outputs, run_samples, setup, window_ns)
 
 
 def arc_nodes(cell: Cell, arc) -> tuple[dict, list[str]]:
@@ -80,7 +80,8 @@ def run_arc(cell: Cell, arc_index: int, corner_name: str, run_dir: Path,
             extracted: Path = EXTRACTED, grid=GRID, window: Window = WINDOW) -> ArcTables:
     corner = CORNERS[corner_name]
     return run_samples(lambda samples: arc_deck(cell, arc_index, corner, extracted, samples),
-                       arc_samples(grid, window), corner, cell.arcs[arc_index].sense, run_dir, run)
+                       arc_samples(grid, window), corner, cell.arcs[arc_index].sense, run_dir, run,
+                       arc_samples(PROBE_GRID, PROBE), window)
 
 
 def leakage_deck(cell: Cell, corner: Corner, mode: str, extracted: Path = EXTRACTED) -> str:

@@ -29,8 +29,8 @@ from pathlib import Path
 from tesmo.spice import CORNERS, Corner, SpiceError, run
 
 from .cells import LOADS_PF, SLEW_HIGH, SLEW_LOW, SLEWS_NS, Cell, CellError, fixture, when
-from .deck import (EDGES, EXTRACTED, GRID, WINDOW, ArcTables, Sample, Window, arc_measures,
-                   other_outputs, run_samples, setup, window_ns)
+from .deck import (EDGES, EXTRACTED, GRID, PROBE, PROBE_GRID, WINDOW, ArcTables, Sample, Window,
+                   arc_measures, other_outputs, run_samples, setup, window_ns)
 
 CONSTRAINT_SLEWS = (0, 2, 4)     # the enable's slews of the constraint tables (SLEWS_NS indices)
 PUSH_OUT = 0.005                 # setup: data-to-output delay 0.5% over the open latch's
@@ -120,7 +120,8 @@ def run_edge_arc(cell: Cell, arc_index: int, corner_name: str, run_dir: Path,
                  extracted: Path = EXTRACTED, grid=GRID, window: Window = WINDOW) -> ArcTables:
     corner = CORNERS[corner_name]
     return run_samples(lambda samples: edge_arc_deck(cell, arc_index, corner, extracted, samples),
-                       edge_samples(grid, window), corner, "non_unate", run_dir, run)
+                       edge_samples(grid, window), corner, "non_unate", run_dir, run,
+                       edge_samples(PROBE_GRID, PROBE), window)
 
 
 # -- setup and hold of the data against the enable's falling edge

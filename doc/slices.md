@@ -70,18 +70,25 @@ read through its VDD pin, so the fixture's drivers are not counted.
 Internal energy is the VDD pin's energy over the event, less the leakage
 and, for a rising output, less the load's CV².
 
-Each grid point's transient ends 1 ns plus 8 ns per pF of load after the
-input's edge. Its largest time step is 1/15 of the input's ramp, but not
-less than 5 ps and not more than 10 ps plus 20 ps per pF. The deck prints
-the output and the VDD current at the end of the transient. The point has
-settled when the output is within 0.1% of VDD of its rail and the VDD
-current's excess over the leakage, kept up for one more output slew, would
-add less than 0.1% to the point's energy. The points that have not settled
-run again in a second session, over a window that ends ten output slews
-after the output's 50% crossing (and is at least twice the first), with a
-largest time step of 1/50 of the output slew. A point that has not settled
-at the end of its second window stops `tesmo char` with exit 2, and no
-Liberty file is written.
+Each arc's grid is preceded by a probe session: the fastest input slew at
+the lightest and the heaviest load, for both output edges, over a window of
+1 ns plus 80 ns per pF of load after the input's edge, with a largest time
+step of 1/500 of the window. For each output edge, the straight line
+through the probe's two output slews predicts the output slew at each load.
+Each grid point's transient ends six predicted output slews after the
+input's edge, but not before 1 ns plus 8 ns per pF of load after it. Its
+largest time step is 1/15 of the input's ramp, but not less than 5 ps and
+not more than 10 ps plus 20 ps per pF, or 1/50 of the predicted output slew
+where that is larger. The deck prints the output and the VDD current at the
+end of every transient, the probe's included. The point has settled when
+the output is within 0.1% of VDD of its rail and the VDD current's excess
+over the leakage, kept up for one more output slew, would add less than
+0.1% to the point's energy. The points that have not settled run again in a
+second session, over a window that ends ten output slews after the output's
+50% crossing (and is at least twice the first), with a largest time step of
+1/50 of the output slew. A point that has not settled at the end of its
+second window, or a probe transient that has not settled at the end of its
+window, stops `tesmo char` with exit 2, and no Liberty file is written.
 
 **Footers.** A footer is a coarse-grain switch cell
 (`switch_cell_type : coarse_grain`): VGND is a pg_pin of type
