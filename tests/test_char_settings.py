@@ -87,10 +87,11 @@ def test_window_too_short_raises(run_dir):
 
 
 def test_probe_too_short_raises(run_dir):
-    """The probe's samples stopped 1 ns after the input's edge: the heaviest load's
-    output is short of its rail, and no line is drawn."""
+    """The probe's samples over the first windows without a probe (1 ns plus 8 ns
+    per pF): the latch's output at the heaviest load is short of its rail, and no
+    line is drawn."""
     corner = CORNERS["typ"]
-    samples = measure.arc_samples(deck.PROBE_GRID, deck.Window(tail=0.0, slews=0))
+    samples = measure.arc_samples(deck.PROBE_GRID, deck.Window(slews=0))
     with pytest.raises(SpiceError, match="probe rise_0_4: unsettled"):
         deck.probe(lambda chosen: measure.arc_deck(LATCH, 0, corner, deck.EXTRACTED, chosen),
                    samples, corner, run_dir, run)

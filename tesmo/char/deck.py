@@ -21,7 +21,7 @@ SETTLED_SHARE = 1e-3             # OUT within this share of VDD of its rail at t
 SETTLED_ENERGY = 1e-3            # VDD's excess over the leakage for one slew, against the energy
 RETRY_SLEWS = 10                 # a second window ends this many output slews after OUT's 50%
 RETRY_STEPS = 50                 # output slew over the second window's largest time step
-FIRST_SLEWS = 6                  # a first window: predicted output slews after the input's edge
+FIRST_SLEWS = 7                  # a first window: predicted output slews after the input's edge
 
 
 @dataclass(frozen=True)

@@ -75,7 +75,7 @@ the lightest and the heaviest load, for both output edges, over a window of
 1 ns plus 80 ns per pF of load after the input's edge, with a largest time
 step of 1/500 of the window. For each output edge, the straight line
 through the probe's two output slews predicts the output slew at each load.
-Each grid point's transient ends six predicted output slews after the
+Each grid point's transient ends seven predicted output slews after the
 input's edge, but not before 1 ns plus 8 ns per pF of load after it. Its
 largest time step is 1/15 of the input's ramp, but not less than 5 ps and
 not more than 10 ps plus 20 ps per pF, or 1/50 of the predicted output slew
