@@ -350,15 +350,17 @@ def test_probe_missing_slew_fails():
 
 @pytest.mark.parametrize("tag", ["rise_4_4", "fall_0_4", "rise_0_0", "fall_2_1"])
 def test_fitted_window(tag):
-    """At least FIRST_SLEWS predicted slews after the input's edge, and never
-    shorter or finer than the rule without a probe."""
+    """At least FIRST_SLEWS predicted slews after the input's edge and never shorter
+    than the rule without a probe; the largest step is that rule's, but at most
+    1/EDGE_STEPS and at least 1/RETRY_STEPS of the predicted slew."""
     lines = {"rise": deck.Line(0.01, 4.0), "fall": deck.Line(0.02, 3.0)}
     sample = [x for x in measure.arc_samples() if x.tag == tag][0]
     new = deck.fitted(sample, lines)
     predicted = lines[sample.edge].slew(LOADS_PF[sample.load])
     edge_end = sample.mid + SLEWS_NS[sample.slew] / 0.6 / 2
     assert new.stop == pytest.approx(max(sample.stop, edge_end + deck.FIRST_SLEWS * predicted))
-    assert new.step == pytest.approx(max(sample.step, predicted / deck.RETRY_STEPS))
+    assert new.step == pytest.approx(max(min(sample.step, predicted / deck.EDGE_STEPS),
+                                         predicted / deck.RETRY_STEPS))
     assert (new.edge, new.slew, new.load, new.mid, new.start) == \
         (sample.edge, sample.slew, sample.load, sample.mid, sample.start)
 
@@ -366,7 +368,15 @@ def test_fitted_window(tag):
 def test_fitted_window_keeps_the_longer_rule():
     lines = {"rise": deck.Line(0.001, 0.0), "fall": deck.Line(0.001, 0.0)}
     for sample in measure.arc_samples():
-        assert deck.fitted(sample, lines) == sample
+        assert deck.fitted(sample, lines).stop == sample.stop
+
+
+def test_fitted_step_floor_under_the_edge():
+    # a 29 ps output edge: the 5 ps floor would be a sixth of it
+    lines = {"rise": deck.Line(0.029, 0.0), "fall": deck.Line(0.029, 0.0)}
+    sample = [x for x in measure.arc_samples() if x.tag == "rise_0_0"][0]
+    assert sample.step == pytest.approx(0.005)
+    assert deck.fitted(sample, lines).step == pytest.approx(0.029 / deck.EDGE_STEPS)
 
 
 def test_probe_runs_before_the_grid():

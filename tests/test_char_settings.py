@@ -15,8 +15,9 @@ LATCH = cells.cell("tesmo_cfglat_1")
 # probe; the latch's output settles in a first window only with a longer tail
 SLOWER = deck.Window(tail=15.0, floor=0.001, slews=0)
 SLOWER_LATCH = deck.Window(tail=60.0, floor=0.001, slews=0)
-# the kit's middle point, and the heaviest load at the slowest slew
-POINTS = [(2, 2), (4, 4)]
+# the fastest edge at the lightest load (where the step floor bites), the kit's middle
+# point, and the heaviest load at the slowest slew
+POINTS = [(0, 0), (2, 2), (4, 4)]
 
 
 @pytest.fixture
@@ -50,6 +51,16 @@ def test_combinational_arc_to_slower_settings(run_dir):
     new, old = both(
         lambda: measure.run_arc(RBUF, 0, "typ", run_dir / "new", grid=POINTS),
         lambda: measure.run_arc(RBUF, 0, "typ", run_dir / "slower", grid=POINTS, window=SLOWER))
+    assert_close(new, old)
+
+
+def test_latch_data_arc_to_slower_settings(run_dir):
+    # the latch's output edge at the lightest load is the fastest that any arc measures
+    arc = next(k for k, a in enumerate(LATCH.arcs) if a.timing_type == "combinational")
+    new, old = both(
+        lambda: measure.run_arc(LATCH, arc, "typ", run_dir / "new", grid=POINTS),
+        lambda: measure.run_arc(LATCH, arc, "typ", run_dir / "slower", grid=POINTS,
+                                window=SLOWER_LATCH))
     assert_close(new, old)
 
 

@@ -20,6 +20,7 @@ MEASURES = "dsqclvi"             # delay, slew, charges, leakage, OUT and VDD cu
 SETTLED_SHARE = 1e-3             # OUT within this share of VDD of its rail at the end
 SETTLED_ENERGY = 1e-3            # VDD's excess over the leakage for one slew, against the energy
 RETRY_SLEWS = 10                 # a second window ends this many output slews after OUT's 50%
+EDGE_STEPS = 20                  # predicted output slew over a first window's largest time step, at least
 RETRY_STEPS = 50                 # output slew over the second window's largest time step
 FIRST_SLEWS = 7                  # a first window: predicted output slews after the input's edge
 
@@ -241,8 +242,11 @@ def fitted(sample: Sample, lines: dict, window: Window = WINDOW) -> Sample:
     of the predicted slew."""
     predicted = lines[sample.edge].slew(LOADS_PF[sample.load])
     ramp = SLEWS_NS[sample.slew] / (SLEW_HIGH - SLEW_LOW)
+    # the step floor is kept under 1/EDGE_STEPS of the output's own slew, so that a light
+    # load's fast edge keeps its slew to the reference's
+    step = min(sample.step, predicted / EDGE_STEPS)
     return replace(sample, stop=max(sample.stop, sample.mid + ramp / 2 + window.slews * predicted),
-                   step=max(sample.step, predicted / RETRY_STEPS))
+                   step=max(step, predicted / RETRY_STEPS))
 
 
 def run_samples(make_deck, samples, corner: Corner, sense: str, run_dir: Path,

@@ -78,8 +78,10 @@ through the probe's two output slews predicts the output slew at each load.
 Each grid point's transient ends seven predicted output slews after the
 input's edge, but not before 1 ns plus 8 ns per pF of load after it. Its
 largest time step is 1/15 of the input's ramp, but not less than 5 ps and
-not more than 10 ps plus 20 ps per pF, or 1/50 of the predicted output slew
-where that is larger. The deck prints the output and the VDD current at the
+not more than 10 ps plus 20 ps per pF. The 5 ps floor gives way to 1/20 of
+the predicted output slew where that is smaller, because a 5 ps step on the
+latch's 29 ps edge at the lightest load moves its slew by 0.9%, and the
+step is raised to 1/50 of the predicted output slew where that is larger. The deck prints the output and the VDD current at the
 end of every transient, the probe's included. The point has settled when
 the output is within 0.1% of VDD of its rail and the VDD current's excess
 over the leakage, kept up for one more output slew, would add less than
