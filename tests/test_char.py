@@ -359,8 +359,10 @@ def test_fitted_window(tag):
     predicted = lines[sample.edge].slew(LOADS_PF[sample.load])
     edge_end = sample.mid + SLEWS_NS[sample.slew] / 0.6 / 2
     assert new.stop == pytest.approx(max(sample.stop, edge_end + deck.FIRST_SLEWS * predicted))
-    assert new.step == pytest.approx(max(min(sample.step, predicted / deck.EDGE_STEPS),
-                                         predicted / deck.RETRY_STEPS))
+    ramp = SLEWS_NS[sample.slew] / 0.6
+    floor = min(deck.WINDOW.floor, predicted / deck.EDGE_STEPS)
+    rule = min(max(ramp / 15, floor), 0.01 + 0.02 * LOADS_PF[sample.load])
+    assert new.step == pytest.approx(max(rule, predicted / deck.RETRY_STEPS))
     assert (new.edge, new.slew, new.load, new.mid, new.start) == \
         (sample.edge, sample.slew, sample.load, sample.mid, sample.start)
 
@@ -376,7 +378,10 @@ def test_fitted_step_floor_under_the_edge():
     lines = {"rise": deck.Line(0.029, 0.0), "fall": deck.Line(0.029, 0.0)}
     sample = [x for x in measure.arc_samples() if x.tag == "rise_0_0"][0]
     assert sample.step == pytest.approx(0.005)
-    assert deck.fitted(sample, lines).step == pytest.approx(0.029 / deck.EDGE_STEPS)
+    # the input's ramp / 15 (2 ps) is then the step
+    assert deck.fitted(sample, lines).step == pytest.approx(0.0186 / 0.6 / 15)
+    slow = [x for x in measure.arc_samples() if x.tag == "rise_4_0"][0]
+    assert deck.fitted(slow, lines).step == pytest.approx(slow.step)
 
 
 def test_probe_runs_before_the_grid():

@@ -244,7 +244,8 @@ def fitted(sample: Sample, lines: dict, window: Window = WINDOW) -> Sample:
     ramp = SLEWS_NS[sample.slew] / (SLEW_HIGH - SLEW_LOW)
     # the step floor is kept under 1/EDGE_STEPS of the output's own slew, so that a light
     # load's fast edge keeps its slew to the reference's
-    step = min(sample.step, predicted / EDGE_STEPS)
+    floor = min(window.floor, predicted / EDGE_STEPS)
+    step = min(max(ramp / 15.0, floor), 0.01 + 0.02 * LOADS_PF[sample.load])
     return replace(sample, stop=max(sample.stop, sample.mid + ramp / 2 + window.slews * predicted),
                    step=max(step, predicted / RETRY_STEPS))
 

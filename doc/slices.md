@@ -78,7 +78,7 @@ through the probe's two output slews predicts the output slew at each load.
 Each grid point's transient ends seven predicted output slews after the
 input's edge, but not before 1 ns plus 8 ns per pF of load after it. Its
 largest time step is 1/15 of the input's ramp, but not less than 5 ps and
-not more than 10 ps plus 20 ps per pF. The 5 ps floor gives way to 1/20 of
+not more than 10 ps plus 20 ps per pF. The 5 ps floor is lowered to 1/20 of
 the predicted output slew where that is smaller, because a 5 ps step on the
 latch's 29 ps edge at the lightest load moves its slew by 0.9%, and the
 step is raised to 1/50 of the predicted output slew where that is larger. The deck prints the output and the VDD current at the
@@ -111,8 +111,8 @@ A gated slice's sleep current through VGND is set by its tile's footer, so
 only the footer slices carry it. `tesmo sumcheck` holds the views to a tile
 bench (`benches/tile_modes.sp`, extracted): the rated tile of four
 `tesmo_rbuf_4` on 8 and on 4 `tesmo_foot1_hv` slices, both corners, both
-modes, A = 0 and A = 1, each sum within 10% of the tile's power. In the
-run of this commit all 16 sums hold; the sleep sums are 0.6% to 2.8% high
+modes, A = 0 and A = 1, each sum within 10% of the tile's power. In
+`make test` at 0de4b51 (`tesmo sumcheck --lib-dir build/lib`) all 16 sums hold; the sleep sums are 0.6% to 2.8% high
 because the sleeping tile's VGND settles below VDD (1.14 to 1.18 V typ,
 0.95 to 0.98 V slow), where the footer's off current is lower than at VDD.
 
