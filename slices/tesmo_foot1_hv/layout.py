@@ -3,7 +3,7 @@
 The footer device (fingers, finger width, L) is the template's
 cells.tesmo_foot1_hv.footer; the drawing is shared with tesmo_foot1_lv.
 """
-from tesmo.layout.magic.footer import FooterRow, draw as draw_footer
+from tesmo.layout.magic.footer import FooterRow, draw as draw_footer, template_row
 
 CELL = "tesmo_foot1_hv"
 
@@ -13,23 +13,10 @@ MAGIC_TYPES = {"sg13_hv_nmos": ("hvndiff", "hvndc")}
 
 
 def footer_row(t) -> FooterRow:
-    footer = t.cell(CELL)["footer"]
-    if footer["device"] not in MAGIC_TYPES:
-        raise ValueError(f"{CELL}: footer device {footer['device']} is not drawn here")
-    diff, cont = MAGIC_TYPES[footer["device"]]
-    bottom = 0.70         # ThickGateOx 0.43 inside the row's bottom (tgo_inside)
-    top = round(bottom + footer["finger_width"], 3)
-    return FooterRow(
-        diff=diff, cont=cont, device=footer["device"],
-        length=footer["length"],
-        pitch=round(0.16 + 2 * 0.11 + footer["length"], 3),   # cut, Cnt.f each side, L
-        y=(bottom, top),
-        fingers=footer["fingers"],
-        x0=3.07,          # driver NWell edge 2.45 + NW.d1 0.62
-        strap_y=(round(top + 0.18, 3), round(top + 0.48, 3)),   # Gat.c 0.18 over the Activ, 0.30 tall
-        strap_pc_x=2.90,
-    )
-
+    return template_row(t, CELL, MAGIC_TYPES,
+                        bottom=0.70,        # ThickGateOx 0.43 inside the row's bottom (tgo_inside)
+                        x0=3.07,            # driver NWell edge 2.45 + NW.d1 0.62
+                        strap_pc_x=2.90)
 
 
 def draw(t):

@@ -5,7 +5,7 @@ The footer device (fingers, finger width, L) is the template's
 cells.tesmo_foot1_lv.footer; the drawing and the hv driver are shared with tesmo_foot1_hv.
 The lv fingers need no ThickGateOx and keep the thin-oxide rules.
 """
-from tesmo.layout.magic.footer import FooterRow, draw as draw_footer
+from tesmo.layout.magic.footer import FooterRow, draw as draw_footer, template_row
 
 CELL = "tesmo_foot1_lv"
 
@@ -16,23 +16,10 @@ MAGIC_TYPES = {"sg13_lv_nmos": ("ndiff", "ndc")}
 
 
 def footer_row(t) -> FooterRow:
-    footer = t.cell(CELL)["footer"]
-    if footer["device"] not in MAGIC_TYPES:
-        raise ValueError(f"{CELL}: footer device {footer['device']} is not drawn here")
-    diff, cont = MAGIC_TYPES[footer["device"]]
-    bottom = 0.48         # pSD.j 0.30 above the ptap1 strip's pSD (0.18)
-    top = round(bottom + footer["finger_width"], 3)
-    return FooterRow(
-        diff=diff, cont=cont, device=footer["device"],
-        length=footer["length"],
-        pitch=round(0.16 + 2 * 0.11 + footer["length"], 3),   # cut, Cnt.f each side, L
-        y=(bottom, top),
-        fingers=footer["fingers"],
-        x0=2.76,          # driver NWell edge 2.45 + NW.d 0.31, also TGO.b from its ThickGateOx (2.10)
-        strap_y=(round(top + 0.18, 3), round(top + 0.48, 3)),   # Gat.c 0.18 over the Activ, 0.30 tall
-        strap_pc_x=2.60,
-    )
-
+    return template_row(t, CELL, MAGIC_TYPES,
+                        bottom=0.48,        # pSD.j 0.30 above the ptap1 strip's pSD (0.18)
+                        x0=2.76,            # driver NWell edge 2.45 + NW.d 0.31, also TGO.b from its ThickGateOx (2.10)
+                        strap_pc_x=2.60)
 
 
 def draw(t):

@@ -37,6 +37,27 @@ class FooterRow:
         return [round(self.x0 + 0.15 + self.pitch * k, 3) for k in range(self.fingers + 1)]
 
 
+def template_row(t, cell: str, magic_types: dict, bottom: float, x0: float,
+                 strap_pc_x: float) -> FooterRow:
+    """A slice's footer row from the template's footer device (fingers, finger width,
+    L); magic_types maps each device the slice can draw to its Magic types."""
+    footer = t.cell(cell)["footer"]
+    if footer["device"] not in magic_types:
+        raise ValueError(f"{cell}: footer device {footer['device']} is not drawn here")
+    diff, cont = magic_types[footer["device"]]
+    top = round(bottom + footer["finger_width"], 3)
+    return FooterRow(
+        diff=diff, cont=cont, device=footer["device"],
+        length=footer["length"],
+        pitch=round(0.16 + 2 * 0.11 + footer["length"], 3),   # cut, Cnt.f each side, L
+        y=(bottom, top),
+        fingers=footer["fingers"],
+        x0=x0,
+        strap_y=(round(top + 0.18, 3), round(top + 0.48, 3)),   # Gat.c 0.18 over the Activ, 0.30 tall
+        strap_pc_x=strap_pc_x,
+    )
+
+
 def draw(t, cell: str, row: FooterRow) -> Tcl:
     width = t.width(cell)
     prof = t["footer_profile"]
