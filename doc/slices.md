@@ -123,7 +123,7 @@ point; `make test` fails when a model differs from it.
 ### tesmo_rbuf_4 beside sg13g2_buf_4
 
 Table values at the kit's middle grid point (0.3294 ns, 0.2592 pF), from
-`lib/` as written by `make lib` at 9705cee and the kit's
+`lib/` as written by `make lib` at c1e7ae9 and the kit's
 `sg13g2_stdcell` Liberty of the same corner. The tesmo figures include the
 footer share.
 
@@ -132,8 +132,8 @@ footer share.
 | delay, rise (ps) | 358.0 | 384.9 | 518.0 | 559.1 |
 | delay, fall (ps) | 375.1 | 325.1 | 581.7 | 485.9 |
 | delay, mean of rise and fall (ps) | 366.6 | 355.0 | 549.9 | 522.5 |
-| slew, rise (ps) | 270.1 | 274.4 | 417.8 | 422.3 |
-| slew, fall (ps) | 264.5 | 209.6 | 468.2 | 342.0 |
+| slew, rise (ps) | 270.2 | 274.4 | 417.9 | 422.3 |
+| slew, fall (ps) | 264.6 | 209.6 | 468.4 | 342.0 |
 | A capacitance (fF) | 3.16 | 3.70 | 3.04 | 3.46 |
 | leakage, A = 0 / A = 1 (pW) | 351.5 / 228.4 | 382.8 / 291.9 | 2032 / 1002 | 2049 / 1258 |
 | sleep view, A = 0 / A = 1 (pW) | 19.65 / 0.0084 | none | 9.99 / 4.26 | none |
@@ -151,7 +151,7 @@ only. Every NMOS source is on VGND, so the latch works only while its
 tile's footer holds VGND low. Sleep loses the bit, and a tile is rewritten
 after every sleep before its isolation is released (below).
 
-Figures from `lib/` as `make lib` wrote it at 9705cee (typ and slow,
+Figures from `lib/` as `make lib` wrote it at c1e7ae9 (typ and slow,
 with one `tesmo_foot1_hv` slice held on as the fixture), and from the kit's
 `sg13g2_stdcell` Liberty of the same corner. Delays are at the kit's middle
 grid point (0.3294 ns, 0.2592 pF); the kit's tables stop at 0.3 pF and have
@@ -162,10 +162,10 @@ both libraries have a point.
 | figure | tesmo_cfglat_1 typ | sg13g2_dlhq_1 typ | tesmo_cfglat_1 slow | sg13g2_dlhq_1 slow |
 |---|---|---|---|---|
 | area (um2) | 18.144 | 30.845 | 18.144 | 30.845 |
-| D to Q, rise / fall (ps) | 952.6 / 921.3 | 982.6 / 814.4 | 1458.3 / 1513.5 | 1515.0 / 1314.3 |
-| G to Q, rise / fall (ps) | 945.6 / 932.3 | 958.4 / 822.3 | 1441.4 / 1552.6 | 1476.0 / 1327.3 |
-| setup, D rising / falling (ps) | 124.1 / 145.5 | 102.7 / 46.5 | 199.5 / 225.9 | 158.9 / 75.8 |
-| hold, D rising / falling (ps) | -79.8 / -81.1 | -95.4 / -36.7 | -127.4 / -126.9 | -146.7 / -61.1 |
+| D to Q, rise / fall (ps) | 952.6 / 921.3 | 982.6 / 814.4 | 1458.3 / 1513.6 | 1515.0 / 1314.3 |
+| G to Q, rise / fall (ps) | 945.6 / 932.3 | 958.4 / 822.3 | 1441.5 / 1552.6 | 1476.0 / 1327.3 |
+| setup, D rising / falling (ps) | 123.9 / 145.6 | 102.7 / 46.5 | 200.4 / 226.0 | 158.9 / 75.8 |
+| hold, D rising / falling (ps) | -79.7 / -81.1 | -95.4 / -36.7 | -127.3 / -126.9 | -146.7 / -61.1 |
 | D / G capacitance (fF) | 1.59 / 3.83 | 2.28 / 2.28 | 1.54 / 3.56 | 2.13 / 2.13 |
 | leakage, G = 0: D, Q = 00 / 01 / 10 / 11 (pW) | 220.1 / 249.1 / 228.0 / 224.9 | 353.8 / 339.7 / 417.2 / 350.0 | 1013.7 / 1354.8 / 1055.3 / 1223.5 | 1648.8 / 1392.4 / 2124.8 / 1565.7 |
 | leakage, G = 1: D = 0 / 1 (pW) | 246.8 / 251.6 | 381.8 / 368.7 | 1221.8 / 1431.6 | 1857.0 / 1614.8 |
