@@ -106,3 +106,34 @@ def test_probe_too_short_raises(run_dir):
     with pytest.raises(SpiceError, match="probe rise_0_4: unsettled"):
         deck.probe(lambda chosen: measure.arc_deck(LATCH, 0, corner, deck.EXTRACTED, chosen),
                    samples, corner, run_dir, run)
+
+
+# the constraint deck's earlier edge at START_NS against the old deck's wait of a few ns;
+# offsets near the limits in lib/ at the middle slew, and for setup the open latch's
+CONSTRAINT_TRIALS = {
+    "setup": [("near", 0.4287), ("past", 0.4487), ("open", 2.0)],
+    "hold": [("near", -0.2724), ("past", -0.2524)],
+}
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_constraint_deck_to_slower_settings(run_dir, monkeypatch, kind):
+    point = sequential.Point(kind, 2, "rise")
+    trials = [(name, point, offset) for name, offset in CONSTRAINT_TRIALS[kind]]
+    expect = [f"m_{name}" for name, _ in CONSTRAINT_TRIALS[kind]]
+    new = run(sequential.constraint_deck(LATCH, CORNERS["typ"], trials), run_dir / "new", expect)
+    monkeypatch.setattr(sequential, "START_NS", 3.0)
+    old = run(sequential.constraint_deck(LATCH, CORNERS["typ"], trials), run_dir / "slower", expect)
+    for name, _ in CONSTRAINT_TRIALS[kind]:
+        if name == "open":
+            continue
+        if kind == "setup":
+            a = sequential.criterion(point, new[f"m_{name}"], new["m_open"])
+            b = sequential.criterion(point, old[f"m_{name}"], old["m_open"])
+            # a tenth of the push-out that defines setup
+            assert a == pytest.approx(b, abs=0.1 * sequential.PUSH_OUT), name
+        else:
+            a = sequential.criterion(point, new[f"m_{name}"], None)
+            b = sequential.criterion(point, old[f"m_{name}"], None)
+            # 1% of VDD in the output's move
+            assert a == pytest.approx(b, abs=0.01), name
