@@ -261,3 +261,41 @@ def test_char_case_is_the_template(t):
     device, width, length, fingers = found[0]
     assert differences(template_device(t, "tesmo_foot1_hv"), device, int(fingers),
                        float(width), float(length)) == []
+
+
+# the always-on driver: the template's footer_profile.driver against every copy
+DRIVER = re.compile(r"^(\S+) G\S* \S+ (VDD|VS\S*|VSS) \S+ (sg13_hv_[pn]mos) w=([0-9.]+)u l=([0-9.]+)u\b",
+                    re.M | re.I)
+
+
+def driver_copies(text: str) -> set[tuple[str, float, float]]:
+    return {(device, float(w), float(l)) for _, _, device, w, l in DRIVER.findall(text)}
+
+
+def template_driver(t) -> set[tuple[str, float, float]]:
+    drv = t["footer_profile"]["driver"]
+    return {(d["device"], d["width"], d["length"]) for d in (drv["pmos"], drv["nmos"])}
+
+
+DRIVER_FILES = [ROOT / "slices" / "tesmo_foot1_hv" / "tesmo_foot1_hv.cdl",
+                ROOT / "slices" / "tesmo_foot1_lv" / "tesmo_foot1_lv.cdl",
+                ROOT / "benches" / "foot_size.sp",
+                ROOT / "tests" / "cases" / "char" / "tesmo_foot1_hv.spice"]
+
+
+@pytest.mark.parametrize("path", DRIVER_FILES, ids=lambda p: p.name)
+def test_driver_copies_are_the_template(t, path):
+    assert driver_copies(path.read_text()) == template_driver(t)
+
+
+def test_changed_driver_copy_fails(t):
+    text = DRIVER_FILES[0].read_text().replace("w=0.43u", "w=0.44u")
+    assert driver_copies(text) != template_driver(t)
+
+
+def test_driver_with_two_lengths_is_refused(t):
+    from tesmo.layout.magic import footer
+    data = copy.deepcopy(t.data)
+    data["footer_profile"]["driver"]["pmos"]["length"] = 0.50
+    with pytest.raises(ValueError, match="one L"):
+        footer.driver(template.Template(data, t.path))

@@ -11,10 +11,9 @@ from dataclasses import dataclass
 
 from .writer import Tcl
 
-L_HV = 0.45               # driver GatPoly width = channel L (Gat.a3 0.45, Gat.a4 0.40)
 DRV_X = (0.85, 1.68)      # driver source and drain columns (Activ from 0.70, TGO 0.43 inside)
-DRVN_Y = (0.70, 1.13)     # driver NMOS Activ, W = 0.43
-DRVP_Y = (2.58, 3.08)     # driver PMOS Activ, W = 0.50 (TGO 0.43 under the row's top)
+DRVN_Y0 = 0.70            # driver NMOS Activ bottom (TGO 0.43 over the row's bottom)
+DRVP_Y1 = 3.08            # driver PMOS Activ top (TGO 0.43 under the row's top)
 DRV_NWELL = (2.45, 1.96)  # driver NWell: right edge and bottom (NW.c1 0.62 round the PMOS)
 SLEEP_PC_Y = 1.92         # SLEEP poly contact on the driver gate, in the gap
 HALF = 0.08               # half a 0.16 um Metal1 column
@@ -58,9 +57,21 @@ def template_row(t, cell: str, magic_types: dict, bottom: float, x0: float,
     )
 
 
+def driver(t) -> tuple[float, tuple, tuple]:
+    """The driver's L and its NMOS and PMOS Activ y spans, from the template's
+    footer_profile.driver; both devices must have one L (one gate crosses both)."""
+    drv = t["footer_profile"]["driver"]
+    if drv["nmos"]["length"] != drv["pmos"]["length"]:
+        raise ValueError("footer driver: the NMOS and PMOS must have one L, one gate crosses both")
+    return (drv["nmos"]["length"], (DRVN_Y0, round(DRVN_Y0 + drv["nmos"]["width"], 3)),
+            (round(DRVP_Y1 - drv["pmos"]["width"], 3), DRVP_Y1))
+
+
 def draw(t, cell: str, row: FooterRow) -> Tcl:
     width = t.width(cell)
     prof = t["footer_profile"]
+    driver_l, nmos_y, pmos_y = driver(t)
+    drv = prof["driver"]
     s = Tcl(cell, t, width)
     ds, dd = DRV_X
     gd = round((ds + dd) / 2, 3)
@@ -75,14 +86,16 @@ def draw(t, cell: str, row: FooterRow) -> Tcl:
             "(NW.c1 0.62 um round the hv PMOS Activ)")
     s.paint("nwell", -t["nwell"]["overhang"], DRV_NWELL[1], DRV_NWELL[0], prof["nwell_strip_y0"])
 
-    s.device_row("hvndiff", "hvndc", [ds, dd], *DRVN_Y, "driver MDN, sg13_hv_nmos 0.43/0.45")
-    s.device_row("hvpdiff", "hvpdc", [ds, dd], *DRVP_Y, "driver MDP, sg13_hv_pmos 0.50/0.45")
+    s.device_row("hvndiff", "hvndc", [ds, dd], *nmos_y,
+                 f"driver MDN, {drv['nmos']['device']} {drv['nmos']['width']:.2f}/{driver_l:.2f}")
+    s.device_row("hvpdiff", "hvpdc", [ds, dd], *pmos_y,
+                 f"driver MDP, {drv['pmos']['device']} {drv['pmos']['width']:.2f}/{driver_l:.2f}")
     s.device_row(row.diff, row.cont, cols, *row.y,
                  f"footer MF, {row.device} {row.fingers} x {row.y[1] - row.y[0]:.2f}/{row.length}")
 
-    s.block(f"gates: GatPoly L = {L_HV} (driver, across both rows), "
+    s.block(f"gates: GatPoly L = {driver_l} (driver, across both rows), "
             f"L = {row.length} (footer, up to the strap)")
-    s.gate(gd, round(DRVN_Y[0] - 0.18, 3), round(DRVP_Y[1] + 0.18, 3), L_HV)
+    s.gate(gd, round(nmos_y[0] - 0.18, 3), round(pmos_y[1] + 0.18, 3), driver_l)
     for xc in gates:
         s.gate(xc, round(row.y[0] - 0.18, 3), row.strap_y[1], row.length)
     s.paint("poly", round(row.strap_pc_x - 0.15, 3), row.strap_y[0],
@@ -91,9 +104,9 @@ def draw(t, cell: str, row: FooterRow) -> Tcl:
     s.contact("pc", gd, SLEEP_PC_Y)
 
     s.block("Metal1: driver sources to the rails, drains joined (G) and over to the strap contact")
-    s.paint("metal1", round(ds - HALF, 3), 0, round(ds + HALF, 3), round(sum(DRVN_Y) / 2 + 0.13, 3))
-    s.paint("metal1", round(ds - HALF, 3), round(sum(DRVP_Y) / 2 - 0.13, 3), round(ds + HALF, 3), t.height)
-    s.paint("metal1", round(dd - HALF, 3), round(sum(DRVN_Y) / 2 - 0.13, 3), round(dd + HALF, 3),
+    s.paint("metal1", round(ds - HALF, 3), 0, round(ds + HALF, 3), round(sum(nmos_y) / 2 + 0.13, 3))
+    s.paint("metal1", round(ds - HALF, 3), round(sum(pmos_y) / 2 - 0.13, 3), round(ds + HALF, 3), t.height)
+    s.paint("metal1", round(dd - HALF, 3), round(sum(nmos_y) / 2 - 0.13, 3), round(dd + HALF, 3),
             round(row.strap_y[1] + 0.01, 3))
     s.paint("metal1", round(dd - HALF, 3), round(row.strap_y[0] - 0.01, 3), round(row.strap_pc_x + 0.13, 3),
             round(row.strap_y[1] + 0.01, 3))

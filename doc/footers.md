@@ -5,7 +5,7 @@ footer built from them. Each figure names the run that made it.
 
 | cell | width | footer device MF, VGND to VSS | driver (G = not SLEEP) |
 |---|---|---|---|
-| `tesmo_foot1_hv` | 40 sites, 19.20 um | `sg13_hv_nmos` (Row template, Footer slices) | `sg13_hv_pmos` 0.50 / 0.45, `sg13_hv_nmos` 0.43 / 0.45 |
+| `tesmo_foot1_hv` | 40 sites, 19.20 um | `sg13_hv_nmos` (Row template, Footer slices) | `sg13_hv_pmos` and `sg13_hv_nmos` (Row template, Footer profile) |
 | `tesmo_foot1_lv` | 40 sites, 19.20 um (equal area) | `sg13_lv_nmos` (Row template, Footer slices) | the same hv driver, in the same place |
 
 | pin | layer | direction | function |

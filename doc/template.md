@@ -133,6 +133,7 @@ The footers' own profile, proved by DRC and abutment with the plain footers
 | `footer_profile.tgo_inside` | 0.43 | ThickGateOx at least 0.43 inside both sides: TGO.b (0.27) beside a neighbour's Activ at its edge (the kit's tap strips reach the side), and two footers abutted are 0.86 apart = TGO.e, so ThickGateOx never merges across a cell edge |
 | `footer_profile.hv_clear_side` | 0.92 | hv fingers 0.92 from a side where a neighbour's NWell overhang can reach: NW.d1 0.62 + 0.30, the widest overhang of a kit cell (0.62 + 0.24, the overhang of most cells, fails beside the cells below) |
 | `footer_profile.nwell_strip_y0` | 3.39 | NWell lowered to a strip over the ntap1 under VDD, as low as NW.e allows (3.63 - 3.39 = 0.24); the kit cells' NWell top (4.17) mirrored about VDD by the row above is at 3.39 too. NW.d1 then lets hv fingers reach 2.77 (Plain footers, Footer profile, as drawn) |
+| `footer_profile.driver` | `sg13_hv_pmos` 0.50 / 0.45, `sg13_hv_nmos` 0.43 / 0.45 (W / L) | the always-on driver of every footer slice (G = not SLEEP), hv devices so that the driver leaks little beside the hv footer; one L, because one gate crosses both devices. The CDLs, the sizing bench and the characteriser's test input are held to it by a test |
 
 With the kit's wider overhangs (NWell section), NW.d1 + overhang is 0.92
 beside `sg13g2_slgcp_1` (either side) and `sg13g2_dlhq_1` (its right side),
