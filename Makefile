@@ -22,7 +22,7 @@ export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 step_start = @mkdir -p build && date +%s > build/.start-$@
 step_end = @echo "$@ $$(( $$(date +%s) - $$(cat build/.start-$@) ))" >> build/steps
 
-.PHONY: all setup build pitch qa extract lib lib-commit block specify sumcheck signoff pytest test pending clean
+.PHONY: all setup build qa extract lib lib-commit block specify sumcheck signoff pytest test pending clean
 
 all: signoff
 
@@ -35,9 +35,6 @@ build: setup
 	$(step_start)
 	$(PYTHON) -m tesmo.cli build slices/ -j $(JOBS)
 	$(step_end)
-
-pitch: build
-	$(PYTHON) -m tesmo.cli pitch
 
 # the QA commands on what is built
 qa: build

@@ -238,14 +238,13 @@ def probe(make_deck, samples, corner: Corner, run_dir: Path, runner) -> dict[str
 
 def fitted(sample: Sample, lines: dict, window: Window = WINDOW) -> Sample:
     """The sample's first window from the probe: at least window.slews predicted
-    output slews after the input's edge, with a largest step of at least 1/RETRY_STEPS
-    of the predicted slew."""
+    output slews after the input's edge, and the largest step of window_ns with its
+    floor at most 1/EDGE_STEPS and the step at least 1/RETRY_STEPS of the predicted
+    slew."""
     predicted = lines[sample.edge].slew(LOADS_PF[sample.load])
-    ramp = SLEWS_NS[sample.slew] / (SLEW_HIGH - SLEW_LOW)
-    # the step floor is kept under 1/EDGE_STEPS of the output's own slew, so that a light
-    # load's fast edge keeps its slew to the reference's
-    floor = min(window.floor, predicted / EDGE_STEPS)
-    step = min(max(ramp / 15.0, floor), 0.01 + 0.02 * LOADS_PF[sample.load])
+    # a 5 ps floor on a light load's fast edge would move its slew off the reference's
+    floor = replace(window, floor=min(window.floor, predicted / EDGE_STEPS))
+    ramp, _, step = window_ns(SLEWS_NS[sample.slew], LOADS_PF[sample.load], floor)
     return replace(sample, stop=max(sample.stop, sample.mid + ramp / 2 + window.slews * predicted),
                    step=max(step, predicted / RETRY_STEPS))
 

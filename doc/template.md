@@ -287,7 +287,7 @@ name, a template that `tesmo.template.load` refuses (another kit, no `cells`
 section), a `cells` section with no cell, a `configuration` value other than
 true or false, or a cell that the template does not hold (given with
 `--cell`, or a LEF in the folder). `make test` runs it on the built library
-(`make pitch`), and the fault `rbuf_pin_moved` of the sign-off configuration
+(`make qa`), and the fault `rbuf_pin_moved` of the sign-off configuration
 moves X of `tesmo_rbuf_4` one site in its generator, which it must catch.
 
 ## Limits of `tesmo.template.load`
