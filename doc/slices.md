@@ -112,7 +112,7 @@ only the footer slices carry it. `tesmo sumcheck` holds the views to a tile
 bench (`benches/tile_modes.sp`, extracted): the rated tile of four
 `tesmo_rbuf_4` on 8 and on 4 `tesmo_foot1_hv` slices, both corners, both
 modes, A = 0 and A = 1, each sum within 10% of the tile's power. In
-`make test` at 0de4b51 (`tesmo sumcheck --lib-dir build/lib`) all 16 sums hold; the sleep sums are 0.6% to 2.8% high
+`make test` at 81a807a (`tesmo sumcheck --lib-dir build/lib`) all 16 sums hold; the sleep sums are 0.6% to 2.8% high
 because the sleeping tile's VGND settles below VDD (1.14 to 1.18 V typ,
 0.95 to 0.98 V slow), where the footer's off current is lower than at VDD.
 
@@ -123,7 +123,7 @@ point; `make test` fails when a model differs from it.
 ### tesmo_rbuf_4 beside sg13g2_buf_4
 
 Table values at the kit's middle grid point (0.3294 ns, 0.2592 pF), from
-`lib/` as written by `make lib` at c1e7ae9 and the kit's
+`lib/` as written by `make lib` at 30a971d and the kit's
 `sg13g2_stdcell` Liberty of the same corner. The tesmo figures include the
 footer share.
 
@@ -151,7 +151,7 @@ only. Every NMOS source is on VGND, so the latch works only while its
 tile's footer holds VGND low. Sleep loses the bit, and a tile is rewritten
 after every sleep before its isolation is released (below).
 
-Figures from `lib/` as `make lib` wrote it at c1e7ae9 (typ and slow,
+Figures from `lib/` as `make lib` wrote it at 30a971d (typ and slow,
 with one `tesmo_foot1_hv` slice held on as the fixture), and from the kit's
 `sg13g2_stdcell` Liberty of the same corner. Delays are at the kit's middle
 grid point (0.3294 ns, 0.2592 pF); the kit's tables stop at 0.3 pF and have
