@@ -17,6 +17,7 @@ commands:
   routed SRC ODB    the routed block against its source netlist; its VGND islands' routing
   isolation NET     the block's isolation testbench (Icarus) on a netlist of the block
   pitch             every slice's LEF against the row template: height, sites, bit pitch, pins
+  pg GDS --spec S   power-gating checks: PG.SRC, PG.TRACK, PG.TAP, PG.SNEAK, PG.RECYCLE
 """
 
 
@@ -52,6 +53,9 @@ def main(argv: list[str] | None = None) -> int:
     if cmd == "pitch":
         from .qa import pitch
         return pitch.main(rest)
+    if cmd == "pg":
+        from .qa.pg import command
+        return command.main(rest)
     if cmd == "ioff":
         from .study import ioff
         return ioff.main(rest)
