@@ -36,10 +36,24 @@ build: setup
 	$(PYTHON) -m tesmo.cli build slices/ -j $(JOBS)
 	$(step_end)
 
-# the QA commands on what is built
-qa: build
+# the QA commands on what is built: pitch, then tesmo pg on every slice, the fabric
+# and the routed block (markers in build/qa), and pg's benchmark on 4 x 4 and 8 x 8
+qa: build block
 	$(step_start)
 	$(PYTHON) -m tesmo.cli pitch
+	@mkdir -p build/qa
+	@for gds in build/gds/tesmo_*.gds; do \
+		cell=$$(basename $$gds .gds); \
+		$(PYTHON) -m tesmo.cli pg $$gds --spec tests/cases/pg_spec_slices.yaml --cell $$cell \
+			--markers build/qa/$$cell.lyrdb > build/qa/$$cell.txt; status=$$?; \
+		echo "$$cell: $$(tail -1 build/qa/$$cell.txt)"; \
+		test $$status -eq 0 || { cat build/qa/$$cell.txt; exit 1; }; \
+	done
+	$(PYTHON) -m tesmo.cli pg build/fabric.gds --spec tests/cases/pg_spec.yaml \
+		--markers build/qa/fabric.lyrdb
+	$(PYTHON) -m tesmo.cli pg build/block/6_final.gds --spec block/pg_spec.yaml \
+		--odb build/block/6_final.odb --run-dir build/qa/block --markers build/qa/block.lyrdb
+	$(PYTHON) -m tesmo.qa.pg.scale
 	$(step_end)
 
 extract: build

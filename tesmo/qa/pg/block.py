@@ -68,4 +68,7 @@ def name_instances(design: Design, spec: Spec, odb: Path, run_dir: Path | None =
         for pin, net in inst.pins.items():
             name = netlist.pins.get((inst.name, pin))
             if name and name != "-":
-                design.names[net] = name
+                # a label of the top cell stays beside the odb's name; a slice's own does not
+                kept = design.labels.get(net, set()) if net in design.top_labelled else set()
+                design.labels[net] = kept | {name}
+                design.names[net] = "/".join(sorted(design.labels[net]))

@@ -15,18 +15,27 @@ from .rules import RULES, Context, Finding
 
 
 def run(gds: Path, spec_path: Path, template_path: Path = tpl.DEFAULT, odb: Path | None = None,
-        run_dir: Path | None = None) -> tuple[Context, list[Finding]]:
+        run_dir: Path | None = None, only: list[str] | None = None) -> tuple[Context, list[Finding]]:
     spec = spec_mod.load(spec_path, template_path)
+    if only:
+        unknown = sorted(set(only) - set(spec.cells))
+        if unknown:
+            raise PgError(f"--cell {', '.join(unknown)}: not a cell of the spec "
+                          f"({', '.join(spec.cells)})")
+        spec.cells = {name: cell for name, cell in spec.cells.items() if name in only}
     design = load(gds, spec.pins())
     if odb is not None:
         block.name_instances(design, spec, odb, run_dir)
     missing = sorted(set(spec.cells) - {i.cell for i in design.instances})
-    if not design.instances:
-        raise PgError(f"{gds}: no instance of any cell the spec names "
-                      f"({', '.join(spec.cells)})")
-    ctx = Context(design, spec)
     if missing:
-        ctx.notes["cells"] = f"not in the layout: {', '.join(missing)}"
+        raise PgError(f"{gds}: no instance of {', '.join(missing)}, which the spec names")
+    for net in (spec.power, spec.ground):
+        if not design.nets_named(net):
+            raise PgError(f"{gds}: no net {net}, which the spec names as a supply")
+    for island in (spec.islands or {}).values():
+        if island.net is not None and not design.nets_named(island.net):
+            raise PgError(f"{gds}: no net {island.net}, which the spec names for island {island.name}")
+    ctx = Context(design, spec)
     try:
         found = (rules.check_src(ctx) + track.check_track(ctx) + rules.check_tap(ctx)
                  + rules.check_sneak(ctx) + rules.check_recycle(ctx))
@@ -58,8 +67,6 @@ def table(ctx: Context, found: list[Finding], gds: Path, spec_path: Path, second
         else:
             verdict = f"FAIL ({n})" if n else "pass"
         lines.append(f"| {rule} | {ctx.checked.get(rule, '-')} | {verdict} |")
-    if "cells" in ctx.notes:
-        lines += ["", f"Cells of the spec {ctx.notes['cells']}."]
     lines += ["", f"pg: FAIL ({len(found)} finding{'s' if len(found) != 1 else ''})" if found
               else "pg: PASS"]
     return "\n".join(lines) + "\n"
@@ -98,6 +105,8 @@ def main(argv=None) -> int:
     ap.add_argument("--odb", default=None, help="the routed block's odb: instance and net names")
     ap.add_argument("--run-dir", default=None, help="OpenROAD's run folder, with --odb")
     ap.add_argument("--markers", default=None, help="write a KLayout marker database (.lyrdb)")
+    ap.add_argument("--cell", action="append", default=None,
+                    help="judge only this cell of the spec (repeat); default: every cell of the spec")
     try:
         a = ap.parse_args(argv)
     except SystemExit as err:
@@ -105,7 +114,8 @@ def main(argv=None) -> int:
     start = time.process_time()
     try:
         ctx, found = run(Path(a.gds), Path(a.spec), Path(a.template),
-                         Path(a.odb) if a.odb else None, Path(a.run_dir) if a.run_dir else None)
+                         Path(a.odb) if a.odb else None, Path(a.run_dir) if a.run_dir else None,
+                         a.cell)
         text = table(ctx, found, Path(a.gds), Path(a.spec), time.process_time() - start)
         if a.markers:
             markers(ctx, found, Path(a.markers))

@@ -89,7 +89,9 @@ class Design:
     top: object
     l2n: object
     netlist: object
-    names: dict[int, str] = field(default_factory=dict)       # flat net -> label
+    names: dict[int, str] = field(default_factory=dict)       # flat net -> shown name
+    labels: dict[int, set[str]] = field(default_factory=dict) # flat net -> its labels
+    top_labelled: set[int] = field(default_factory=set)       # nets labelled in the top cell
     devices: list[Device] = field(default_factory=list)
     instances: list[Instance] = field(default_factory=list)
     ties: list[Tie] = field(default_factory=list)
@@ -102,7 +104,7 @@ class Design:
         return self.names.get(net, f"net{net}")
 
     def nets_named(self, name: str) -> set[int]:
-        return {n for n, label in self.names.items() if label == name}
+        return {n for n, labels in self.labels.items() if name in labels}
 
 
 def _read(path: Path):
@@ -251,8 +253,9 @@ def load(path: Path | str, cells: dict[str, dict[str, tuple]]) -> Design:
         for net in circuit.each_net():
             if net.cluster_id not in ids:
                 ids[net.cluster_id] = new_id()
-            if net.name:
-                names.append((ids[net.cluster_id], net.name, depth))
+            # KLayout joins the labels of one net with commas
+            for name in filter(None, net.name.split(",")):
+                names.append((ids[net.cluster_id], name, depth))
         if circuit.name in cells:
             inst = len(raw_instances)
             raw_instances.append((circuit.name, path, trans,
@@ -293,13 +296,17 @@ def load(path: Path | str, cells: dict[str, dict[str, tuple]]) -> Design:
     for net in top_circuit.each_net():
         design.top_nets.setdefault(find(top_ids[net.cluster_id]), []).append(net)
 
-    # a label nearer the top names its net first
-    best: dict[int, tuple[int, str]] = {}
+    # the labels nearest the top name a net; a net with two of them is shown by both
+    best: dict[int, tuple[int, set[str]]] = {}
     for net, name, depth in names:
         root = find(net)
-        if root not in best or (depth, name) < best[root]:
-            best[root] = (depth, name)
-    design.names = {net: name for net, (depth, name) in best.items()}
+        if root not in best or depth < best[root][0]:
+            best[root] = (depth, {name})
+        elif depth == best[root][0]:
+            best[root][1].add(name)
+    design.labels = {net: labels for net, (depth, labels) in best.items()}
+    design.top_labelled = {net for net, (depth, labels) in best.items() if depth == 0}
+    design.names = {net: "/".join(sorted(labels)) for net, labels in design.labels.items()}
 
     for k, (cell, path_, trans, pins) in enumerate(raw_instances):
         design.instances.append(Instance(k, cell, path_, trans,

@@ -155,6 +155,8 @@ def check_src(ctx: Context) -> list[Finding]:
                                f"footer {inst.cell}: no device fits {role} as the spec names it"))
         for devices in roles.values():
             named.update(devices)
+        if inst.pins["VGND"] in rails:
+            continue
         for dev in d.devices:
             if dev.inst == inst.index and inst.pins["VGND"] in dev.sd and dev.index not in named:
                 out.append(Finding("PG.SRC", inst.label, d.net_name(inst.pins["VGND"]), dev.where,

@@ -13,7 +13,7 @@ from pathlib import Path
 import yaml
 
 from tesmo import template as tpl
-from .design import PgError
+from .design import METALS, PgError
 
 ROLES = ("gated", "footer", "tap", "other")
 KEYS = {"supplies", "modes", "input_limit", "search_limit", "cells", "stitch_cells", "tiles",
@@ -155,10 +155,10 @@ def load(path: Path | str, template_path: Path | str = tpl.DEFAULT) -> Spec:
                       "names the recycled net and the role that joins it to VGND")
                 cell.recycle = tuple(recycle)
         cells[name] = cell
+    controls = {p for c in cells.values() for p in c.controls}
     for values in modes.values():
-        controls = {p for c in cells.values() for p in c.controls}
         extra = sorted(set(values) - controls)
-        _need(not extra, f"{path}: modes", f"{', '.join(extra)} is no footer's control")
+        _need(not controls or not extra, f"{path}: modes", f"{', '.join(extra)} is no footer's control")
 
     stitch = data.get("stitch_cells", [])
     _need(isinstance(stitch, list), f"{path}: stitch_cells", "must be a list")
@@ -194,5 +194,10 @@ def load(path: Path | str, template_path: Path | str = tpl.DEFAULT) -> Spec:
     if router is not None:
         _need(isinstance(router, dict) and {"width", "taper_pitches", "pitch"} <= set(router),
               f"{path}: router", "needs width, taper_pitches and pitch")
+        pitch = router["pitch"]
+        _need(isinstance(pitch, dict), f"{path}: router.pitch", "must map layers to pitches")
+        unknown = sorted(set(pitch) - set(METALS[1:]))
+        _need(not unknown, f"{path}: router.pitch", f"{', '.join(unknown)} is not one of "
+              f"{', '.join(METALS[1:])}")
     return Spec(path, t, supplies["power"], supplies["ground"], modes, limit, search, cells,
                 stitch, tiles, islands, router)

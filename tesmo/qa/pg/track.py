@@ -110,42 +110,54 @@ def check_track(ctx: Context) -> list[Finding]:
                                    f"a VGND stitch off the track band (y {y0} to {y1}): "
                                    f"{_fmt(_um_box(b, dbu))}", _um_box(b, dbu)))
 
-    # drawn by a router: VGND nets of the top cell, less the slices' own shapes
+    # drawn by a router: VGND shapes of the top cell and of the via cells placed there
     islands = {i.pins["VGND"] for i in d.instances if "VGND" in i.pins}
     rails = set(d.nets_named(spec.power)) | set(d.nets_named(spec.ground))
     tapered: dict[str, float] = {}
-    top_is_slice = d.top.name in spec.cells
+    top = netlist.circuit_by_name(d.top.name)
+    skip = set(spec.cells) | set(spec.stitch_cells)
     for flat in sorted(islands - rails):
-        if top_is_slice:
+        if d.top.name in spec.cells:
             break
-        drawn = {layer: db.Region() for layer in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")}
-        for net in d.top_nets.get(flat, []):
-            for layer in drawn:
-                drawn[layer] += _region(l2n, net, layers[layer], True)
-        own = {layer: db.Region() for layer in drawn}
+        outer = {net.cluster_id for net in d.top_nets.get(flat, [])}
+        if not outer:
+            continue
+        wires = {layer: db.Region() for layer in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")}
+        vias = {layer: db.Region() for layer in wires}
+        for net in d.top_nets[flat]:
+            for layer in wires:
+                wires[layer] += _region(l2n, net, layers[layer])
+        for sub in top.each_subcircuit():
+            child = sub.circuit_ref()
+            if child.name in skip:
+                continue
+            t = sub.trans.to_itrans(dbu)
+            for pin in child.each_pin():
+                there = sub.net_for_pin(pin.id())
+                inner = child.net_for_pin(pin.id())
+                if there is None or inner is None or there.cluster_id not in outer:
+                    continue
+                for layer in vias:
+                    vias[layer] += _region(l2n, inner, layers[layer], True).transformed(t)
         pins = db.Region()
         for inst in d.instances:
-            if inst.pins.get("VGND") != flat:
+            if inst.pins.get("VGND") == flat:
+                layer, rect = spec.cells[inst.cell].pins["VGND"]
+                pins += db.Region(db.DBox(*rect).to_itype(dbu)).transformed(inst.trans.to_itrans(dbu))
+        name = d.net_name(flat)
+        for layer in wires:
+            drawn = (wires[layer] + vias[layer]).merged()
+            if drawn.is_empty():
                 continue
-            t = inst.trans.to_itrans(dbu)
-            inner = d.cell_nets[inst.cell]["VGND"]
-            for layer in own:
-                own[layer] += _region(l2n, inner, layers[layer], True).transformed(t)
-            layer, rect = spec.cells[inst.cell].pins["VGND"]
-            pins += db.Region(db.DBox(*rect).to_itype(dbu)).transformed(t)
-        for layer in drawn:
-            wire = (drawn[layer] - own[layer]).merged()
-            if wire.is_empty():
-                continue
-            name = d.net_name(flat)
+            b = drawn.bbox()
+            at = (b.center().x * dbu, b.center().y * dbu)
             if spec.router is None:
-                b = wire.bbox()
-                out.append(Finding("PG.TRACK", d.top.name, name, (b.center().x * dbu, b.center().y * dbu),
+                out.append(Finding("PG.TRACK", d.top.name, name, at,
                                    f"{layer} VGND outside every slice and stitch cell, and the spec "
                                    "names no router rule", _um_box(b, dbu)))
                 continue
             if layer == "Metal1":
-                for poly in wire.each():
+                for poly in drawn.each():
                     b = poly.bbox()
                     out.append(Finding("PG.TRACK", d.top.name, name, (b.center().x * dbu, b.center().y * dbu),
                                        "Metal1 VGND drawn by the router", _um_box(b, dbu)))
@@ -153,20 +165,28 @@ def check_track(ctx: Context) -> list[Finding]:
             width = spec.router["width"]
             pitch = spec.router["pitch"].get(layer)
             if pitch is None:
-                out.append(Finding("PG.TRACK", d.top.name, name, (0.0, 0.0),
+                out.append(Finding("PG.TRACK", d.top.name, name, at,
                                    f"VGND on {layer}, for which the spec's router gives no pitch"))
                 continue
+            # each wire segment is one box; a via's own pad is not a segment
             reach = pins.sized(um(spec.router["taper_pitches"] * pitch))
-            for pair in wire.width_check(um(width)).each():
-                box = pair.bbox()
-                length = max(pair.first.length(), pair.second.length()) * dbu
-                if not db.Region(box).inside(reach).is_empty():
-                    tapered[name] = tapered.get(name, 0.0) + length
-                else:
+            for poly in wires[layer].each():
+                box = poly.bbox()
+                if min(box.width(), box.height()) >= um(width):
+                    continue
+                segment = db.Region(box)
+                near = segment & reach
+                if not near.is_empty():
+                    n = near.bbox()
+                    tapered[name] = tapered.get(name, 0.0) + max(n.width(), n.height()) * dbu
+                for part in (segment - reach).merged().each():
+                    e = part.bbox()
                     out.append(Finding("PG.TRACK", d.top.name, name,
-                                       (box.center().x * dbu, box.center().y * dbu),
-                                       f"{layer} VGND {pair.distance() * dbu:.3f} um wide, under the rule's "
-                                       f"{width} um and beyond the router's taper reach", _um_box(box, dbu)))
+                                       (e.center().x * dbu, e.center().y * dbu),
+                                       f"{layer} VGND {min(box.width(), box.height()) * dbu:.3f} um wide "
+                                       f"over {max(e.width(), e.height()) * dbu:.3f} um beyond the router's "
+                                       f"taper reach ({spec.router['taper_pitches']} x {pitch} um from a "
+                                       f"VGND pin), under the rule's {width} um", _um_box(e, dbu)))
     text = f"{len(judged)} cells, {stitches} stitches"
     if tapered:
         text += "; tapered at pins " + ", ".join(f"{k} {v:.2f} um" for k, v in sorted(tapered.items()))
