@@ -22,6 +22,7 @@ export CORE_AREA = 17.5 17.5 82.5 82.5
 export PLACE_DENSITY = 0.35
 
 export PRE_FLOORPLAN_TCL = $(TESMO)/block/pre_floorplan.tcl
+export POST_FLOORPLAN_TCL = $(TESMO)/block/post_floorplan.tcl
 export DONT_BUFFER_PORTS = 1
 export SKIP_CTS_REPAIR_TIMING = 1
 export OR_SEED = 1

@@ -136,3 +136,54 @@ def test_schematic_ports_are_the_tilers():
     block = re.search(r"\.SUBCKT tesmo_fabric\n((?:\+.*\n)+)", cdl).group(1)
     ports = " ".join(line[2:] for line in block.splitlines()).split()
     assert ports == fabric.fabric_ports(tpl.load(TEMPLATE))
+
+
+def test_build_takes_rows_and_tiles(tmp_path):
+    t = tpl.load(TEMPLATE)
+    info = fabric.build(stand_ins(tmp_path / "gds", t), tmp_path / "f.gds", rows=3, tiles=5)
+    ly = db.Layout()
+    ly.read(str(tmp_path / "f.gds"))
+    top = ly.cell(fabric.TOP)
+    h = round(t.height * 1000)
+    placed = sorted((i.trans.disp.y, i.trans.is_mirror()) for i in top.each_inst())
+    assert placed == sorted([(0, False)] * 5 + [(2 * h, True)] * 5 + [(2 * h, False)] * 5)
+    texts = [s.text.string for li in (ly.find_layer(8, 25), ly.find_layer(10, 25))
+             if li is not None for s in top.shapes(li).each() if s.is_text()]
+    assert sorted(x for x in texts if x not in ("VDD", "VSS")) == sorted(fabric.fabric_ports(t, 3, 5)[:-2])
+    assert texts.count("VSS") == 2 and texts.count("VDD") == 2
+    assert info["ports"] == len(fabric.fabric_ports(t, 3, 5))
+    assert info["width_um"] == pytest.approx(5 * info["tile_width_um"])
+
+
+@pytest.mark.parametrize("rows, tiles", [(0, 4), (4, -1)])
+def test_fabric_needs_a_tile(tmp_path, rows, tiles):
+    t = tpl.load(TEMPLATE)
+    with pytest.raises(fabric.FabricError, match="at least 1"):
+        fabric.build(tmp_path, tmp_path / "f.gds", rows=rows, tiles=tiles)
+    with pytest.raises(fabric.FabricError, match="at least 1"):
+        fabric.pg_spec(t, rows, tiles)
+
+
+def test_committed_pg_spec_is_the_generators():
+    spec = Path(__file__).resolve().parent / "cases" / "pg_spec.yaml"
+    assert spec.read_text() == fabric.pg_spec(tpl.load(TEMPLATE))
+
+
+def test_pg_spec_counts_each_tile_from_its_slots(tmp_path):
+    from tesmo.qa.pg import spec as pg_spec
+
+    t = tpl.load(TEMPLATE)
+    text = fabric.pg_spec(t, 8, 8, "build/qa/scale/pg_spec_8x8.yaml")
+    assert text.splitlines()[0] == ("# written by python3 -m tesmo.layout.fabric --pg-spec "
+                                    "build/qa/scale/pg_spec_8x8.yaml --rows 8 --tiles 8; do not edit")
+    data = yaml.safe_load(text)
+    cells = [s.cell for s in fabric.tile_slots(t)]
+    assert sorted(data["islands"]) == sorted(f"r{r}t{c}" for r in range(8) for c in range(8))
+    for name, island in data["islands"].items():
+        assert island["tile"] == name
+        assert island["footers"] == {fabric.FOOTER: cells.count(fabric.FOOTER)}
+        assert island["gated"] == {cell: cells.count(cell) for cell in fabric.GATED}
+    assert {k: v for k, v in data.items() if k != "islands"} == \
+        {k: v for k, v in yaml.safe_load(fabric.pg_spec(t)).items() if k != "islands"}
+    (tmp_path / "spec.yaml").write_text(text)
+    assert len(pg_spec.load(tmp_path / "spec.yaml", TEMPLATE).islands) == 64

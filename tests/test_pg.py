@@ -142,10 +142,11 @@ def test_block_metal1_vgnd_fails(tmp_path):
     ctx, _ = command.run(BLOCK_GDS, BLOCK_SPEC, odb=BLOCK_ODB, run_dir=tmp_path / "clean")
     d = ctx.design
     vgnd1 = next(n for n, name in d.names.items() if name == "vgnd1")
-    wire = next(p.bbox() for net in d.top_nets[vgnd1]
-                for p in d.l2n.shapes_of_net(net, d.layers["Metal2"], False).each())
     dbu = d.layout.dbu
-    x, y = wire.center().x * dbu, wire.center().y * dbu
+    # the wire's point farthest from a row edge, so that the pad touches no rail
+    points = [(p.bbox().center().x * dbu, p.bbox().center().y * dbu) for net in d.top_nets[vgnd1]
+              for p in d.l2n.shapes_of_net(net, d.layers["Metal2"], False).each()]
+    x, y = max(points, key=lambda pt: abs(pt[1] / 3.78 - round(pt[1] / 3.78)))
     path = edited(BLOCK_GDS, tmp_path / "m1.gds", "tesmo_block",
                   [(VIA1, (x - 0.095, y - 0.095, x + 0.095, y + 0.095)),
                    (METAL1, (x - 0.15, y - 0.15, x + 0.15, y + 0.15))])

@@ -95,10 +95,10 @@ def test_vgnd_on_the_rail_is_a_net_finding_not_an_island(tmp_path):
     assert {f.inst for f in found} == {"vgnd0", "vgnd1"}      # unrouted here; no VSS row
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending, plan:part:block_joined_islands): "
-                   "a source that puts both tiles on one island passes tesmo routed and tesmo "
-                   "isolation; the block's pg spec, which names each island's tile, must catch it")
-def test_source_joining_the_islands_fails(tmp_path):
+def test_source_joining_the_islands_passes_routed_and_isolation(tmp_path):
+    """Both tiles on one island pass these two checks, which compare the layout with
+    its own source; tesmo pg on the block fails it (the fault block_joined_islands,
+    and tests/test_pg.py, test_joined_islands_fail)."""
     joined = tmp_path / "joined.v"
     joined.write_text(SOURCE.read_text().replace("vgnd1", "vgnd0").replace(
         "wire t1_in, t1_n1, t1_out, vgnd0;", "wire t1_in, t1_n1, t1_out;"))
@@ -109,7 +109,7 @@ def test_source_joining_the_islands_fails(tmp_path):
     # the unplaced odb has no wire; every other finding counts
     found += [f for f in rule if f.source != "a routed wire"]
     isolated = isolation.main([str(joined), "--run-dir", str(tmp_path / "iso")])
-    assert found or isolated != 0
+    assert not found and isolated == 0
 
 
 def test_other_master_fails(tmp_path):

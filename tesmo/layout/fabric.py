@@ -27,6 +27,8 @@ GATED = ("tesmo_rbuf_4", "tesmo_rbuf_4", "tesmo_cfglat_1", "tesmo_rbuf_4", "tesm
 TILE = "tesmo_tile"
 TOP = "tesmo_fabric"
 TEXT = {"Metal1": (8, 25), "Metal2": (10, 25)}     # label layers
+INPUTS = {"tesmo_rbuf_4": ("A",), "tesmo_cfglat_1": ("D", "G")}     # the gated slices' inputs
+PG_SPEC = "tests/cases/pg_spec.yaml"
 
 
 class FabricError(Exception):
@@ -69,8 +71,12 @@ def pin_names(t: tpl.Template, slots: list[Slot]) -> list[tuple[Slot, str, str]]
     return out
 
 
+def tile_name(row: int, column: int) -> str:
+    return f"r{row}t{column}"
+
+
 def port_name(row: int, column: int, port: str) -> str:
-    return f"r{row}t{column}_{port}"
+    return f"{tile_name(row, column)}_{port}"
 
 
 def pin_labels(t: tpl.Template, slots: list[Slot]):
@@ -134,13 +140,19 @@ def _label(layout, cell, text: str, layer: str, x: float, y: float) -> None:
         db.Text(text, db.Trans(round(x / layout.dbu), round(y / layout.dbu))))
 
 
+def _need_size(rows: int, tiles: int) -> None:
+    if not (isinstance(rows, int) and isinstance(tiles, int) and rows >= 1 and tiles >= 1):
+        raise FabricError(f"{rows!r} rows x {tiles!r} tiles: both must be counts of at least 1")
+
+
 def build(gds_dir: Path, out: Path, template_path: Path | None = None,
-          tile_out: Path | None = None) -> dict:
-    """build/fabric.gds (top cell tesmo_fabric) and, if tile_out is given, one
-    tile on its own with its ports and VGND labelled (top cell tesmo_tile), for
-    the benches that simulate a tile as tiled."""
+          tile_out: Path | None = None, rows: int = ROWS, tiles: int = TILES) -> dict:
+    """build/fabric.gds (top cell tesmo_fabric), rows x tiles, and, if tile_out is
+    given, one tile on its own with its ports and VGND labelled (top cell
+    tesmo_tile), for the benches that simulate a tile as tiled."""
     import klayout.db as db
 
+    _need_size(rows, tiles)
     t = tpl.load(template_path or tpl.DEFAULT)
     slots = tile_slots(t)
     height = t.height
@@ -151,8 +163,8 @@ def build(gds_dir: Path, out: Path, template_path: Path | None = None,
 
     # rows of tiles, flipped in turn: an odd row is mirrored about its top edge
     top = layout.create_cell(TOP)
-    for row in range(ROWS):
-        for column in range(TILES):
+    for row in range(rows):
+        for column in range(tiles):
             x = um(column * tile_width)
             if row % 2 == 0:
                 trans = db.Trans(db.Trans.R0, x, um(row * height))
@@ -162,13 +174,13 @@ def build(gds_dir: Path, out: Path, template_path: Path | None = None,
 
     # labels: each signal pin, and each rail piece at the row's left end
     labels = list(pin_labels(t, slots))
-    for row in range(ROWS):
-        for column in range(TILES):
+    for row in range(rows):
+        for column in range(tiles):
             for port, layer, x, y in labels:
                 y = row * height + y if row % 2 == 0 else (row + 1) * height - y
                 _label(layout, top, port_name(row, column, port), layer, column * tile_width + x, y)
     rails = t["rails"]
-    for level in range(ROWS + 1):
+    for level in range(rows + 1):
         _label(layout, top, "VSS" if level % 2 == 0 else "VDD", rails["layer"], 1.0, level * height)
 
     out = Path(out)
@@ -191,17 +203,66 @@ def build(gds_dir: Path, out: Path, template_path: Path | None = None,
         Path(tile_out).parent.mkdir(parents=True, exist_ok=True)
         alone.write(str(tile_out))
 
-    return {"tile_width_um": tile_width, "width_um": round(TILES * tile_width, 3),
-            "height_um": round(ROWS * height, 3), "stitches_per_tile": stitches,
-            "ports": len(fabric_ports(t)), "slots": slots}
+    return {"tile_width_um": tile_width, "width_um": round(tiles * tile_width, 3),
+            "height_um": round(rows * height, 3), "stitches_per_tile": stitches,
+            "ports": len(fabric_ports(t, rows, tiles)), "slots": slots}
 
 
-def fabric_ports(t: tpl.Template) -> list[str]:
+def fabric_ports(t: tpl.Template, rows: int = ROWS, tiles: int = TILES) -> list[str]:
     """The fabric's ports in the schematic's order: each tile's pins, row by row, then
     the rails."""
     names = [port for _, _, port in pin_names(t, tile_slots(t))]
-    return [port_name(row, column, name) for row in range(ROWS) for column in range(TILES)
+    return [port_name(row, column, name) for row in range(rows) for column in range(tiles)
             for name in names] + ["VDD", "VSS"]
+
+
+def _flow(counts: dict[str, int]) -> str:
+    return "{" + ", ".join(f"{cell}: {n}" for cell, n in counts.items()) + "}"
+
+
+def pg_spec(t: tpl.Template, rows: int = ROWS, tiles: int = TILES, out: str = PG_SPEC) -> str:
+    """The spec of tesmo pg for the fabric of rows x tiles: one VGND island a tile,
+    with the tile's footer and gated slices counted from tile_slots()."""
+    _need_size(rows, tiles)
+    slots = tile_slots(t)
+    footers = sum(s.cell == FOOTER for s in slots)
+    gated = {}
+    for slot in slots:
+        if slot.cell in GATED:
+            gated[slot.cell] = gated.get(slot.cell, 0) + 1
+    missing = sorted(set(gated) - set(INPUTS))
+    if missing:
+        raise FabricError(f"{', '.join(missing)}: no inputs named for the pg spec")
+    controls = [pin for pin in t.cell(FOOTER).get("pins", {}) if pin != "VGND"]
+    command = f"python3 -m tesmo.layout.fabric --pg-spec {out}"
+    if (rows, tiles) != (ROWS, TILES):
+        command += f" --rows {rows} --tiles {tiles}"
+    lines = [f"# written by {command}; do not edit",
+             f"# tesmo pg on the {rows} x {tiles} fabric: each tile is its own VGND island,",
+             "# named r<row>t<tile> after its pins' labels",
+             "supplies: {power: VDD, ground: VSS}",
+             "modes:                       # lead paper, Table 1; a footer without DROWSY follows SLEEP",
+             "  active: {" + ", ".join(f"{pin}: 0" for pin in controls) + "}",
+             "  sleep: {" + ", ".join(f"{pin}: 1" for pin in controls) + "}",
+             "input_limit: 12",
+             "search_limit: 200000",
+             "cells:"]
+    lines += [f"  {cell}: {{role: gated, inputs: [{', '.join(INPUTS[cell])}]}}" for cell in gated]
+    lines += [f"  {FOOTER}:",
+              "    role: footer",
+              f"    controls: [{', '.join(controls)}]",
+              "    devices:",
+              "      MF: {kind: nmos, sd: [VGND, VSS]}",
+              f"  {EDGE}: {{role: tap}}",
+              f"stitch_cells: [{TILE}]",
+              "tiles: {from: net, pattern: '^(r[0-9]+t[0-9]+)_'}",
+              "islands:"]
+    for row in range(rows):
+        for column in range(tiles):
+            name = tile_name(row, column)
+            lines.append(f"  {name}: {{tile: {name}, footers: {_flow({FOOTER: footers})}, "
+                         f"gated: {_flow(gated)}}}")
+    return "\n".join(lines) + "\n"
 
 
 BENCH_TILE = "r0t0"
@@ -259,8 +320,19 @@ def main(argv=None) -> int:
     ap.add_argument("--gds", default="build/gds", help="the slices' GDS")
     ap.add_argument("--out", default="build/fabric.gds")
     ap.add_argument("--template", default=None)
+    ap.add_argument("--rows", type=int, default=ROWS)
+    ap.add_argument("--tiles", type=int, default=TILES, help="tiles a row")
     ap.add_argument("--bench", default=None, help="write the bench fabric_tiles here and stop")
+    ap.add_argument("--pg-spec", default=None, help="write the fabric's spec of tesmo pg here and stop")
     a = ap.parse_args(argv)
+    if a.pg_spec:
+        try:
+            t = tpl.load(Path(a.template) if a.template else tpl.DEFAULT)
+            Path(a.pg_spec).write_text(pg_spec(t, a.rows, a.tiles, a.pg_spec))
+        except (FabricError, tpl.TemplateError, OSError) as err:
+            print(f"tesmo fabric: {err}", file=sys.stderr)
+            return 2
+        return 0
     if a.bench:
         try:
             Path(a.bench).write_text(bench_deck(tpl.load(Path(a.template) if a.template else tpl.DEFAULT)))
@@ -269,11 +341,12 @@ def main(argv=None) -> int:
             return 2
         return 0
     try:
-        info = build(Path(a.gds), Path(a.out), Path(a.template) if a.template else None)
+        info = build(Path(a.gds), Path(a.out), Path(a.template) if a.template else None,
+                     rows=a.rows, tiles=a.tiles)
     except (FabricError, tpl.TemplateError, OSError) as err:
         print(f"tesmo fabric: {err}", file=sys.stderr)
         return 2
-    print(f"{a.out}: {ROWS} rows x {TILES} tiles, tile {info['tile_width_um']} um, "
+    print(f"{a.out}: {a.rows} rows x {a.tiles} tiles, tile {info['tile_width_um']} um, "
           f"fabric {info['width_um']} x {info['height_um']} um, "
           f"{info['stitches_per_tile']} VGND stitches a tile, {info['ports']} labels")
     return 0

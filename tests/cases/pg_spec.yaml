@@ -1,5 +1,6 @@
-# tesmo pg on the 4 x 4 fabric (build/fabric.gds): each tile is its own
-# VGND island, named r<row>t<tile> after its pins' labels
+# written by python3 -m tesmo.layout.fabric --pg-spec tests/cases/pg_spec.yaml; do not edit
+# tesmo pg on the 4 x 4 fabric: each tile is its own VGND island,
+# named r<row>t<tile> after its pins' labels
 supplies: {power: VDD, ground: VSS}
 modes:                       # lead paper, Table 1; a footer without DROWSY follows SLEEP
   active: {SLEEP: 0}

@@ -1,5 +1,5 @@
-# tesmo pg on each slice alone (build/gds/<cell>.gds): no island is judged,
-# because a gated slice alone has no footer
+# tesmo pg on each slice alone (build/gds/<cell>.gds with --cell <cell>): no
+# island is judged, because a gated slice alone has no footer
 supplies: {power: VDD, ground: VSS}
 modes:                       # lead paper, Table 1; a footer without DROWSY follows SLEEP
   active: {SLEEP: 0}

@@ -68,7 +68,9 @@ def name_instances(design: Design, spec: Spec, odb: Path, run_dir: Path | None =
         for pin, net in inst.pins.items():
             name = netlist.pins.get((inst.name, pin))
             if name and name != "-":
-                # a label of the top cell stays beside the odb's name; a slice's own does not
-                kept = design.labels.get(net, set()) if net in design.top_labelled else set()
+                # a label of the top cell, or a supply's, stays beside the odb's name
+                kept = design.labels.get(net, set())
+                if net not in design.top_labelled:
+                    kept = kept & {spec.power, spec.ground}
                 design.labels[net] = kept | {name}
                 design.names[net] = "/".join(sorted(design.labels[net]))

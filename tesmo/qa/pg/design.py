@@ -6,7 +6,7 @@ Device recognition follows the kit's layers (Activ, GatPoly, pSD, NWell,
 ThickGateOx): an NMOS gate is GatPoly over Activ outside pSD, a PMOS gate the
 same inside pSD, and ThickGateOx makes either an hv device. Ties are Activ
 without GatPoly: n+ Activ in NWell is an `ntap1`, p+ Activ outside NWell a
-`ptap1`. Net names come from the GDS labels (Metal1 to Metal5, drawn 25).
+`ptap1`. Net names come from the GDS labels (Metal1 to TopMetal2, datatype 25).
 """
 from __future__ import annotations
 
@@ -21,12 +21,14 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
     "ThickGateOx": (44, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
     "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
-    "Via4": (66, 0), "Metal5": (67, 0),
+    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "TopVia2": (133, 0), "TopMetal2": (134, 0),
 }
 TEXTS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25),
-         "Metal5": (67, 25)}
+         "Metal5": (67, 25), "TopMetal1": (126, 25), "TopMetal2": (134, 25)}
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
-STACK = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5")
+STACK = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
+         "TopVia1", "TopMetal1", "TopVia2", "TopMetal2")
 MODELS = ("sg13_lv_nmos", "sg13_hv_nmos", "sg13_lv_pmos", "sg13_hv_pmos")
 
 
@@ -132,7 +134,7 @@ def extract(path: Path | str):
     texts = [ly for ly in TEXTS.values() if layout.find_layer(*ly) is not None]
     has_label = any(not top.begin_shapes_rec(layout.find_layer(*ly)).at_end() for ly in texts)
     if not has_label:
-        raise PgError(f"{path}: no label on Metal1 to Metal5 (drawn 25): nets can't be named")
+        raise PgError(f"{path}: no label on Metal1 to TopMetal2 (datatype 25): nets can't be named")
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
 
     def polygons(name):
@@ -171,7 +173,7 @@ def extract(path: Path | str):
         l2n.connect(a, layers[b] if isinstance(b, str) else b)
     for lower, upper in zip(STACK, STACK[1:]):
         l2n.connect(layers[lower], layers[upper])
-    for name in METALS:
+    for name in TEXTS:
         l2n.connect(layers[name], labels[name])
     for region in (nsd_fet, psd_fet, ntap, ptap, poly, nwell, *(layers[k] for k in STACK)):
         l2n.connect(region)

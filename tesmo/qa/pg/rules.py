@@ -310,11 +310,14 @@ def check_sneak(ctx: Context) -> list[Finding]:
         for pin in spec.cells[inst.cell].inputs:
             if inst.pins[pin] not in driven:
                 held.setdefault(inst.pins[pin], None)
-    reported = {(f.net) for f in out}
+    # a path inside one slice that its cell's own states reported already is not repeated
+    reported = {(f.where, f.net) for f in out}
     for path in sneak_paths(ctx, d.devices, held, sorted(n for n, v in held.items() if v != 0)):
         first = d.devices[path.switches[0].index]
         key = f"{d.net_name(path.start)} to {d.net_name(path.end)}"
-        if key in reported:
+        owners = {d.devices[sw.index].inst for sw in path.switches}
+        if len(owners) == 1 and None not in owners and \
+                (d.instances[first.inst].cell, key) in reported:
             continue
         out.append(Finding("PG.SNEAK", d.instances[first.inst].label if first.inst is not None
                            else d.top.name, key, first.where,
