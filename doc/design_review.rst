@@ -296,10 +296,12 @@ Findings
        mode with a switch-level evaluator: in sleep no path of conducting
        devices joins VGND to VSS, and in active and drowsy only a path
        through MS, MD or a plain footer's device does.
-     - Open: ``plan:review:R3.1``; comes with ``tesmo pg`` and the
-       multimodal footers, with its test: the clean multimodal footer
-       passes PG.SRC, and a deliberate test patch with MS2's gate on SLEEP
-       alone fails it.
+     - Open: ``plan:review:R3.1``. PG.SRC is judged in each mode by
+       ``tesmo pg``'s switch-level evaluator (QA commands, ``tesmo pg``;
+       ``tests/test_pg.py``: a plain footer whose gate is held on in sleep
+       fails). The test that passes the clean multimodal footer and fails a
+       deliberate test patch with MS2's gate on SLEEP alone comes with the
+       multimodal footers.
    * - R3.2
      - The router joins VGND pins with vertical Metal2 and with Metal3, and
        the fabric's rows are flipped in turn (the track is at y 0.64 to
@@ -311,9 +313,12 @@ Findings
        frame. VGND that the router draws is judged for no Metal1, no
        contact to a rail and the island's rule width; the router's taper is
        reported as a length.
-     - Open: ``plan:review:R3.2``; comes with ``tesmo pg``, with its tests:
-       the clean routed block and the fabric pass, and a block VGND wire
-       moved onto a Metal1 rail fails.
+     - ``tesmo pg``'s PG.TRACK (QA commands, ``tesmo pg``) and its tests in
+       ``tests/test_pg.py``: the clean routed block and the fabric with its
+       flipped rows pass, a block VGND wire moved onto a Metal1 rail fails
+       PG.SRC, and Metal1 VGND drawn in the block fails PG.TRACK. The
+       block's slices are fixed in one row per tile (Routed block), so the
+       router's taper stays within three pitches of the pins.
    * - R3.3
      - A constraint search whose bracket is seeded from an earlier figure
        can spend four of its six runs finding the bracket and end 25 ps

@@ -9,8 +9,9 @@ gated routing buffer (`tesmo_rbuf_4`), a configuration latch
 are tiled into a 4 x 4 fabric and placed and routed in a small block. The
 routing mux and the multimodal footers are not drawn yet (`signoff/pending`
 lists every part still open). Beside the kit's own checks tesmo ships the
-checks that such a fabric needs; `tesmo pitch` is written, and the
-power-gating rules, LVS and leakage commands are to follow. Layout is Magic
+checks that such a fabric needs; `tesmo pitch` and `tesmo pg` (the
+power-gating rules) are written, and the DRC decks, LVS and leakage
+commands are to follow. Layout is Magic
 Tcl written by Python and run with `magic -dnull -noconsole`.
 
 ## Two commands
@@ -67,7 +68,7 @@ project's own spiceinit in its run folder.
                            LEF reader)
       char/                characteriser, Liberty writer and reader, sum check, specify writer
       qa/                  pitch, routed (the routed block against its source), isolation (its
-                           testbench)
+                           testbench), pg/ (the power-gating checks)
       study/               ioff (the Ioff(L) study), footsize (footer sizing)
     slices/<cell>/         layout.py (generator), <cell>.cdl (schematic), <cell>.v (model)
     benches/               ngspice decks: footer benches, the twin against sg13g2_buf_4, Ioff(L),
@@ -81,8 +82,8 @@ project's own spiceinit in its run folder.
     signoff/               tesmo.toml, tesmo.limits.toml, pending
     tests/                 pytest; cases/ (inputs written here), fixtures/, faults/
     doc/                   template.md, slices.md (datasheet), footers.md, block.md (the routed
-                           block), fabric.md, design_review.rst (the review findings, their severity and
-                           what covers each)
+                           block), fabric.md, qa.md (the QA commands), design_review.rst (the
+                           review findings, their severity and what covers each)
 
 ## The routed block
 
@@ -104,8 +105,11 @@ island only through a kit `sg13g2_and2_1` clamp enabled by the tile's own
 hook `block/pre_floorplan.tcl` connects the rails, keeps every instance and
 net as written (a footer has no output that reaches a port, and floorplan
 would remove it), and gives the VGND nets a routing rule of 0.80 um on
-Metal2 to Metal5. The die is 100 um square: the platform's power grid needs
-a core of about 54 um across.
+Metal2 to Metal5. The hook `block/post_floorplan.tcl` fixes each tile's
+slices abutted in one core row, in the fabric's order (edge tap, footers,
+gated slices, footers, edge tap), so that the router only closes the VGND
+seams between them; the kit cells are left to the placer. The die is 100 um
+square: the platform's power grid needs a core of about 54 um across.
 
 After the flow `make block` runs two checks, and fails when either fails:
 
@@ -121,8 +125,23 @@ After the flow `make block` runs two checks, and fails when either fails:
 
 Note that neither check reads which tile each island belongs to: a source
 netlist that puts both tiles on one island passes both, and signoff's
-routed check too. That case is a listed miss (`signoff/pending`) until
-`tesmo pg` reads the block with its own specification.
+routed check too. `tesmo pg` on the block, whose specification names each
+island's tile, fails it (the fault `block_joined_islands`).
+
+## Power-gating checks
+
+`tesmo pg GDS --spec SPEC` checks the power gating of a layout: PG.SRC (gated
+sources on VGND, each island with exactly its tile's footers, no path past
+the footers in each mode), PG.TRACK (VGND only on the track band, in via
+stacks, in tile stitches, or routed at its rule's width), PG.TAP (ties on
+the real rails) and PG.SNEAK (no DC path in sleep); PG.RECYCLE waits for the
+multimodal footer. `make qa` runs it on every slice
+(`tests/cases/pg_spec_slices.yaml`), on the fabric (`tests/cases/pg_spec.yaml`,
+written by the tiler) and on the routed block (`block/pg_spec.yaml`, with
+`--odb` for the names), writes KLayout marker databases to `build/qa/`, and
+prints the check's time and memory on the 4 x 4 fabric and an 8 x 8 one
+(`python3 -m tesmo.qa.pg.scale`). The document QA commands describes the
+rules, the specification and the exits.
 
 Other commands: `tesmo pitch` (the slices' LEF against the row template),
 `tesmo char` (Liberty; see Slices, section Liberty),

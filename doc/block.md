@@ -12,9 +12,14 @@ on the result. `make block` runs it; the README says how.
 | 0 | four `tesmo_rbuf_4` in a chain, one `tesmo_cfglat_1` | two `tesmo_foot1_hv` | `vgnd0` | `sg13g2_buf_1` from ports `a0`, `d0` (D) and `g0` (G) | `sg13g2_and2_1` clamps, enable `iso_n0`, to ports `y0` and `q0` (Q; QN is unused) |
 | 1 | two `tesmo_rbuf_4` in a chain | one `tesmo_foot1_lv` | `vgnd1` | `sg13g2_buf_1` from port `a1` | `sg13g2_and2_1` clamp, enable `iso_n1`, to port `y1` |
 
-Each tile also holds two `tesmo_edgetap`, which have no signal pin; the
-placer puts them where it likes. Each tile's footer takes its `SLEEP` from a
-port (`sleep0`, `sleep1`). Each
+Each tile also holds two `tesmo_edgetap`, which have no signal pin. After
+floorplan the hook `block/post_floorplan.tcl` fixes each tile's slices
+abutted in one core row, in the fabric's order: edge tap, footers, gated
+slices, footers, edge tap (tile 0 with a footer on each side, tile 1 with its
+one footer first). Tile 0 takes the row above the middle of the core and
+tile 1 the second row below it; positions come from the odb's rows and the
+masters' widths. The kit cells are left to the placer. Each tile's footer
+takes its `SLEEP` from a port (`sleep0`, `sleep1`). Each
 VGND island is one signal net from the tile's footer slices to its gated
 slices (Design reviews, DR1); the two are never joined. A gated output leaves
 its island only through its tile's clamp, whose enable is the tile's own
@@ -119,11 +124,25 @@ tile's whole peak current ran through all of it.
 The first routed block (four `tesmo_rbuf_4` in tile 0 and no latch, commit
 48a1cb1) had 8.16 of 16.56 um of vgnd0 at the rule's width.
 
+With the tiles fixed in rows (`make block` on the block files of commit
+0a08785, two jobs), the slices' own 0.40 um Metal2 tracks carry each
+island and the router only closes the 0.24 um seams between them:
+
+| net | at the rule's width (0.80 um) | tapered at pins (0.20 um) | share at the rule's width |
+|---|---|---|---|
+| vgnd0 | Metal3 0.84 um | Metal2 5.16 um | 14% |
+| vgnd1 | none | Metal2 3.60 um | 0% |
+
+`tesmo pg` (QA commands) finds every tapered piece within three Metal2
+pitches of a slice's VGND pin.
+
 ## Not done here
 
 - The router tapers each VGND wire to the layer's minimum width (0.20 um)
-  near every pin, so most of each island runs at 0.20 um (the table above);
-  the pending row of R2.4 states it.
+  near every pin; with the tiles in rows these are the seams (the table
+  above), and the pending row of R2.4 states it. The figures table above
+  is from the block before the tiles were fixed in rows, and is to be run
+  again.
 - The isolation testbench runs the kit's models, whose delays are zero: it
   shows the order of the enables, not the wake-up pulse at the clamp
   output. That waits for the tile-to-tile bench (pending).

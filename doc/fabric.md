@@ -162,3 +162,15 @@ and each twin current within 1%. The bench's tile current lies under that sum,
 because the tile's VGND settles under VDD: by 0.4 to 0.7% at typ and 2.6 to
 2.7% at slow in every state (that deck run once at 919ea66, against the
 table). With the sums the mean ratio is 0.0429 at typ and 0.1052 at slow.
+
+## Power-gating specification
+
+The tiler also writes the fabric's specification for `tesmo pg`
+(`python3 -m tesmo.layout.fabric --pg-spec tests/cases/pg_spec.yaml`,
+with `--rows` and `--tiles` for another size): one island `r<row>t<tile>`
+per tile, holding the tile's footer and gated slices as counted from its
+slots, and the tile cell named as the stitch cell. A test holds the
+committed file equal to the generator's output. `python3 -m
+tesmo.qa.pg.scale` tiles an 8 x 8 fabric with its specification into
+`build/qa/scale/` and prints `tesmo pg`'s time and peak memory on one core
+for both sizes (QA commands, `tesmo pg`).
