@@ -103,7 +103,7 @@ signoff: build lib block pending
 	signoff run signoff/tesmo.toml
 	$(step_end)
 
-pytest: lib
+pytest: lib block
 	$(step_start)
 	$(PYTHON) -m pytest -q -rxX
 	$(step_end)

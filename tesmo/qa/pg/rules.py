@@ -71,11 +71,6 @@ def match_roles(ctx: Context, inst: Instance) -> tuple[dict[str, list[int]], lis
     out: dict[str, list[int]] = {}
     missing = []
 
-    def net_of(name):
-        if name in inst.pins:
-            return inst.pins[name]
-        return bound.get(name)
-
     for role in cell.devices:
         hit = None
         for dev in mine:
