@@ -125,7 +125,7 @@ The first routed block (four `tesmo_rbuf_4` in tile 0 and no latch, commit
 48a1cb1) had 8.16 of 16.56 um of vgnd0 at the rule's width.
 
 With the tiles fixed in rows (`make block` on the block files of commit
-0a08785, two jobs), the slices' own 0.40 um Metal2 tracks carry each
+a3b2661, two jobs), the slices' own 0.40 um Metal2 tracks carry each
 island and the router only closes the 0.24 um seams between them:
 
 | net | at the rule's width (0.80 um) | tapered at pins (0.20 um) | share at the rule's width |
