@@ -18,6 +18,7 @@ BLOCK_SPEC = REPO / "block" / "pg_spec.yaml"
 TEMPLATE = REPO / "template" / "sg13g2.yaml"
 BLOCK_GDS = BUILD / "block" / "6_final.gds"
 BLOCK_ODB = BUILD / "block" / "6_final.odb"
+ROW = yaml.safe_load(TEMPLATE.read_text())["row"]["height"]
 
 METAL1, VIA1, METAL2 = (8, 0), (19, 0), (10, 0)
 ACTIV, GATPOLY, CONT, PSD = (1, 0), (5, 0), (6, 0), (14, 0)
@@ -115,8 +116,6 @@ def test_metal2_vgnd_off_the_band(tmp_path, box, inside):
 
 def test_block_vgnd_wire_on_a_metal1_rail_fails(tmp_path):
     """A vgnd0 wire moved onto the Metal1 VSS rail that runs under it."""
-    import klayout.db as db
-
     ctx, _ = command.run(BLOCK_GDS, BLOCK_SPEC, odb=BLOCK_ODB, run_dir=tmp_path / "clean")
     d = ctx.design
     vgnd0 = next(n for n, name in d.names.items() if name == "vgnd0")
@@ -128,7 +127,7 @@ def test_block_vgnd_wire_on_a_metal1_rail_fails(tmp_path):
     assert wire is not None, "no top-level Metal2 wire on vgnd0"
     dbu = d.layout.dbu
     x, y = wire.center().x * dbu, wire.center().y * dbu
-    rail = round(y / 3.78) * 3.78          # the row edge nearest the wire: a rail
+    rail = round(y / ROW) * ROW            # the row edge nearest the wire: a rail
     moved = edited(BLOCK_GDS, tmp_path / "moved.gds", "tesmo_block",
                    [(VIA1, (x - 0.095, y - 0.095, x + 0.095, y + 0.095)),
                     (METAL1, (x - 0.15, min(y, rail) - 0.15, x + 0.15, max(y, rail) + 0.15))])
@@ -137,8 +136,6 @@ def test_block_vgnd_wire_on_a_metal1_rail_fails(tmp_path):
 
 
 def test_block_metal1_vgnd_fails(tmp_path):
-    import klayout.db as db
-
     ctx, _ = command.run(BLOCK_GDS, BLOCK_SPEC, odb=BLOCK_ODB, run_dir=tmp_path / "clean")
     d = ctx.design
     vgnd1 = next(n for n, name in d.names.items() if name == "vgnd1")
@@ -146,7 +143,7 @@ def test_block_metal1_vgnd_fails(tmp_path):
     # the wire's point farthest from a row edge, so that the pad touches no rail
     points = [(p.bbox().center().x * dbu, p.bbox().center().y * dbu) for net in d.top_nets[vgnd1]
               for p in d.l2n.shapes_of_net(net, d.layers["Metal2"], False).each()]
-    x, y = max(points, key=lambda pt: abs(pt[1] / 3.78 - round(pt[1] / 3.78)))
+    x, y = max(points, key=lambda pt: abs(pt[1] / ROW - round(pt[1] / ROW)))
     path = edited(BLOCK_GDS, tmp_path / "m1.gds", "tesmo_block",
                   [(VIA1, (x - 0.095, y - 0.095, x + 0.095, y + 0.095)),
                    (METAL1, (x - 0.15, y - 0.15, x + 0.15, y + 0.15))])
@@ -405,3 +402,14 @@ def test_marker_database_has_a_category_per_rule_and_an_item_per_finding(tmp_pat
     assert names == sorted(command.RULES)
     counts = {c.name(): c.num_items() for c in report.each_category()}
     assert counts == {"PG.SRC": 0, "PG.TRACK": 2, "PG.TAP": 0, "PG.SNEAK": 0, "PG.RECYCLE": 0}
+
+
+def test_specs_describe_each_cell_alike():
+    """A cell in several specs has one role, one list of inputs and one set of devices."""
+    seen: dict[str, tuple[Path, dict]] = {}
+    for path in (SLICES_SPEC, FABRIC_SPEC, BLOCK_SPEC):
+        for cell, entry in yaml.safe_load(path.read_text())["cells"].items():
+            if cell in seen:
+                assert entry == seen[cell][1], f"{cell}: {path} differs from {seen[cell][0]}"
+            else:
+                seen[cell] = (path, entry)

@@ -106,11 +106,8 @@ def mode_held(ctx: Context, mode: str) -> dict[int, int]:
     values = ctx.spec.modes[mode]
     for inst in ctx.of_role("footer"):
         for pin in ctx.spec.cells[inst.cell].controls:
-            value = values.get(pin)
-            if value is None and pin != "SLEEP" and "SLEEP" in values:
-                continue
-            if value is not None:
-                held[inst.pins[pin]] = value
+            if pin in values:
+                held[inst.pins[pin]] = values[pin]
     return held
 
 
@@ -208,7 +205,7 @@ def check_src(ctx: Context) -> list[Finding]:
             if len(nets) > 1:
                 out.append(Finding("PG.SRC", isl.name, ", ".join(d.net_name(n) for n in nets), at,
                                    f"island {isl.name} is split over {len(nets)} nets"))
-            if isl.net is not None and all(d.net_name(n) != isl.net for n in nets):
+            if isl.net is not None and all(isl.net not in d.labels.get(n, ()) for n in nets):
                 out.append(Finding("PG.SRC", isl.name, d.net_name(nets[0]), at,
                                    f"island {isl.name} is not on net {isl.net}"))
             for kind, wanted in (("footer", isl.footers), ("gated", isl.gated)):
@@ -249,9 +246,10 @@ def check_src(ctx: Context) -> list[Finding]:
 def check_tap(ctx: Context) -> list[Finding]:
     d, spec = ctx.design, ctx.spec
     out = []
+    power, ground = d.nets_named(spec.power), d.nets_named(spec.ground)
     for tie in d.ties:
         want = spec.power if tie.kind == "ntap1" else spec.ground
-        if d.net_name(tie.net) != want:
+        if tie.net not in (power if tie.kind == "ntap1" else ground):
             where = d.instances[tie.inst].label if tie.inst is not None else d.top.name
             out.append(Finding("PG.TAP", where, d.net_name(tie.net), tie.where,
                                f"{tie.kind} on {d.net_name(tie.net)}, not on {want}"))

@@ -112,7 +112,7 @@ def check_track(ctx: Context) -> list[Finding]:
 
     # drawn by a router: VGND shapes of the top cell and of the via cells placed there
     islands = {i.pins["VGND"] for i in d.instances if "VGND" in i.pins}
-    rails = set(d.nets_named(spec.power)) | set(d.nets_named(spec.ground))
+    rails = set(ctx.rails())
     tapered: dict[str, float] = {}
     top = netlist.circuit_by_name(d.top.name)
     skip = set(spec.cells) | set(spec.stitch_cells)
