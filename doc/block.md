@@ -92,57 +92,47 @@ tile's peak footer current (0.97 mA at slow) drop 5.0 mV, 0.46% of VDD.
 
 ## Figures
 
-From `make block` at commit 9705cee on two cores (`taskset -c 0,1`), the
-flow on two jobs. An earlier run of the same block files with the Liberty of
-the commit before gave the same VGND table.
+From `make block` at commit 212ebaa on two cores (`taskset -c 0,1`), the
+flow on two jobs, with each tile's slices fixed in one row.
 
 | figure | value |
 |---|---|
-| flow time (`make block`) | 94 s |
-| die, core | 100 x 100 um, 65 x 65 um |
-| instances | 17 logic, 300 fill and decap |
-| cell area, core utilisation | 379 um2, 10% |
-| routed wire | 449 um, 0 violations after detailed routing |
+| flow time (`make block`) | 87 s |
+| die, core | 100 x 100 um, 64.32 x 60.48 um (16 rows of 134 sites) |
+| instances | 17 logic, 4 edge taps, 295 fill and decap |
+| cell area, core utilisation | 401 um2 (edge taps included), 10.3% |
+| routed wire | 509 um, 0 violations after detailed routing |
 | `tesmo routed` | PASS, 0 findings |
 | `tesmo isolation` on the routed netlist | ISOLATION PASS |
 
-The VGND islands as `tesmo routed` tables them:
-
-| net | at the rule's width (0.80 um) | tapered at pins (0.20 um) | share at the rule's width |
-|---|---|---|---|
-| vgnd0 | Metal2 1.92 um | Metal2 17.64 um | 10% |
-| vgnd1 | Metal2 0.48 um | Metal2 7.20 um | 6% |
-
-The detailed router tapers a wire with a non-default rule to the layer's
-default width within three pitches of each pin it reaches, and this build
-of OpenROAD offers no command that turns that off. Tile 0's cells are close
-together, so most of its island lies inside those boxes. By the worked figures
-above, vgnd0 as routed is at most 9.3 ohm (17.64 um at 0.20 um and 1.92 um
-at 0.80 um of Metal2, all in series), 0.84% of VDD at slow if the rated
-tile's whole peak current ran through all of it.
-
-The first routed block (four `tesmo_rbuf_4` in tile 0 and no latch, commit
-48a1cb1) had 8.16 of 16.56 um of vgnd0 at the rule's width.
-
-With the tiles fixed in rows (`make block` on the block files of commit
-a3b2661, two jobs), the slices' own 0.40 um Metal2 tracks carry each
-island and the router only closes the 0.24 um seams between them:
+The slices' own 0.40 um Metal2 tracks carry each island, and the router
+closes only the 0.24 um seams between them. The VGND islands as `tesmo
+routed` tables them:
 
 | net | at the rule's width (0.80 um) | tapered at pins (0.20 um) | share at the rule's width |
 |---|---|---|---|
 | vgnd0 | Metal3 0.84 um | Metal2 5.16 um | 14% |
 | vgnd1 | none | Metal2 3.60 um | 0% |
 
-`tesmo pg` (QA commands) finds every tapered piece within three Metal2
-pitches of a slice's VGND pin.
+The detailed router tapers a wire with a non-default rule to the layer's
+default width within three pitches of each pin it reaches, and this build
+of OpenROAD offers no command that turns that off. `tesmo pg` (QA
+commands) finds every tapered piece within three Metal2 pitches of a
+slice's VGND pin. By the worked figures above (Metal3 has the same 0.103 ohm
+per square), the routed part of vgnd0 is at most 2.8 ohm (5.16 um at
+0.20 um of Metal2 and 0.84 um at 0.80 um of Metal3, all in series), 0.25%
+of VDD at slow if the rated tile's whole peak current ran through all of
+it. The resistance of the slices' own tracks is not included.
+
+Before the tiles were fixed in rows (`make block` at 9705cee, the placer
+free), the same block had vgnd0 1.92 um at the rule's width and 17.64 um
+tapered, and vgnd1 0.48 um and 7.20 um.
 
 ## Not done here
 
 - The router tapers each VGND wire to the layer's minimum width (0.20 um)
   near every pin; with the tiles in rows these are the seams (the table
-  above), and the pending row of R2.4 states it. The figures table above
-  is from the block before the tiles were fixed in rows, and is to be run
-  again.
+  above), and the pending row of R2.4 states it.
 - The isolation testbench runs the kit's models, whose delays are zero: it
   shows the order of the enables, not the wake-up pulse at the clamp
   output. That waits for the tile-to-tile bench (pending).
