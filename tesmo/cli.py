@@ -18,6 +18,8 @@ commands:
   isolation NET     the block's isolation testbench (Icarus) on a netlist of the block
   pitch             every slice's LEF against the row template: height, sites, bit pitch, pins
   pg GDS --spec S   power-gating checks: PG.SRC, PG.TRACK, PG.TAP, PG.SNEAK, PG.RECYCLE
+
+tesmo COMMAND --help prints the command's own options.
 """
 
 

@@ -227,7 +227,7 @@ def run_bench(corner: str, run_dir: str | Path, extracted: str | Path | None = N
 def main(argv=None) -> int:
     import argparse
 
-    ap = argparse.ArgumentParser(prog="python3 -m tesmo.char.sumcheck")
+    ap = argparse.ArgumentParser(prog="tesmo sumcheck")
     ap.add_argument("--corner", default="typ,slow", help="corners, with commas")
     ap.add_argument("--lib-dir", default=str(LIB_DIR), help="where the views are")
     ap.add_argument("--pending", default=str(PENDING), help="the pending file")

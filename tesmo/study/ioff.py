@@ -124,7 +124,11 @@ def table(results: dict[str, list[Row]]) -> str:
     return "\n".join(lines) + "\n"
 
 
-def main(argv=None) -> int:
+def main(argv=()) -> int:
+    import argparse
+
+    ap = argparse.ArgumentParser(prog="tesmo ioff", description=__doc__.splitlines()[0])
+    ap.parse_args(list(argv))
     try:
         results = {c: run_corner(c, BUILD / c) for c in ("typ", "slow")}
     except (SpiceError, OSError) as e:
@@ -152,4 +156,4 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

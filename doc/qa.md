@@ -2,9 +2,10 @@
 
 tesmo's QA commands judge a layout against the row template and a
 specification. Each prints one table and exits 0 when the design is clean,
-1 on a finding and 2 when it could not run. Exit 2 is never a pass. The
-commands that are written today are `tesmo pitch` (Row template, section
-Pitch check) and `tesmo pg`.
+1 on a finding and 2 when it could not run. Exit 2 is never a pass. With
+`--help` a command prints its usage and exits 0 without running, and an
+unknown option exits 2. The commands that are written today are
+`tesmo pitch` (Row template, section Pitch check) and `tesmo pg`.
 
 ## tesmo pg
 
