@@ -68,7 +68,7 @@ lib: extract
 
 # after a change that moves the figures: commit lib/ and the models' specify delays
 lib-commit: lib
-	cp build/lib/*.lib lib/
+	cp build/liberty/*.lib lib/
 	$(PYTHON) -m tesmo.cli specify
 
 # the routed block: ORFS (platform ihp-sg13g2) from block/config.mk, the committed
@@ -92,7 +92,7 @@ specify: setup
 	$(PYTHON) -m tesmo.cli specify --check
 
 sumcheck: lib
-	$(PYTHON) -m tesmo.cli sumcheck --lib-dir build/lib --pending signoff/pending
+	$(PYTHON) -m tesmo.cli sumcheck --lib-dir build/liberty --pending signoff/pending
 
 pending:
 	@echo "== signoff/pending: open items (no release while it holds a row)"

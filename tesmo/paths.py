@@ -42,6 +42,9 @@ PENDING = SIGNOFF / "pending"
 BUILD = ROOT / "build"
 BUILD_LEF = BUILD / "lef"
 BUILD_GDS = BUILD / "gds"
+# the Liberty is not written to build/lib, where `pip install .` has setuptools build the package
+BUILD_LIBERTY = BUILD / "liberty"
+FABRIC_GDS = BUILD / "fabric.gds"
 EXTRACTED = BUILD / "extracted"
 
 

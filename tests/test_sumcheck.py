@@ -181,8 +181,8 @@ def main(tmp_path, lib, pending=CASES / "pending_empty", corner="slow"):
 
 
 def test_view_names():
-    assert sumcheck.view_path("build/lib", "typ", "active").name == "tesmo_typ_1p20V_25C.lib"
-    assert sumcheck.view_path("build/lib", "slow", "sleep").name == "tesmo_slow_1p08V_125C_sleep.lib"
+    assert sumcheck.view_path("build/liberty", "typ", "active").name == "tesmo_typ_1p20V_25C.lib"
+    assert sumcheck.view_path("build/liberty", "slow", "sleep").name == "tesmo_slow_1p08V_125C_sleep.lib"
 
 
 @pytest.mark.parametrize("sleep, active, message", [

@@ -105,8 +105,8 @@ def main(argv=None) -> int:
     parser.add_argument("cells", nargs="*", help="cells (default: every cell characterised)")
     parser.add_argument("--corner", default="typ,slow")
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
-    parser.add_argument("--out", default=str(BUILD / "lib"))
-    parser.add_argument("--lef", default=str(BUILD / "lef"), help="built LEF folder (areas)")
+    parser.add_argument("--out", default=str(paths.BUILD_LIBERTY))
+    parser.add_argument("--lef", default=str(paths.BUILD_LEF), help="built LEF folder (areas)")
     args = parser.parse_args(argv)
     corners = [c for c in args.corner.split(",") if c]
     names = args.cells or list(CELLS)

@@ -19,7 +19,7 @@ from .libread import Library, LibertyError, read
 
 BENCH = paths.BENCHES / "tile_modes.sp"
 BUILD = paths.BUILD / "sumcheck"
-LIB_DIR = paths.BUILD / "lib"
+LIB_DIR = paths.BUILD_LIBERTY
 PENDING = paths.PENDING
 
 GATED = "tesmo_rbuf_4"

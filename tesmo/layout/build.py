@@ -146,8 +146,8 @@ def main(argv: list[str]) -> int:
     import argparse
 
     ap = argparse.ArgumentParser(prog="tesmo build", description="Magic Tcl, GDS and LEF for every slice")
-    ap.add_argument("slices", nargs="?", default="slices")
-    ap.add_argument("--out", default="build")
+    ap.add_argument("slices", nargs="?", default=str(paths.SLICES), help="the slices' folders")
+    ap.add_argument("--out", default=str(paths.BUILD))
     ap.add_argument("--template", default=None)
     ap.add_argument("--cell", action="append", help="build only this slice (repeatable)")
     ap.add_argument("-j", "--jobs", type=int, default=None)
@@ -161,10 +161,13 @@ def main(argv: list[str]) -> int:
     except (BuildError, tpl.TemplateError, fabric.FabricError) as err:
         print(f"tesmo build: {err}", file=sys.stderr)
         return 2
+    out = Path(a.out)
+    if out.is_relative_to(Path.cwd()):
+        out = out.relative_to(Path.cwd())
     print(f"{'cell':<20} {'gds':<32} lef")
     for c in cells:
-        print(f"{c:<20} {a.out}/gds/{c}.gds{'':<6} {a.out}/lef/{c}.lef")
+        print(f"{c:<20} {out}/gds/{c}.gds{'':<6} {out}/lef/{c}.lef")
     if fabric_info:
-        print(f"{fabric.TOP:<20} {a.out}/fabric.gds: {fabric.ROWS} rows x {fabric.TILES} tiles, "
+        print(f"{fabric.TOP:<20} {out}/fabric.gds: {fabric.ROWS} rows x {fabric.TILES} tiles, "
               f"{fabric_info['width_um']} x {fabric_info['height_um']} um")
     return 0

@@ -17,6 +17,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from tesmo import paths
 from tesmo import template as tpl
 
 ROWS = 4
@@ -317,8 +318,8 @@ def main(argv=None) -> int:
     import argparse
 
     ap = argparse.ArgumentParser(prog="python3 -m tesmo.layout.fabric")
-    ap.add_argument("--gds", default="build/gds", help="the slices' GDS")
-    ap.add_argument("--out", default="build/fabric.gds")
+    ap.add_argument("--gds", default=str(paths.BUILD_GDS), help="the slices' GDS")
+    ap.add_argument("--out", default=str(paths.FABRIC_GDS))
     ap.add_argument("--template", default=None)
     ap.add_argument("--rows", type=int, default=ROWS)
     ap.add_argument("--tiles", type=int, default=TILES, help="tiles a row")

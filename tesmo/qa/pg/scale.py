@@ -12,6 +12,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from tesmo import paths
 from tesmo.layout import fabric
 
 CPU_LIMIT = 60.0          # s of CPU for tesmo pg on the 4 x 4 fabric
@@ -116,10 +117,10 @@ def table(rows: list[Row], commands: list[str], core: int) -> str:
 def main(argv=None, runner=run_pinned) -> int:
     ap = argparse.ArgumentParser(prog="python3 -m tesmo.qa.pg.scale",
                                  description="tesmo pg's time and memory on the 4 x 4 and 8 x 8 fabrics")
-    ap.add_argument("--fabric", default="build/fabric.gds", help="the 4 x 4 fabric (make build)")
-    ap.add_argument("--spec", default=fabric.PG_SPEC, help="the 4 x 4 fabric's pg spec")
-    ap.add_argument("--gds", default="build/gds", help="the slices' GDS, tiled into the 8 x 8 fabric")
-    ap.add_argument("--out", default="build/qa/scale")
+    ap.add_argument("--fabric", default=str(paths.FABRIC_GDS), help="the 4 x 4 fabric (make build)")
+    ap.add_argument("--spec", default=str(paths.ROOT / fabric.PG_SPEC), help="the 4 x 4 fabric's pg spec")
+    ap.add_argument("--gds", default=str(paths.BUILD_GDS), help="the slices' GDS, tiled into the 8 x 8 fabric")
+    ap.add_argument("--out", default=str(paths.BUILD / "qa" / "scale"))
     try:
         a = ap.parse_args(argv)
     except SystemExit as err:

@@ -39,7 +39,7 @@ The committed LEF in `lef/` is byte for byte the LEF of that build.
 characterise the netlists that `signoff extract` writes
 (`build/extracted/<cell>.spice`) on the kit's ngspice models, one ngspice
 session per arc stepping the grid with `alter`, and write four files into
-`build/lib/`. The committed copies in `lib/` are compared with them by
+`build/liberty/`. The committed copies in `lib/` are compared with them by
 signoff (`[[rebuilt]]`); `make lib-commit` copies them and rewrites the
 models' `specify` delays.
 
