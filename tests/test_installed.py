@@ -5,11 +5,13 @@ import os
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import pytest
 
 REPO = Path(__file__).resolve().parent.parent
+LIBERTY = REPO / "build" / "liberty"
 
 
 @pytest.fixture(scope="module")
@@ -20,7 +22,10 @@ def installed(tmp_path_factory):
     source.mkdir()
     shutil.copy(REPO / "pyproject.toml", source)
     shutil.copytree(REPO / "tesmo", source / "tesmo", ignore=shutil.ignore_patterns("__pycache__"))
-    target = root / "site"
+    return install(source, root / "site")
+
+
+def install(source: Path, target: Path):
     proc = subprocess.run([sys.executable, "-m", "pip", "install", "-q", "--no-deps",
                            "--no-build-isolation", "--target", str(target), str(source)],
                           capture_output=True, text=True)
@@ -35,6 +40,11 @@ def run(installed, cwd: Path, *args):
     env = dict(os.environ, PYTHONPATH=str(target))
     return subprocess.run([sys.executable, str(command), *args], cwd=cwd, env=env,
                           capture_output=True, text=True)
+
+
+def files(root: Path) -> dict[Path, bytes]:
+    return {p.relative_to(root): p.read_bytes() if p.is_file() else b""
+            for p in root.rglob("*")} if root.exists() else {}
 
 
 def test_runs_on_the_checkout_from_a_subfolder(installed):
@@ -59,3 +69,44 @@ def test_outside_a_checkout_cannot_run(installed, tmp_path):
     proc = run(installed, tmp_path, "pitch")
     assert proc.returncode == 2
     assert "no tesmo checkout" in proc.stderr
+
+
+@pytest.fixture
+def build_out():
+    """A build folder of the test's own under the checkout's build/, so that a build
+    running beside the test is not disturbed."""
+    (REPO / "build").mkdir(exist_ok=True)
+    out = Path(tempfile.mkdtemp(prefix="test_installed_", dir=REPO / "build"))
+    yield out
+    shutil.rmtree(out)
+
+
+def test_builds_from_a_subfolder(installed, build_out):
+    before = files(REPO / "doc")
+    proc = run(installed, REPO / "doc", "build", "--cell", "tesmo_edgetap", "--out", str(build_out))
+    assert proc.returncode == 0, proc.stderr
+    assert (build_out / "gds" / "tesmo_edgetap.gds").stat().st_size > 0
+    assert (build_out / "lef" / "tesmo_edgetap.lef").is_file()
+    assert files(REPO / "doc") == before
+
+
+def test_install_from_the_checkout_leaves_the_liberty(tmp_path):
+    # setuptools builds in the checkout: what it adds is removed afterwards
+    def setuptools_folders():
+        return {REPO / "tesmo.egg-info", REPO / "build" / "lib", *(REPO / "build").glob("bdist.*")}
+    existing = {p for p in setuptools_folders() if p.exists()}
+    LIBERTY.mkdir(parents=True, exist_ok=True)
+    handle, marker = tempfile.mkstemp(prefix="test_installed_", suffix=".marker", dir=LIBERTY)
+    os.write(handle, b"marker\n")
+    os.close(handle)
+    before = files(LIBERTY)
+    try:
+        installed = install(REPO, tmp_path / "site")
+        assert files(LIBERTY) == before
+        proc = run(installed, REPO / "doc", "pitch", "--lef-dir", str(REPO / "lef"))
+        assert proc.returncode == 0, proc.stderr
+        assert "pitch: PASS" in proc.stdout
+    finally:
+        os.remove(marker)
+        for path in setuptools_folders() - existing:
+            shutil.rmtree(path, ignore_errors=True)
