@@ -72,22 +72,23 @@ def test_outside_a_checkout_cannot_run(installed, tmp_path):
 
 
 @pytest.fixture
-def build_out():
-    """A build folder of the test's own under the checkout's build/, so that a build
-    running beside the test is not disturbed."""
-    (REPO / "build").mkdir(exist_ok=True)
-    out = Path(tempfile.mkdtemp(prefix="test_installed_", dir=REPO / "build"))
-    yield out
-    shutil.rmtree(out)
+def checkout_copy(tmp_path):
+    """The template, the slices and doc/ in a folder of their own, so that the build
+    with its default folders writes beside no other run."""
+    copy = tmp_path / "checkout"
+    for folder in ("template", "slices", "doc"):
+        shutil.copytree(REPO / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    return copy
 
 
-def test_builds_from_a_subfolder(installed, build_out):
-    before = files(REPO / "doc")
-    proc = run(installed, REPO / "doc", "build", "--cell", "tesmo_edgetap", "--out", str(build_out))
+def test_builds_from_a_subfolder_into_the_checkouts_build(installed, checkout_copy):
+    doc = checkout_copy / "doc"
+    before = files(doc)
+    proc = run(installed, doc, "build", "--cell", "tesmo_edgetap")
     assert proc.returncode == 0, proc.stderr
-    assert (build_out / "gds" / "tesmo_edgetap.gds").stat().st_size > 0
-    assert (build_out / "lef" / "tesmo_edgetap.lef").is_file()
-    assert files(REPO / "doc") == before
+    assert (checkout_copy / "build" / "gds" / "tesmo_edgetap.gds").stat().st_size > 0
+    assert (checkout_copy / "build" / "lef" / "tesmo_edgetap.lef").is_file()
+    assert files(doc) == before
 
 
 def test_install_from_the_checkout_leaves_the_liberty(tmp_path):
