@@ -6,10 +6,11 @@
 
 PYTHON   ?= python3
 JOBS     ?= $(shell env -u OMP_NUM_THREADS nproc)
-# characterisation and the block's flow run on two workers, so that their times are
+# characterisation, the block's flow and pytest run on two workers, so that their times are
 # the figures for a 2-core machine
 LIB_JOBS ?= 2
 BLOCK_JOBS ?= 2
+PYTEST_JOBS ?= 2
 BLOCK_RESULTS := build/block/flow/results/ihp-sg13g2/tesmo_block/base
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
@@ -28,7 +29,7 @@ all: signoff
 
 setup: build/.setup
 build/.setup: pyproject.toml
-	$(PYTHON) -m pip install -q 'setuptools>=70.1' 'PyYAML>=6' 'klayout>=0.30' 'pytest>=7'
+	$(PYTHON) -m pip install -q 'setuptools>=70.1' 'PyYAML>=6' 'klayout>=0.30' 'pytest>=7' 'pytest-xdist>=3'
 	@mkdir -p build && touch $@
 
 build: setup
@@ -103,9 +104,11 @@ signoff: build lib block pending
 	signoff run signoff/tesmo.toml
 	$(step_end)
 
-pytest: lib block
+# no test reads the Liberty that lib writes, so pytest waits only for the extraction;
+# each test module runs whole on one worker, so that its fixtures run once
+pytest: extract block
 	$(step_start)
-	$(PYTHON) -m pytest -q -rxX
+	$(PYTHON) -m pytest -q -rxX -n $(PYTEST_JOBS) --dist loadscope
 	$(step_end)
 
 test: build qa lib block pytest specify sumcheck signoff

@@ -8,6 +8,8 @@ import pytest
 from tesmo.char import cells, deck, measure, sequential
 from tesmo.spice import CORNERS, SpiceError, run
 
+pytestmark = pytest.mark.simulation
+
 BUILD = Path(__file__).resolve().parent.parent / "build"
 RBUF = cells.cell("tesmo_rbuf_4")
 LATCH = cells.cell("tesmo_cfglat_1")

@@ -21,6 +21,8 @@ from tesmo import paths, template
 from tesmo.study import footsize, ioff
 from tesmo.spice import CORNERS
 
+pytestmark = pytest.mark.simulation
+
 CORNER = "slow"   # the budget's corner, where the bounce and the worst ratio are
 
 

@@ -3,6 +3,10 @@ import re
 import subprocess
 from pathlib import Path
 
+import pytest
+
+pytestmark = pytest.mark.simulation
+
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "benches" / "review" / "run.sh"
 

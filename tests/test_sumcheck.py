@@ -11,6 +11,8 @@ from tesmo.char import libread, sumcheck
 from tesmo.char.sumcheck import KS, MODES, STATES, Row, SumCheckError
 from tesmo.spice import CORNERS, SpiceError
 
+pytestmark = pytest.mark.simulation
+
 CASES = Path(__file__).parent / "cases" / "sumcheck"
 
 # the case views' sums at slow, pW: 4 x tesmo_rbuf_4 + k x tesmo_foot1_hv

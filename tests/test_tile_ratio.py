@@ -8,6 +8,8 @@ import pytest
 
 from tesmo.spice import CORNERS, SpiceError, run
 
+pytestmark = pytest.mark.simulation
+
 REPO = Path(__file__).resolve().parent.parent
 DECK = REPO / "benches" / "tile_ratio.sp"
 EXTRACTED = REPO / "build" / "extracted"

@@ -22,13 +22,13 @@ On a fresh machine with the tools below, from the repository's root:
     make test     # set-up, build, QA, Liberty, the routed block, the project's tests and checks, and signoff run, whole
 
 Both install the Python packages tesmo imports (setuptools, PyYAML,
-klayout, pytest) first and run tesmo from the checkout (`PYTHONPATH`).
-`pip install .` gives a `tesmo` command that works on the checkout it is
-run in: tesmo reads and writes its files in the nearest folder at or above
-the current directory that holds `template/sg13g2.yaml`, and exits 2
-outside a checkout. The command runs the installed copy of the code, so an
-edit to `tesmo/` takes effect after a reinstall, or at once with an
-editable install (`pip install -e .`). The kit is read from
+klayout, pytest, pytest-xdist) first and run tesmo from the checkout
+(`PYTHONPATH`). `pip install .` gives a `tesmo` command that works on the
+checkout it is run in: tesmo reads and writes its files in the nearest
+folder at or above the current directory that holds `template/sg13g2.yaml`,
+and exits 2 outside a checkout. The command runs the installed copy of the
+code, so an edit to `tesmo/` takes effect after a reinstall, or at once
+with an editable install (`pip install -e .`). The kit is read from
 `$PDK_ROOT/ihp-sg13g2`; `PDK_ROOT` must be set, and the Makefile and CI set
 it to `/opt/pdk` when it is not.
 
