@@ -2,7 +2,9 @@
 #   make         set-up, slices (GDS, LEF), Liberty, the routed block, sign-off: the main job
 #   make test    set-up, build, QA, Liberty, the routed block, the project's tests and checks,
 #                and signoff run whole
-# Every step writes only under build/; jobs run in parallel by count.
+# Steps write under build/, except set-up, which installs the Python packages, and
+# lib-commit, which writes lib/ and the models' specify delays in slices/<cell>/<cell>.v;
+# jobs run in parallel by count.
 
 PYTHON   ?= python3
 JOBS     ?= $(shell env -u OMP_NUM_THREADS nproc)

@@ -1,5 +1,5 @@
 """Each case is the committed LEF (lef/) and template with one change, written to a
-temporary folder; the built library is checked by `make pitch`."""
+temporary folder; the built library is checked by `make qa`."""
 from __future__ import annotations
 
 import shutil
