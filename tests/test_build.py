@@ -77,7 +77,7 @@ def test_nbulay_refused(tmp_path):
     top = ly.create_cell("tesmo_rbuf_4")
     top.shapes(ly.layer(32, 0)).insert(db.Box(0, 0, 1000, 1000))
     ly.write(str(tmp_path / "bad.gds"))
-    with pytest.raises(build.BuildError, match="DR6"):
+    with pytest.raises(build.BuildError, match="nBuLay"):
         build.add_implants("tesmo_rbuf_4", template.load(), tmp_path / "bad.gds", tmp_path / "out.gds")
 
 

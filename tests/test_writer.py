@@ -40,7 +40,7 @@ def test_no_area(t):
 def test_tap_types_refused_dr6(t):
     s = tcl(t)
     for bad in ("ptap", "ntap", "ptapc", "ntapc"):
-        with pytest.raises(WriterError, match="DR6"):
+        with pytest.raises(WriterError, match="grows nBuLay"):
             s.paint(bad, 0, 0, 1, 1)
     s.paint("psd", 0, 0, 1, 1)
     s.paint("nsd", 0, 2, 1, 3)

@@ -1,7 +1,7 @@
 * tesmo_rbuf_4: gated routing buffer, A to X (schematic, written apart from the layout).
 * NMOS sources on VGND, NMOS bodies on VSS; PMOS sources and bodies on VDD.
 * X is valid only while the tile is active (VGND at 0); a gated output reaches logic
-* in another mode only through an isolation slice (second review, case 1).
+* in another mode only through an isolation slice.
 .SUBCKT tesmo_rbuf_4 A X VDD VSS VGND
 *.PININFO A:I X:O VDD:B VSS:B VGND:B
 MN0 n1 A VGND VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1

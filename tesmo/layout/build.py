@@ -1,12 +1,5 @@
-"""tesmo build: slices/<cell>/layout.py -> Magic Tcl -> GDS, .mag and LEF.
-
-Each slice gets its own run folder (build/run/<cell>/); Magic runs in batch
-(`magic -dnull -noconsole`) with the kit's magicrc, slices in parallel by
-count. After Magic, one KLayout step adds the template's pSD bands (the PMOS
-band and the ptap1 strip, full width and 0.07 um past each side, as the
-kit's cells draw them): Magic grows pSD only around each diffusion, which
-leaves a gap under pSD.b between two abutted slices.
-"""
+"""tesmo build: slices/<cell>/layout.py through Magic Tcl to GDS, .mag and LEF, with
+the row template's pSD bands added by KLayout (Row template, pSD)."""
 from __future__ import annotations
 
 import importlib.util
@@ -99,7 +92,8 @@ def run_magic(cell: str, tcl: Path, out: Path) -> None:
 
 
 def add_implants(cell: str, t: tpl.Template, src: Path, dst: Path) -> None:
-    """The template's pSD bands on top of Magic's GDS; refuses nBuLay (DR6)."""
+    """The template's pSD bands on top of Magic's GDS; refuses nBuLay, on which NBL.e
+    fails every NMOS."""
     import klayout.db as db
 
     ly = db.Layout()
@@ -109,7 +103,8 @@ def add_implants(cell: str, t: tpl.Template, src: Path, dst: Path) -> None:
         raise BuildError(f"{src}: no cell {cell}")
     nbl = ly.find_layer(*NBULAY)
     if nbl is not None and not db.Region(top.begin_shapes_rec(nbl)).is_empty():
-        raise BuildError(f"{cell}: nBuLay (32/0) in the GDS: a ptap/ntap type was painted (DR6)")
+        raise BuildError(f"{cell}: nBuLay (32/0) in the GDS, which fails NBL.e at every NMOS: "
+                         "a ptap/ntap type was painted")
     width = t.width(cell)
     dbu = ly.dbu
     ov = t["psd"]["overhang"]

@@ -1,16 +1,5 @@
-"""Magic Tcl writer: the primitives every slice is drawn from.
-
-Each primitive writes one commented Tcl block in the kit's Magic type names
-(ihp-sg13g2.tech): rails, rail taps, wells, device rows, contact columns,
-Via1, the VGND track, labelled ports and the boundary. Coordinates are in um
-and must sit on the kit's 0.005 um grid; a value off the grid, a contact
-smaller than the kit's cut, or a shape of zero size is refused (WriterError),
-never rounded.
-
-Taps are painted as psd/psc and nsd/nsc, never as Magic's ptap/ntap types:
-those grow nBuLay (32/0) over the whole NWell in the kit's cifout rules, and
-NBL.e then fails every NMOS (design review DR6).
-"""
+"""Magic Tcl writer: the primitives every slice is drawn from, in um on the kit's
+0.005 um grid; a value off the grid is refused, never rounded."""
 from __future__ import annotations
 
 from tesmo.template import GRID, Template, on_grid
@@ -24,7 +13,9 @@ MAGIC_TYPES = {
     "ndiff", "pdiff", "hvndiff", "hvpdiff", "ndc", "pdc", "hvndc", "hvpdc",
     "psd", "nsd", "psc", "nsc", "poly", "pc", "nwell", "metal1", "metal2", "via1",
 }
-FORBIDDEN = {"ptap", "ntap", "ptapc", "ntapc", "hvptap", "hvntap"}  # DR6
+# taps are painted psd/psc and nsd/nsc: these types grow nBuLay (32/0) over the whole
+# NWell in the kit's cifout rules, and NBL.e then fails every NMOS
+FORBIDDEN = {"ptap", "ntap", "ptapc", "ntapc", "hvptap", "hvntap"}
 LAYER_TYPE = {"Metal1": "metal1", "Metal2": "metal2"}
 
 
@@ -67,13 +58,13 @@ class Tcl:
             "",
         ]
 
-    # -- low level -------------------------------------------------------
+    # -- low level
     def block(self, text: str) -> None:
-        self.lines += ["", f"# ---- {text}"]
+        self.lines += ["", f"# {text}"]
 
     def paint(self, mtype: str, x0: float, y0: float, x1: float, y1: float) -> None:
         if mtype in FORBIDDEN:
-            raise WriterError(f"{self.cell}: Magic type {mtype} grows nBuLay (DR6); paint psd/nsd")
+            raise WriterError(f"{self.cell}: Magic type {mtype} grows nBuLay (32/0) over the NWell; paint psd/nsd")
         if mtype not in MAGIC_TYPES:
             raise WriterError(f"{self.cell}: {mtype} is not a type tesmo paints")
         for v in (x0, y0, x1, y1):
@@ -83,7 +74,7 @@ class Tcl:
             raise WriterError(f"{self.cell}: {mtype} box {x0},{y0},{x1},{y1} has no area")
         self.lines.append(f"tesmo_paint {mtype} {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f}")
 
-    # -- primitives ------------------------------------------------------
+    # -- primitives
     def contact(self, mtype: str, xc: float, yc: float) -> None:
         """One Cont cut (0.16 um), centred at xc, yc."""
         self.paint(mtype, round(xc - CUT / 2, 3), round(yc - CUT / 2, 3),
@@ -138,7 +129,7 @@ class Tcl:
         tp = self.t["taps"]
         h = self.t.height
         self.block("rail taps: ptap1 under VSS (psd/psc), ntap1 under VDD (nsd/nsc), "
-                   "one contact per site (template taps; never ptap/ntap types, DR6)")
+                   "one contact per site (template taps)")
         a0, a1 = tp["ptap"]["activ"]
         self.paint("psd", 0, a0, self.width, a1)
         n0, n1 = tp["ntap"]["activ"]
@@ -160,8 +151,8 @@ class Tcl:
         v = self.t["vgnd"]
         y0, y1 = v["y"]
         x0, x1 = v["side_gap"], round(self.width - v["side_gap"], 3)
-        self.block(f"VGND track: {v['layer']} y {y0}..{y1}, {v['side_gap']} um short of each side "
-                   "(template vgnd; DR1)")
+        self.block(f"VGND track: {v['layer']} y {y0}..{y1}, {v['side_gap']} um short of each side, "
+                   "so that abutted slices on different VGND nets do not short (template vgnd)")
         self.paint(LAYER_TYPE[v["layer"]], x0, y0, x1, y1)
         return x0, y0, x1, y1
 
@@ -186,7 +177,7 @@ class Tcl:
         Every feedback entry that GDS output raises is printed as an error."""
         self.lines += [
             "",
-            f"# ---- boundary: {self.width} x {self.t.height} um on CoreSite",
+            f"# boundary: {self.width} x {self.t.height} um on CoreSite",
             f'property FIXED_BBOX "0 0 {self.width:.3f} {self.t.height:.3f}"',
             "property LEFclass CORE",
             "property LEFsite CoreSite",
