@@ -43,7 +43,7 @@ def changed(t, **values):
     return template.Template(data, t.path)
 
 
-# ---------------------------------------------------------------- width
+# -- width
 def test_least_sites_limits():
     assert et.least_sites(0.48, 0.30) == 3        # 1.22 um
     assert et.least_sites(0.48, 0.24) == 3        # 1.10 um
@@ -63,7 +63,7 @@ def test_neighbour_overhang_not_under_the_slices_own(t):
         et.profile(changed(t, nwell_overhang=0.235))
 
 
-# ---------------------------------------------------------------- against the kit
+# -- against the kit
 def test_rules_are_the_kits():
     rules = json.loads(RULES.read_text())["drc_rules"]
     assert (et.NW_B, et.NW_E, et.NW_F) == (rules["NW_b"], rules["NW_e"], rules["NW_f"])
@@ -83,7 +83,7 @@ def test_nwell_is_the_footer_strip(t):
     assert t.cell(et.CELL)["nwell_y0"] == t["footer_profile"]["nwell_strip_y0"]
 
 
-# ---------------------------------------------------------------- each limit
+# -- each limit
 def test_nwell_strip_encloses_the_ntap(t):
     et.profile(changed(t, nwell_y0=3.39))
     with pytest.raises(ValueError, match="NW.e"):
@@ -116,7 +116,7 @@ def test_tie_top(t):
         et.profile(changed(higher, tie_top=1.515))
 
 
-# ---------------------------------------------------------------- missing or garbled
+# -- missing or garbled
 @pytest.mark.parametrize("key", et.KEYS)
 def test_missing_key_refused(t, key):
     with pytest.raises(ValueError, match=key):
@@ -138,7 +138,7 @@ def test_neighbour_without_activ_refused(t):
         et.profile(template.Template(data, t.path))
 
 
-# ---------------------------------------------------------------- contact columns
+# -- contact columns
 def test_tie_columns():
     assert et.tie_columns(0.22, 1.22) == [0.37, 0.72, 1.07]
     assert et.tie_columns(0.0, 0.30) == [0.15]                # one cut, Cnt.c each side

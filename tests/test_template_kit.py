@@ -39,7 +39,7 @@ def one(entry):
     return entry["value"]
 
 
-# ---------------------------------------------------------------- kit_measured.yaml
+# -- kit_measured.yaml
 def test_measured_file_is_a_fresh_run(tmp_path):
     gds = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
     tracks = FLOW_HOME / "platforms/ihp-sg13g2/make_tracks.tcl"
@@ -64,7 +64,7 @@ def test_measured_every_core_cell(kit):
     assert one(kit["row"]["width_whole_sites"]) is True
 
 
-# ---------------------------------------------------------------- sg13g2.yaml against the kit
+# -- sg13g2.yaml against the kit
 def test_row(t, kit):
     site = kit["row"]["site"]
     assert (t.site, t.height) == (site["width"], site["height"])
@@ -141,7 +141,7 @@ def test_grid_is_the_kits(kit):
     assert template.GRID == kit["rules"]["grid"]
 
 
-# ---------------------------------------------------------------- tesmo.template.load limits
+# -- tesmo.template.load limits
 def test_just_inside_loads():
     t = template.load(CASES / "inside.yaml")
     assert t["vgnd"]["side_gap"] == 0.005

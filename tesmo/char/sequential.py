@@ -1,25 +1,5 @@
 """Latch decks: the enable's arcs, setup and hold of the data against the enable's
-falling edge, and leakage states that include the stored bit.
-
-Setup is the data-to-enable time at which the data's delay to the output has
-grown by PUSH_OUT over its delay with the latch open; hold is the enable-to-data
-time at which a data change after the enable falls moves the output by GLITCH of
-VDD. Both are kept tight, so that the latch is disturbed well within 30% short of
-either.
-
-The criterion need not be monotonic in the offset, so each limit is the first
-crossing met walking inward from the safe side (the larger offset). The search
-finds the inner edge of the offsets where the latch is undisturbed (quiet twice
-within two steps), walks inward from it in steps of at most spacing() to the first
-offset that misses, and accepts that step as its bracket; REFINE offsets per run
-then narrow it to RESOLUTION_NS, and a run that shows a second crossing inside it,
-or a point not narrowed in RUNS runs, raises SpiceError. The first slew's bracket
-is the whole range and is halved; each later slew's is seeded from the same edge's
-brackets at the slews before it, both ends are run first and it widens
-geometrically until it holds the undisturbed edge, then is halved to one step.
-Offsets above that edge are taken to be undisturbed, and a hump narrower than one
-step is not seen. The limit is the secant between the bracket's ends.
-"""
+falling edge, and leakage states that include the stored bit."""
 from __future__ import annotations
 
 import math

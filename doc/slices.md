@@ -73,24 +73,28 @@ and, for a rising output, less the load's CV².
 Each arc's grid is preceded by a probe session: the fastest input slew at
 the lightest and the heaviest load, for both output edges, over a window of
 1 ns plus 80 ns per pF of load after the input's edge, with a largest time
-step of 1/500 of the window. For each output edge, the straight line
-through the probe's two output slews predicts the output slew at each load.
-Each grid point's transient ends seven predicted output slews after the
-input's edge, but not before 1 ns plus 8 ns per pF of load after it. Its
-largest time step is 1/15 of the input's ramp, but not less than 5 ps and
-not more than 10 ps plus 20 ps per pF. The 5 ps floor is lowered to 1/20 of
-the predicted output slew where that is smaller, because a 5 ps step on the
-latch's 29 ps edge at the lightest load moves its slew by 0.9%, and the
-step is raised to 1/50 of the predicted output slew where that is larger. The deck prints the output and the VDD current at the
-end of every transient, the probe's included. The point has settled when
-the output is within 0.1% of VDD of its rail and the VDD current's excess
-over the leakage, kept up for one more output slew, would add less than
-0.1% to the point's energy. The points that have not settled run again in a
-second session, over a window that ends ten output slews after the output's
-50% crossing (and is at least twice the first), with a largest time step of
-1/50 of the output slew. A point that has not settled at the end of its
-second window, or a probe transient that has not settled at the end of its
-window, stops `tesmo char` with exit 2, and no Liberty file is written.
+step of 1/500 of the window. For each output edge, the straight line through
+the probe's two output slews predicts the output slew at each load. Each
+grid point's transient ends seven predicted output slews after the input's
+edge, but not before 1 ns plus 8 ns per pF of load after it. Its largest
+time step is 1/15 of the input's ramp, but not less than 5 ps and not more
+than 10 ps plus 20 ps per pF. The 5 ps floor is lowered to 1/20 of the
+predicted output slew where that is smaller, because a 5 ps step on the
+latch's 29 ps edge at the lightest load moves its rising slew by 0.9% from
+the slower settings of `tests/test_char_settings.py` (`measure.run_arc` on
+the latch's D to Q arc at typ at that point, with `deck.EDGE_STEPS` set to 1
+so that the floor stays 5 ps, at 212ebaa). The step is raised to 1/50 of the
+predicted output slew where that is larger. The deck prints the output and
+the VDD current at the end of every transient, the probe's included. The
+point has settled when the output is within 0.1% of VDD of its rail and the
+VDD current's excess over the leakage, kept up for one more output slew,
+would add less than 0.1% to the point's energy. The points that have not
+settled run again in a second session, over a window that ends ten output
+slews after the output's 50% crossing (and is at least twice the first),
+with a largest time step of 1/50 of the output slew. A point that has not
+settled at the end of its second window, or a probe transient that has not
+settled at the end of its window, stops `tesmo char` with exit 2, and no
+Liberty file is written.
 
 **Footers.** A footer is a coarse-grain switch cell
 (`switch_cell_type : coarse_grain`): VGND is a pg_pin of type
@@ -111,10 +115,11 @@ A gated slice's sleep current through VGND is set by its tile's footer, so
 only the footer slices carry it. `tesmo sumcheck` holds the views to a tile
 bench (`benches/tile_modes.sp`, extracted): the rated tile of four
 `tesmo_rbuf_4` on 8 and on 4 `tesmo_foot1_hv` slices, both corners, both
-modes, A = 0 and A = 1, each sum within 10% of the tile's power. In
-`make test` at 81a807a (`tesmo sumcheck --lib-dir build/lib`) all 16 sums hold; the sleep sums are 0.6% to 2.8% high
-because the sleeping tile's VGND settles below VDD (1.14 to 1.18 V typ,
-0.95 to 0.98 V slow), where the footer's off current is lower than at VDD.
+modes, A = 0 and A = 1, each sum within 10% of the tile's power. In `make
+test` at 81a807a (`tesmo sumcheck --lib-dir build/lib`) all 16 sums hold;
+the sleep sums are 0.6% to 2.8% high because the sleeping tile's VGND
+settles below VDD (1.14 to 1.18 V typ, 0.95 to 0.98 V slow), where the
+footer's off current is lower than at VDD.
 
 **Verilog.** `tesmo specify` writes each model's `specify` delays from
 `lib/tesmo_typ_1p20V_25C.lib`, the table values at the kit's middle grid
@@ -140,8 +145,8 @@ footer share.
 
 The fall is slower than the kit's because the pull-down discharges through
 the footer share. The twin of `tesmo_rbuf_4` (VGND on VSS, no footer) is
-within 15% of `sg13g2_buf_4`'s mean delay at typ: 1.040 of it (bench
-`rbuf_twin`).
+within 15% of `sg13g2_buf_4`'s mean delay at typ: 1.040 of it
+(`signoff sim signoff/tesmo.toml rbuf_twin` at 212ebaa).
 
 ### tesmo_cfglat_1 beside sg13g2_dlhq_1
 
@@ -191,14 +196,19 @@ side (the larger offset): the search finds the inner edge of the offsets at
 which the latch is undisturbed (push-out or move within a tenth of its
 limit, twice within two steps), walks inward from it in steps of at most 20,
 20 and 80 ps at the three slews to the first offset that fails, and narrows
-that step to 5 ps with three offsets per ngspice run. A second crossing
-inside the step, or a point not narrowed in 20 runs, stops `tesmo char` with
-exit 2. The first slew halves the whole range; a later slew's first bracket
-is seeded from the same edge's results at the slews before it in the same
-run, and widens geometrically until the undisturbed edge lies inside.
-Offsets above that edge are taken to be undisturbed, and a dip or hump
-narrower than one step is not seen. The value is the secant between the last
-two offsets. signoff's arcs check holds each table to ngspice: the latch
+that step to 5 ps with three offsets per run. The first slew's bracket is
+the whole range, which is halved. A later slew starts once the same edge at
+the slew before it has its one-step bracket: its first bracket is centred
+on that bracket's undisturbed end, carried on along the line from the slew
+before that where there is one, both its ends are run first, and it widens
+geometrically until the undisturbed edge lies inside, then is halved to one
+step. Each run is one ngspice session that holds the next offsets of every
+point under way, and a setup point's first run also holds the open latch's
+delay. A second crossing inside the step, or a point not narrowed in 20
+runs, stops `tesmo char` with exit 2. Offsets above the undisturbed edge are
+taken to be undisturbed, and a dip or hump narrower than one step is not
+seen. The value is the secant between the ends of the final bracket.
+signoff's arcs check holds each table to ngspice: the latch
 works at the table's value and is disturbed 30% short of it. The kit states
 its constraints in 2-D tables, under its own definition.
 
@@ -216,15 +226,15 @@ VDD, or on the other bit, is refused, never averaged (Design reviews, DR13).
 tile (four `tesmo_rbuf_4` and 8 `tesmo_foot1_hv` slices) and runs write,
 2 ms of sleep with D held opposite, wake, read, rewrite and read, for a
 written 1 and a written 0. In `signoff sim signoff/tesmo.toml cfglat_sleep`
-at 9705cee (extracted) the low storage node passes 90% of VDD 0.82 ms (bit 1) and
-0.93 ms (bit 0) after SLEEP rises at typ, 0.10 and 0.14 ms at slow; at the
-end of sleep both S and SN are above 90% of VDD for either bit, so nothing is
-stored. The value read after wake does not follow the written bit, and it
-changed with the simulator's integration settings, so it is printed and not
-judged. The rewrite gives the bit at both corners. A sleep shorter than the
-times above can leave the bit in place at typ, so the bit is taken as lost
-after any sleep. The rows are `cfglat_1_sleep_loss` (S - SN for a written
-1 and SN - S for a written 0, the lesser over VDD, at most 0),
+at 9705cee (extracted) the low storage node passes 90% of VDD 0.82 ms
+(bit 1) and 0.93 ms (bit 0) after SLEEP rises at typ, 0.10 and 0.14 ms at
+slow; at the end of sleep both S and SN are above 90% of VDD for either bit, so
+nothing is stored. The value read after wake does not follow the written
+bit, and it changed with the simulator's integration settings, so it is
+printed and not judged. The rewrite gives the bit at both corners. A sleep
+shorter than the times above can leave the bit in place at typ, so the bit
+is taken as lost after any sleep. The rows are `cfglat_1_sleep_loss` (S - SN
+for a written 1 and SN - S for a written 0, the lesser over VDD, at most 0),
 `cfglat_1_rewrite_1`, `cfglat_1_rewrite_0` and `cfglat_1_wake_vgnd`.
 
 **Retention (drowsy).** Keeping the bit through a drowsy interval needs the
@@ -238,8 +248,8 @@ drowsy operating point (Design reviews, case 4).
 
 `tesmo_foot1_lv` (and `tesmo_footmm_lv` when drawn) are kept as the
 comparison study, outside the released library and the fabric
-(second review, case 6): at every L run (0.13 to 5 um) an lv footer leaks at
-least as much per unit of on-conductance as the gated pull-downs, so a
+(Design reviews, case 6): at every L run (0.13 to 5 um) an lv footer leaks
+at least as much per unit of on-conductance as the gated pull-downs, so a
 footer that holds the 5% bounce gives a sleep ratio above 0.33 (typ) and
 0.48 (slow) with `tesmo_rbuf_4` (`benches/review/case6_footer_ratio_*.sp`).
 Each tile of the fabric uses one hv footer kind, and today every tile uses
@@ -257,7 +267,7 @@ benches). In the fabric the slices sit half on each side of the gated
 slices, and the bench `tile_bounce` judges the bounce on the tile as tiled
 (Fabric, Bounce of the tile as tiled). Where the bounce and the ratio cross,
 as they do at slow for the rated tile, the miss stands on `signoff/pending`
-(second review, case 6).
+(Design reviews, case 6).
 
 ## Rules every gated slice keeps
 
@@ -269,7 +279,7 @@ as they do at slow for the rated tile, the miss stands on `signoff/pending`
   near VDD. Its Verilog model gives x whenever VGND is not 0. A gated
   output reaches logic that can be in another mode (another VGND island, an
   ungated cell, a pin of the routed block) only through the isolation slice
-  `tesmo_iso` (second review, case 1; not built yet). Until it exists a kit
+  `tesmo_iso` (Design reviews, case 1; not built yet). Until it exists a kit
   `sg13g2_and2_1` clamp, enabled by the tile's own ISO_N, serves in the
   routed block (Routed block, What it holds).
 
@@ -293,16 +303,85 @@ These rules come from the design reviews (Design reviews, each finding with
 the run that showed it). Each part keeps them when it is built, and each
 finding stands in `signoff/pending` until then.
 
-- **tesmo_iso (new slice, first release)** (second review, case 1): Always on: NMOS sources on real VSS, no VGND pin. Output = data AND ISO_N (clamped to 0 while ISO_N = 0). The gated data input reaches only a PMOS in parallel with one that ISO_N = 0 holds on and an NMOS in series with one that ISO_N = 0 holds off, so a floating or mid-level input draws no crowbar current. ISO_N falls before the driving tile's SLEEP or DROWSY rises, and rises only after that tile's footer is on and VGND is back under 5% of VDD (after sleep: after the rewrite of case 3). Each tile has its own ISO_N; SLEEP never serves as the enable, because at wake-up VGND is still high and the clamp output would show a false 1 for 4.46 ns typ, 7.61 ns slow (design review R2.2).
-- **tesmo pg, rule PG.ISO** (second review, case 1): Every net from a tile's gated output to a tile that can be in another mode, and every output of the routed block, passes tesmo_iso. PG.ISO: a net driven by a gated slice and read by a device outside its VGND island is read only by a tesmo_iso data input.
-- **tesmo pg, rule PG.TRACK** (design review R3.2): PG.TRACK judges each tesmo instance's own shapes in that instance's frame, because the fabric's rows are flipped in turn and the router joins VGND pins with vertical Metal2 and with Metal3. VGND that the router draws is judged for no Metal1, no contact to a rail and the island's rule width, and the router's taper is reported as a length. The clean routed block and the fabric pass; a block VGND wire moved onto a Metal1 rail fails.
-- **tesmo_rmux4_1** (second review, case 2): D0..D3 connect only to transistor gates inside the mux: each data pin enters an input stage on VGND before any pass device; no source or drain of any device is on a data pin.
-- **the ratio (tesmo leak; the tile bench)** (second review, case 2): In sleep and drowsy the measured current of a gated slice is its VDD current plus the current entering it through every signal pin driven from outside its tile. States include unequal data on the mux's inputs (at least the selected and one unselected input at opposite values, and the complement).
-- **PG.SNEAK** (second review, case 2): Under the sleep and drowsy modes every gated net is X. Besides VDD-to-VSS paths, a path between two signal pins, or from a signal pin to VDD or VSS, through devices that an X gate can turn on is a finding.
-- **tesmo_rmux4_1, the datasheet and the study** (second review, case 3): Sleep erases the stored bits: after a sleep the tile is rewritten (a full frame write) before its outputs are used, and its isolation (case 1) stays on until then. Drowsy is the mode that keeps them.
-- **Verilog model of tesmo_rmux4_1** (second review, case 3; design review R2.5): As `tesmo_cfglat_1.v`: the bits are kept while VGND is 0 or z, set to x while VGND is x, and kept x until the next write (G = 1); outputs are x whenever VGND is not 0. The multimodal footers' models drive VGND 1'bz in drowsy.
-- **the retention bench (tesmo_footmm_* and tesmo_cfglat_1)** (second review, case 4): The bench hangs the full rated tile (every gated slice of one tile, extracted) on VGND, holds D opposite to the stored bit, and tests both bits at each corner. It first measures the drowsy VGND operating point (a long drowsy interval, or .op with the latch state set by .nodeset) and prints it; it wakes only after VGND has reached 99% of that value, and prints the VGND at wake and the settle time. The footer's rated load is stated with its Liberty entries, and the VGND under ten times that load is printed beside.
-- **the drowsy view** (second review, case 5; design review R2.3): The multimodal footers add a drowsy view per corner. In it a gated slice carries only the current that bypasses the footer and each footer slice its own drowsy current at the rated load; the sum check covers a tile of each footer kind (case 5's split of the sleeping tile: slices 38.87 pA + footer 0.04 pA typ, 95.6 + 8.0 pA slow).
-- **tesmo_footmm_hv** (design review R2.1): In sleep VG is pulled to VSS, so that MS is off as well as MD. The lead paper's wiring, where MS2 holds VG at VGND in sleep and MS stays on, is drawn beside it for the study only: at equal bounce (MD and MS each twice the plain footer's width) its sleeping rated tile leaks 1.95 times the plain footer's, ratio 0.221 at slow. Both variants are benched at slow.
-- **tesmo_footmm_hv, its gates, and PG.SRC per mode** (design review R3.1): MS2's gate is SLEEP and DROWSY, and the VG pull-down MP's gate is SLEEP and not DROWSY, both from an always-on gate in the footer slice drawn with hv devices. With MS2 on SLEEP alone, MS2 and MP would both conduct in sleep and tie VGND to VSS past the footer. tesmo pg judges PG.SRC in each mode with a switch-level evaluator: in sleep no path of conducting devices joins VGND to VSS, and in active and drowsy only a path through MS, MD or a plain footer's device does. The clean multimodal footer passes PG.SRC, and a deliberate test patch with MS2's gate on SLEEP alone fails it.
-- **the user's-block flow (tesmo/flow) and the island's bounce** (design review R3.5): The flow Tcl assigns each VGND island its routing rule. The flow mode of tesmo routed extracts each island's resistance and fails a bounce at slow above 5% of VDD, footer and wire together; an island spread over a region too large for it fails.
+- **tesmo_iso (new slice, first release)** (Design reviews, case 1): Always
+  on: NMOS sources on real VSS, no VGND pin. Output = data AND ISO_N
+  (clamped to 0 while ISO_N = 0). The gated data input reaches only a PMOS
+  in parallel with one that ISO_N = 0 holds on and an NMOS in series with
+  one that ISO_N = 0 holds off, so a floating or mid-level input draws no
+  crowbar current. ISO_N falls before the driving tile's SLEEP or DROWSY
+  rises, and rises only after that tile's footer is on and VGND is back
+  under 5% of VDD (after sleep: after the rewrite of case 3). Each tile has
+  its own ISO_N; SLEEP never serves as the enable, because at wake-up VGND
+  is still high and the clamp output would show a false 1 for 4.46 ns typ,
+  7.61 ns slow (Design reviews, R2.2; a figure of the R2 round's own decks,
+  which are not in the repository).
+- **tesmo pg, rule PG.ISO** (Design reviews, case 1): Every net from a
+  tile's gated output to a tile that can be in another mode, and every
+  output of the routed block, passes tesmo_iso. PG.ISO: a net driven by a
+  gated slice and read by a device outside its VGND island is read only by a
+  tesmo_iso data input.
+- **tesmo pg, rule PG.TRACK** (Design reviews, R3.2): PG.TRACK judges each
+  tesmo instance's own shapes in that instance's frame, because the fabric's
+  rows are flipped in turn and the router joins VGND pins with vertical
+  Metal2 and with Metal3. VGND that the router draws is judged for no
+  Metal1, no contact to a rail and the island's rule width, and the router's
+  taper is reported as a length. The clean routed block and the fabric pass;
+  a block VGND wire moved onto a Metal1 rail fails.
+- **tesmo_rmux4_1** (Design reviews, case 2): D0..D3 connect only to
+  transistor gates inside the mux: each data pin enters an input stage on
+  VGND before any pass device; no source or drain of any device is on a data
+  pin.
+- **the ratio (tesmo leak; the tile bench)** (Design reviews, case 2): In
+  sleep and drowsy the measured current of a gated slice is its VDD current
+  plus the current entering it through every signal pin driven from outside
+  its tile. States include unequal data on the mux's inputs (at least the
+  selected and one unselected input at opposite values, and the complement).
+- **PG.SNEAK** (Design reviews, case 2): Under the sleep and drowsy modes
+  every gated net is X. Besides VDD-to-VSS paths, a path between two signal
+  pins, or from a signal pin to VDD or VSS, through devices that an X gate
+  can turn on is a finding.
+- **tesmo_rmux4_1, the datasheet and the study** (Design reviews, case 3):
+  Sleep erases the stored bits: after a sleep the tile is rewritten (a full
+  frame write) before its outputs are used, and its isolation (case 1) stays
+  on until then. Drowsy is the mode that keeps them.
+- **Verilog model of tesmo_rmux4_1** (Design reviews, case 3; Design
+  reviews, R2.5): As `tesmo_cfglat_1.v`: the bits are kept while VGND is 0
+  or z, set to x while VGND is x, and kept x until the next write (G = 1);
+  outputs are x whenever VGND is not 0. The multimodal footers' models drive
+  VGND 1'bz in drowsy.
+- **the retention bench (tesmo_footmm_* and tesmo_cfglat_1)** (Design
+  reviews, case 4): The bench hangs the full rated tile (every gated slice
+  of one tile, extracted) on VGND, holds D opposite to the stored bit, and
+  tests both bits at each corner. It first measures the drowsy VGND
+  operating point (a long drowsy interval, or .op with the latch state set
+  by .nodeset) and prints it; it wakes only after VGND has reached 99% of
+  that value, and prints the VGND at wake and the settle time. The footer's
+  rated load is stated with its Liberty entries, and the VGND under ten
+  times that load is printed beside.
+- **the drowsy view** (Design reviews, case 5; Design reviews, R2.3): The
+  multimodal footers add a drowsy view per corner. In it a gated slice
+  carries only the current that bypasses the footer and each footer slice
+  its own drowsy current at the rated load; the sum check covers a tile of
+  each footer kind (case 5's split of the sleeping tile: slices 38.87 pA +
+  footer 0.04 pA typ, 95.6 + 8.0 pA slow).
+- **tesmo_footmm_hv** (Design reviews, R2.1): In sleep VG is pulled to VSS,
+  so that MS is off as well as MD. The lead paper's wiring, where MS2 holds
+  VG at VGND in sleep and MS stays on, is drawn beside it for the study
+  only: at equal bounce (MD and MS each twice the plain footer's width) its
+  sleeping rated tile leaks 1.95 times the plain footer's, ratio 0.221 at
+  slow. Both variants are benched at slow.
+- **tesmo_footmm_hv, its gates, and PG.SRC per mode** (Design reviews,
+  R3.1): MS2's gate is SLEEP and DROWSY, and the VG pull-down MP's gate is
+  SLEEP and not DROWSY, both from an always-on gate in the footer slice
+  drawn with hv devices. With MS2 on SLEEP alone, MS2 and MP would both
+  conduct in sleep and tie VGND to VSS past the footer. tesmo pg judges
+  PG.SRC in each mode with a switch-level evaluator: in sleep no path of
+  conducting devices joins VGND to VSS, and in active and drowsy only a path
+  through MS, MD or a plain footer's device does. The clean multimodal
+  footer passes PG.SRC, and a deliberate test patch with MS2's gate on SLEEP
+  alone fails it.
+- **the user's-block flow (tesmo/flow) and the island's bounce** (Design
+  reviews, R3.5): The flow Tcl assigns each VGND island its routing rule.
+  The flow mode of tesmo routed extracts each island's resistance and fails
+  a bounce at slow above 5% of VDD, footer and wire together; an island
+  spread over a region too large for it fails.
