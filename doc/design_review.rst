@@ -2,19 +2,46 @@
 Design reviews: DR1 to DR14, R2.1 to R2.5, R3.1 to R3.5, and cases 1 to 6
 =========================================================================
 
-tesmo's design has had two reviews. The first review read the whole design
-with three readers, each looking for one kind of fault (ordinary operation;
-limits, errors and mode changes; the budgets), and raised DR1 to DR14. Its
-second round, with one reader, read the parts that had changed since and
-raised R2.1 to R2.5. Its third round, with one reader, read the parts
-planned or changed after that (``tesmo pg`` on the slices, the fabric and
-the routed block, the characteriser's run time, the budgets, and the flow
-for a user's block) and raised R3.1 to R3.5. The second review read the
-slices, the ratio and the power-gating checks and filed six cases, each
-checked here with a schematic-level ngspice run (How the second review's
-runs were made).
+tesmo's design has been reviewed in four rounds. Each round is named here
+by its findings, and the project's documents use these names:
 
-Every finding of both reviews is one row of the table below: the case that
+.. list-table::
+   :header-rows: 1
+
+   * - round
+     - what it read
+     - findings
+     - where its figures come from
+   * - the DR round
+     - the whole design, with three readers, each looking for one kind of
+       fault (ordinary operation; limits, errors and mode changes; the
+       budgets)
+     - DR1 to DR14
+     - the round's own ngspice runs on the kit's models (tt, 27 C unless
+       said)
+   * - the R2 round
+     - the parts that had changed since the DR round, with one reader
+     - R2.1 to R2.5
+     - the round's own schematic-level decks on the project's CDL, which
+       first reproduced the rated tile as the footer sizing run gives it
+       (slow sleep ratio 0.131, bounce 48.4 mV)
+   * - the R3 round
+     - the parts planned or changed after the R2 round (``tesmo pg`` on the
+       slices, the fabric and the routed block, the characteriser's run
+       time, the budgets, and the flow for a user's block), with one reader
+     - R3.1 to R3.5
+     - the round's own arithmetic on the design's figures; it ran no
+       simulation
+   * - the case round
+     - the slices, the ratio and the power-gating checks
+     - cases 1 to 6
+     - the decks under ``benches/review/``, one schematic-level ngspice run
+       for each case (How the case round's runs were made)
+
+The runs of the DR and R2 rounds are not in the repository, so their
+figures are restated as the rounds gave them.
+
+Every finding of every round is one row of the table below: the case that
 fails, its severity, the fix now in the design, and what covers it. A
 finding is covered by a test or run only where that test or run exists and
 passes; until then the row of ``signoff/pending`` that stands for it is
@@ -33,15 +60,6 @@ Severity is graded from the failing case alone:
      - a check or a figure is wrong or missing, while the sign-off can pass
    * - low
      - a document or a budget (area, run time) is wrong
-
-The DR figures come from the first review's own ngspice runs on the kit's
-models (tt, 27 C unless said). The R2 figures come from the second round's
-schematic-level decks on the project's CDL, which first reproduced the
-rated tile as the footer sizing run gives it (slow sleep ratio 0.131, bounce
-48.4 mV). Neither set of runs is in the repository; their figures are
-restated as the reviews gave them. The third round ran no simulation, and
-its figures are its own arithmetic on the design's figures. The case figures
-come from the decks under ``benches/review/``.
 
 Findings
 ========
@@ -166,8 +184,9 @@ Findings
      - Both footers' drivers are ``sg13_hv_pmos`` 0.50/0.45 and
        ``sg13_hv_nmos`` 0.43/0.45 (their CDL, LVS in sign-off); bench
        ``foot_hv`` prints the 8 drivers' sleep current (``ivdd_pa``:
-       0.294 pA typ, 64.1 pA slow) and the tile ratio that includes them
-       (its slow miss: ``tesmo:spec:tile_hv_ratio``).
+       0.294 pA typ, 64.1 pA slow, ``signoff sim signoff/tesmo.toml foot_hv
+       --corner typ,slow`` at 212ebaa) and the tile ratio that includes
+       them (its slow miss: ``tesmo:spec:tile_hv_ratio``).
    * - DR11
      - Holding the gated buffer within 15% of ``sg13g2_buf_4`` needs 24 to
        44 um of hv footer, 53 to 98 um of row in the standard profile.
@@ -179,15 +198,21 @@ Findings
        spec rows ``foot1_hv_bounce`` (4.43% at slow) and
        ``rbuf_4_twin_delay`` (1.040 at typ, bench ``rbuf_twin``); bench
        ``foot_hv`` prints the gated penalty (``rbuf_4_gated_penalty``:
-       2.0% typ, 3.1% slow).
+       2.0% typ, 3.1% slow). The figures are from that command, ``signoff
+       sim signoff/tesmo.toml foot_hv --corner typ,slow`` and ``signoff sim
+       signoff/tesmo.toml rbuf_twin``, each at 212ebaa.
    * - DR12
      - Kit-sized characterisation (7 x 7 delay, 4 x 4 constraints, about
        10 runs a bisection) is about 5,200 transients, 35 min on 2 cores;
        CI would pass 60 min.
      - low
-     - 5 x 5 delay tables, 1-D constraints over 3 slews, secant search in
-       at most 6 runs, one ngspice session per arc with ``alter``; a
-       fault's build rebuilds one slice.
+     - 5 x 5 delay tables and one ngspice session per arc with ``alter``;
+       1-D constraints over 3 slews, each point searched by walking inward
+       from the undisturbed side to a one-step bracket and narrowing it to
+       5 ps with three offsets a run, in at most 20 runs a point, every
+       point under way sharing each run's ngspice session (Slices,
+       tesmo_cfglat_1 beside sg13g2_dlhq_1); a fault's build rebuilds one
+       slice.
      - ``make lib`` prints its time on two workers, and CI prints it
        beside its budget row (R3.4).
    * - DR13
@@ -258,7 +283,7 @@ Findings
      - The bounce bench joins the footer slices at one node. With the
        Metal2 track (0.40 um, slow sheet resistance) and the 8 footer
        slices in a row at one end of the tile, the bounce is 5.61% of VDD
-       at slow against 4.48% lumped (the second round's schematic-level
+       at slow against 4.48% lumped (the R2 round's schematic-level
        decks).
      - medium
      - Footers are placed on both sides of the gated slices; the bounce
@@ -271,8 +296,9 @@ Findings
        (Fabric, Bounce of the tile as tiled). The routed block's VGND rule,
        0.80 um on Metal2 to Metal5 (``block/pre_floorplan.tcl``);
        ``tesmo routed`` fails an island without it and reports the length
-       at the rule's width. Open: ``plan:review:R2.4``; the router tapers to 0.20 um
-       near pins, which is most of each island in ``make block``.
+       at the rule's width. Open: ``plan:review:R2.4``; the router tapers
+       to 0.20 um near pins, which is most of what it draws of each island
+       in ``make block`` (Routed block, Figures).
    * - R2.5
      - "Bits go to x while VGND is not low" erases the bits in drowsy too,
        against retention in drowsy (case 4's runs keep the bit).
@@ -321,17 +347,18 @@ Findings
        router's taper stays within three pitches of the pins.
    * - R3.3
      - A constraint search whose bracket is seeded from an earlier figure
-       can spend four of its six runs finding the bracket and end 25 ps
-       wide (``sg13g2_dlhq_1``'s setup moves from +46 ps to -72 ps over the
-       slew range), and nothing said what is then written.
+       can spend four of the six runs it was then allowed finding the
+       bracket and end 25 ps wide (``sg13g2_dlhq_1``'s setup moves from
+       +46 ps to -72 ps over the slew range), and nothing said what is
+       then written.
      - medium
      - Both ends of a seeded bracket are simulated first, and the bracket
        widens geometrically until it straddles the limit. The run count
        follows the bracket's width and the resolution. A search that misses
        its resolution, or a transient that ends unsettled, exits 2 and
        writes nothing.
-     - ``tesmo char``'s latch search (Slices, ``tesmo_cfglat_1``,
-       Constraints) and its tests in ``tests/test_sequential.py``: seeds
+     - ``tesmo char``'s latch search (Slices, tesmo_cfglat_1 beside
+       sg13g2_dlhq_1) and its tests in ``tests/test_sequential.py``: seeds
        outside the contour give the unseeded search's figure, and a search
        that misses its resolution exits 2; ``tests/test_char_settings.py``
        holds an unsettled transient to exit 2.
@@ -430,8 +457,8 @@ Findings
        ``plan:release:lv_footers_study_only``,
        ``tesmo:spec:tile_lv_ratio``, ``tesmo:spec:foot1_lv_ioff``.
 
-How the second review's runs were made
-======================================
+How the case round's runs were made
+===================================
 
 The six cases were found by reading the design and its specification;
 nothing was simulated then. Each case was checked here with the shortest
@@ -456,11 +483,11 @@ the slow figure is the one that decides and is named so below.
   run on the CDL stopped with "could not find a valid modelname"). The
   footers follow the foot1 description (one NMOS VGND to VSS, hv always-on
   driver); the latch core, the pass-gate muxes and the LPMS footer are
-  stand-ins for parts not built, sized in the decks. Kit cells (``sg13g2_inv_1``) are read from the kit's
-  ``sg13g2_stdcell.spice``.
+  stand-ins for parts not built, sized in the decks. Kit cells
+  (``sg13g2_inv_1``) are read from the kit's ``sg13g2_stdcell.spice``.
 * Pre-layout only: no extracted parasitics. Capacitances that set a time are
   stated in each deck (20 fF on VGND, 5 fF on a tile output).
-* Command line (all decks, about 45 s in sequence on this machine)::
+* Command line (all decks; 84 s in sequence at 212ebaa)::
 
       sh benches/review/run.sh
       sh benches/review/run.sh benches/review/case6_footer_ratio_slow.sp
@@ -469,8 +496,10 @@ the slow figure is the one that decides and is named so below.
   (``tesmo.spice``) that the runner writes there (absolute kit paths; ``$PDK``
   is not ``ihp-sg13g2`` on these machines, DR2), ``PDK=ihp-sg13g2``,
   ``OMP_NUM_THREADS=1``, ngspice-45 with the kit's PSP models. The figures are
-  copied to ``build/review/<deck>/figures.txt``. Every figure below comes from
-  those files; the deck is named with each.
+  copied to ``build/review/<deck>/figures.txt``, and the runner exits 2
+  when a deck stops with an error or prints no figure. Every figure below
+  comes from those files as ``sh benches/review/run.sh`` wrote them at
+  212ebaa; the deck is named with each.
 
 All six cases held. One carried a figure that the runs do not bear out
 (case 6's "VGND about 20 mV at equal width"; noted there); its conclusion
@@ -536,7 +565,7 @@ output and any logic that can be in another mode; asserted before the tile
 goes drowsy or to sleep, released after its footer is on again (and, after
 sleep, after the rewrite of case 3). A tesmo pg rule that finds a gated net
 read across an island boundary without it, and a bench with a sleeping or
-drowsy tile driving an awake one. Rows: ``signoff/pending`` (second review
+drowsy tile driving an awake one. Rows: ``signoff/pending`` (the case round's
 block); rule: Slices, Descriptions of parts not built yet.
 
 Case 2: a sleeping pass-gate mux shorts its awake data drivers
@@ -593,7 +622,7 @@ only, the pin current is gone and the ratio with pins counted is 0.054 and
 transistor gates only. The ratio (``tesmo leak``, the tile bench) counts
 current entering through signal pins, with unequal data in the states.
 PG.SNEAK also looks for paths between pins of a sleeping or drowsy slice, with
-every gated net at X. Rows: ``signoff/pending`` (second review block); rule:
+every gated net at X. Rows: ``signoff/pending`` (the case round's block); rule:
 Slices, Descriptions of parts not built yet.
 
 Case 3: sleep erases the configuration bits, and nothing says so
@@ -656,7 +685,7 @@ both storage nodes sit above 90% of VDD whichever bit was written, and the
 value it wakes to changed with the integration settings, so the bench judges
 the storage pair at the end of sleep and the rewrite, not the value read
 after wake (Slices, tesmo_cfglat_1). ``tesmo_rmux4_1`` keeps the same rules
-when it is drawn (``signoff/pending``, second review block).
+when it is drawn (``signoff/pending``, the case round's block).
 
 Case 4: the retention bench can pass without reaching drowsy VGND
 =================================================================
@@ -706,8 +735,8 @@ here; that says nothing yet about the drawn latch under the rated tile.
 rated tile on VGND, D held opposite to the stored bit, both bits at each
 corner, and a wake-up only after VGND has reached its drowsy operating point
 (measured by the bench and printed with the VGND at wake). Rows:
-``signoff/pending`` (second review block); rule: Slices, Descriptions of parts
-not built yet.
+``signoff/pending`` (the case round's block); rule: Slices, Descriptions of
+parts not built yet.
 
 Case 5: Liberty leakage double counts in every mode
 ===================================================
@@ -748,7 +777,7 @@ and a footer only its own. R2.3 narrowed this for the sleep and drowsy
 views, because a gated slice's sleep current follows its tile's footer: there
 a gated slice carries only the current that bypasses the footer, and each
 footer slice its own off current at VGND = VDD. Rows: ``signoff/pending``
-(second review block); rule: Slices, Descriptions of parts not built yet.
+(the case round's block); rule: Slices, Descriptions of parts not built yet.
 
 Case 6: the lv footers cannot reach 0.1, so the first release cannot be cut
 ===========================================================================
@@ -833,5 +862,5 @@ open. And a footer's
 width is at least what the tile's worst switching event needs for the bounce
 and at most what the ratio allows, the tile bench showing both at slow; a tile
 where the two cross is split or its switching bounded. Rows:
-``signoff/pending`` (second review block); rule: Slices, Descriptions of parts
-not built yet.
+``signoff/pending`` (the case round's block); rule: Slices, Descriptions of
+parts not built yet.

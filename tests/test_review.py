@@ -1,4 +1,4 @@
-"""The second review's decks (doc/design_review.rst) still show what the review found."""
+"""The case round's decks (Design reviews) still show what the round found."""
 import re
 import subprocess
 from pathlib import Path

@@ -1,15 +1,6 @@
 #!/bin/sh
-# benches/review/run.sh -- run the second review's decks (Design reviews)
-#
-# usage: sh benches/review/run.sh [deck.sp ...]     (default: every *.sp here)
-#
-# Each deck runs in its own folder build/review/<deck>/ with the project's
-# .spiceinit written there by tesmo.spice (absolute kit paths: the kit's own
-# .spiceinit builds them from $PDK, which is not ihp-sg13g2 on these machines). One ngspice
-# thread per run. The figures a deck prints (`name = value`) are copied to
-# build/review/<deck>/figures.txt and to standard output.
-# Exit status: 0 all decks ran, 2 a deck could not run (ngspice error or
-# no figure printed).
+# the case round's decks, or the decks named (Design reviews, How the case
+# round's runs were made)
 set -u
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)

@@ -197,14 +197,14 @@ one footer device and one driver with m = k. Run: `python3 -m tesmo.study.footsi
   the bounce's W the ratio is the same for any split (each slice's driver
   adds a little). A stacked footer does not clear it either: two hv devices
   stacked at equal on-resistance leak 0.92 of one at slow (one op run of
-  `benches/review/stack_boost_slow.sp`, W 2 um each against 1 um), because
-  hv DIBL is small. The multimodal footer as the lead paper wires it keeps
-  MS on in sleep and leaks 1.95 times the plain footer's at equal bounce
-  (ratio 0.221 at slow; Design reviews, R2.1). A tile load that leaks but
-  does not switch, such as configuration latches and muxes, lowers the
-  ratio. As a study variant, a boosted footer gate lowers the hv Ron 3.8
-  times at slow with 2.5 V of gate drive (the same run, Vds = 50 mV); it
-  needs a second supply and a level shifter.
+  `stack_boost_slow.sp` in `sh benches/review/run.sh` at 212ebaa, W 2 um
+  each against 1 um), because hv DIBL is small. The multimodal footer as the
+  lead paper wires it keeps MS on in sleep and leaks 1.95 times the plain
+  footer's at equal bounce (ratio 0.221 at slow; Design reviews, R2.1). A
+  tile load that leaks but does not switch, such as configuration latches
+  and muxes, lowers the ratio. As a study variant, a boosted footer gate
+  lowers the hv Ron 3.8 times at slow with 2.5 V of gate drive (the same
+  run, Vds = 50 mV); it needs a second supply and a level shifter.
 - Slice width, by arithmetic only (not drawn, not run): 40 sites leave
   0.21 um beside the 15 fingers, and 7.08 slices round up to 8 (13% more W
   than needed). A 42-site slice holds 16 fingers (33.12 um); 7 of them give
