@@ -61,7 +61,8 @@ project's own spiceinit in its run folder.
 
 ## Layout of the repository
 
-    template/sg13g2.yaml   the row template: rails, taps, wells, the VGND track, every pin
+    template/              sg13g2.yaml (the row template), kit_measured.yaml (the kit as
+                           measured), measure_kit.py (its measuring script)
     tesmo/                 the package: cli, paths (the checkout's folders), template, spice (the
                            ngspice runner), and one folder per job:
       layout/              build, magic/ (Tcl writer, footer drawing), fabric (the tiler), lef (the
@@ -72,15 +73,19 @@ project's own spiceinit in its run folder.
       study/               ioff (the Ioff(L) study), footsize (footer sizing)
     slices/<cell>/         layout.py (generator), <cell>.cdl (schematic), <cell>.v (model)
     benches/               ngspice decks: footer benches, the twin against sg13g2_buf_4, Ioff(L),
-                           footer sizing, the tile in each mode (sum check); benches/review/ the
-                           review decks
+                           footer sizing, the tile in each mode (sum check), the tile's bounce as
+                           tiled (tile_bounce), its sleep ratio (tile_ratio), the fabric with one
+                           tile awake (fabric_tiles), the latch through sleep (cfglat_sleep);
+                           benches/review/ the review decks
     fabric/                tesmo_fabric.cdl, the fabric's hierarchical schematic (16 VGND islands)
     block/                 the routed block: tesmo_block.v (structural top), config.mk (ORFS),
-                           constraint.sdc, pre_floorplan.tcl (the flow's hook), tb_isolation.v
+                           constraint.sdc, pre_floorplan.tcl and post_floorplan.tcl (the flow's
+                           hooks), tb_isolation.v, pg_spec.yaml (its tesmo pg specification)
     lef/                   committed LEF, as `tesmo build` writes it (signoff compares it with build/)
     lib/                   committed Liberty, active and sleep views per corner, as `tesmo char` writes it
     signoff/               tesmo.toml, tesmo.limits.toml, pending
-    tests/                 pytest; cases/ (inputs written here), fixtures/, faults/
+    tests/                 pytest; cases/ (inputs written here), faults/ (the planted faults'
+                           patches)
     doc/                   template.md, slices.md (datasheet), footers.md, block.md (the routed
                            block), fabric.md, qa.md (the QA commands), design_review.rst (the
                            review findings, their severity and what covers each)

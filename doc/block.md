@@ -38,8 +38,12 @@ that `make build` draws. Four points of the flow on this platform:
 
 - Extra Liberty goes in `ADDITIONAL_TYP_LIBS` and `ADDITIONAL_SLOW_LIBS`;
   `ADDITIONAL_LIBS` is not read here (ORD-2011, no liberty cell).
-- The platform's power grid needs a core of about 54 um across for its
-  TopMetal straps (PDN-0185 at 52.9 um). The die is 100 um square, the core
+- The platform's power grid needs a core at least 53.6 um across for its
+  TopMetal straps, 40.0 um of straps at an offset of 13.6 um. With
+  `CORE_AREA = 17.5 17.5 72.0 72.0` the core's rows span 52.92 um, and
+  floorplan stops with PDN-0185 on TopMetal2 (the block's flow to
+  `floorplan` as `make block` calls it, with that `CORE_AREA` and an empty
+  `POST_FLOORPLAN_TCL`, at 212ebaa). The die is 100 um square, the core
   65 um square inside a 17.5 um margin.
 - Floorplan's `eliminate_dead_logic` removes a footer: its VGND is a
   `pg_pin` in Liberty, so it has no output that reaches a port. The hook
@@ -140,10 +144,11 @@ pitches of a slice's VGND pin.
 
 - The router tapers each VGND wire to the layer's minimum width (0.20 um)
   near every pin; with the tiles in rows these are the seams (the table
-  above), and the pending row of R2.4 states it. The figures table above
-  is from the block before the tiles were fixed in rows, and is to be run
-  again.
+  above), and the pending row `plan:review:R2.4` states it. The figures
+  table above is from the block before the tiles were fixed in rows, and is
+  to be run again.
 - The isolation testbench runs the kit's models, whose delays are zero: it
   shows the order of the enables, not the wake-up pulse at the clamp
-  output. That waits for the tile-to-tile bench (pending).
+  output. That waits for the tile-to-tile bench
+  (`plan:bench:tile_to_tile`).
 - The block's timing, antennas and metal density are not checked.

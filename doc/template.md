@@ -51,7 +51,7 @@ and LEF); same net as any neighbour's rail, so it only merges.
 | `taps.cont_first_x` | 0.16, one per site | first cut at x 0.16 in all 84 (VSS); pitch 0.48 (fill_1 has one cut). Exceptions: `sg13g2_einvn_8` has 21 cuts for 22 sites in each row, `sg13g2_a21oi_1` one VDD cut (x 2.08) for 5 sites |
 
 Painted in Magic as `psd`/`psc` and `nsd`/`nsc`, never as `ptap`/`ntap`
-(design review DR6: those grow nBuLay 32/0). The kit's cells hold no 32/0
+(those grow nBuLay 32/0; Design reviews, DR6). The kit's cells hold no 32/0
 and no ThickGateOx 44/0 (all 84).
 
 ## NWell
@@ -110,7 +110,7 @@ kit cell and a mirrored copy of itself.
 |---|---|---|
 | `vgnd.layer` | Metal2 | design choice: its own track, never on the shared rails |
 | `vgnd.y` | [0.64, 1.04] | 0.40 wide, centred on the Metal2 routing track y = 0.84 (2 x 0.42) |
-| `vgnd.side_gap` | 0.12 | stops 0.12 short of each side, so that abutted slices on different VGND nets never short (design review DR1); two abutted tracks are 0.24 apart, above M2.b 0.21. `tesmo.template.load` refuses 0 |
+| `vgnd.side_gap` | 0.12 | stops 0.12 short of each side, so that abutted slices on different VGND nets never short (Design reviews, DR1); two abutted tracks are 0.24 apart, above M2.b 0.21. `tesmo.template.load` refuses 0 |
 
 ## Track grid
 
@@ -170,7 +170,7 @@ has no device, no signal pin and no VGND track. Its `cells` entry gives:
 |---|---|---|
 | `width_sites` | 3 (1.44 um) | the fewest sites that hold 0.30 + 0.62 + 0.30 = 1.22 um: a neighbour's NWell reaches up to 0.30 past its side at each side, and the two must keep NW.b (0.62) because this cell's NWell strip joins them above |
 | `nwell_y0` | 3.39 | NWell only as the strip that encloses the ntap1 by NW.e, `footer_profile.nwell_strip_y0` |
-| `psd_bands` | [-0.18, 0.18] | the ptap1 strip only, with no PMOS band |
+| `psd_bands` | [[-0.18, 0.18]] | the ptap1 strip only, with no PMOS band |
 | `tie_side` | 0.22 | wide ptap1 Activ inside each side. Its pSD is 0.19 from the side, which keeps pSD.j (0.30) from the NFET gate of a neighbour whose Activ is 0.11 from its side |
 | `tie_top` | 1.42 | top of the wide ptap1 Activ. Its pSD (1.45) keeps pSD.b under a neighbour's PMOS band (1.76), and the Activ is 0.33 under a neighbour's NWell (1.75), above NW.f |
 | `neighbour.nwell_overhang` | 0.30 | widest NWell overhang of a kit cell (NWell section) |
@@ -201,6 +201,7 @@ KLayout deck gives them.
 | grid | 0.005 | manufacturing grid; pins and shapes on it |
 | NW.b (5.1) | 0.62 | NWell space or notch, same net |
 | NW.c (5.1) | 0.31 | NWell enclosure of P+Activ not inside ThickGateOx |
+| NW.c1 (5.1) | 0.62 | NWell enclosure of P+Activ inside ThickGateOx |
 | NW.d (5.1) | 0.31 | NWell space to external N+Activ not inside ThickGateOx |
 | NW.d1 (5.1) | 0.62 | NWell space to external N+Activ inside ThickGateOx |
 | NW.e (5.1) | 0.24 | NWell enclosure of NWell tie in N+Activ |
@@ -211,9 +212,13 @@ KLayout deck gives them.
 | pSD.b (5.10) | 0.31 | pSD space or notch |
 | pSD.c1 (5.10) | 0.03 | pSD enclosure of P+Activ in PWell; Magic grows pSD this far round `psd` |
 | pSD.i / pSD.j (5.10) | 0.30 / 0.30 | pSD enclosure of a PFET gate, pSD space to an NFET gate: with the ptap band to y 0.18 and the PMOS band to y 3.60, NMOS gates start at y 0.48 and PMOS gates end at y 3.30 |
+| pSD.i1 (5.10) | 0.40 | pSD enclosure of a PFET gate inside ThickGateOx |
 | Act.b (5.5) | 0.21 | Activ space or notch |
+| Gat.a3 (5.8) | 0.45 | GatPoly width for the channel length of a 3.3 V NFET |
 | Gat.b (5.8) | 0.18 | GatPoly space or notch |
+| Gat.c (5.8) | 0.18 | GatPoly extension over Activ (end cap) |
 | Cnt.a / Cnt.b / Cnt.c (5.14) | 0.16 / 0.18 / 0.07 | Cont width, space, Activ enclosure (all Cnt.* in the measured file) |
+| Cnt.f (5.14) | 0.11 | space of a Cont on Activ to GatPoly |
 | M1.b (5.16) | 0.18 | Metal1 space or notch |
 | M2.b (5.17, `Mn_b`) | 0.21 | Metal2 space or notch |
 | V1.a / V1.b / V1.c (5.19) | 0.19 / 0.22 / 0.01 | Via1 width, space, Metal1 enclosure (all V1.* in the measured file) |
