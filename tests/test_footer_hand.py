@@ -1,18 +1,7 @@
-"""The hv footer bench against a hand calculation and a second simulation, one point
-each: the figures that signoff takes from the bench as printed.
-
-One run of benches/foot_hv.sp at slow, schematic level (tesmo.study.footsize.run_bench: the
-tile's footer of k tesmo_foot1_hv slices, k = tile_footer_slices in the template), and
-beside it:
-  - the Ioff(L) bench (benches/ioff_l.sp) at the footer's L, slow: Ron and Ioff per um
-    of W, for the hand figures on-drop = I x Ron / (k W) and off current = k W x Ioff;
-  - the sizing bench (benches/foot_size.sp) at k - 1 and k slices, slow: a deck written
-    apart (one footer device of m = k with one driver of m = k, its own sleeping tile
-    and twins), for the bounce and the sleep ratio, and for k being the least count
-    that holds the budget.
-Each band is tight enough to catch a factor of 2, and the ratio's two input states are
-compared one by one, so that swapped states fail.
-"""
+"""The hv footer bench at slow against a hand calculation and a second simulation, one
+point each (Plain footers, Second look at each figure). Each band catches a factor of
+2, and the ratio's two input states are compared one by one, so that swapped states
+fail."""
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest

@@ -1,26 +1,5 @@
-"""Footer sizing: VGND bounce and sleep ratio of the rated tile against the number of
-footer slices.
-
-Budget and rated tile (Plain footers, Footer size): the VGND bounce during the
-tile's worst switching event is at most 5% of VDD at the slow corner (ss, 1.08 V,
-125 C).  The rated tile is four tesmo_rbuf_4 on one VGND island, each driving four
-sg13g2_buf_4 A inputs, all four A inputs switching together with the kit's second
-slew index (0.0966 ns, 20-80%).
-
-The tile's footer is k footer slices in parallel on its one VGND and SLEEP, as a
-power-gated domain is switched by several switch cells: one slice is a sane row cell
-(MAX_SITES sites, the drawn tesmo_foot1_<flavour>: `ng` fingers of `finger_w`, and its
-own driver), and the tile takes as many as its bounce needs.  benches/foot_size.sp
-sweeps k in one ngspice session; bounce = the higher of the two peaks of v(VGND)
-(X falling, X rising); the sleep ratio of the tile (VDD current of the sleeping tile,
-footer drivers included, over its four twins', mean of A = 0 and A = 1) is printed
-beside it, since every added slice adds off current.
-
-Choice rule: the least swept k whose bounce meets the budget at slow; if none, the
-largest swept k, reported as a miss.
-
-    python3 -m tesmo.study.footsize            # exit 0 budget met, 1 a miss, 2 could not run
-"""
+"""Footer sizing: the rated tile's VGND bounce and sleep ratio against the number of
+footer slices (Plain footers, Footer size)."""
 from __future__ import annotations
 
 import math

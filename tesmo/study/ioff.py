@@ -1,15 +1,5 @@
-"""Ioff(L) study: off current and on-resistance of the kit NMOS against L.
-
-Choice rule for the L of each footer flavour (lv and hv alike): the least off
-current per um of W at the footer's on-resistance, i.e. the least
-Ioff_per_um(L) * Ron_um(L) (for a fixed on-resistance the width needed scales
-with Ron_um).  The product is in A*ohm = V; in nV it is the off current in pA
-of a footer sized to 1 kohm.  The rule is applied at each corner; where typ and
-slow choose different L, slow decides (DECIDES): the bounce budget and the
-worst ratio are at slow (Plain footers, Footer size).
-
-    python3 -m tesmo.study.ioff      # exit 0 ok, 2 could not run
-"""
+"""Ioff(L) study: off current and on-resistance of the kit's NMOS against L, and the L
+of each footer flavour (Plain footers, The footers' L)."""
 from __future__ import annotations
 
 import math
@@ -35,7 +25,7 @@ class Row:
     ron: float  # ohm*um (Vgs = VDD, Vds = 50 mV)
 
     @property
-    def product(self) -> float:  # A*ohm
+    def product(self) -> float:  # A*ohm; in nV, the off current in pA of a footer of 1 kohm
         return self.ioff * self.ron
 
 
