@@ -64,7 +64,8 @@ class Tcl:
 
     def paint(self, mtype: str, x0: float, y0: float, x1: float, y1: float) -> None:
         if mtype in FORBIDDEN:
-            raise WriterError(f"{self.cell}: Magic type {mtype} grows nBuLay (32/0) over the NWell; paint psd/nsd")
+            raise WriterError(f"{self.cell}: Magic type {mtype} grows nBuLay (32/0) over the NWell; "
+                              "paint psd/nsd")
         if mtype not in MAGIC_TYPES:
             raise WriterError(f"{self.cell}: {mtype} is not a type tesmo paints")
         for v in (x0, y0, x1, y1):
