@@ -15,8 +15,8 @@ export ADDITIONAL_GDS       = $(wildcard $(TESMO)/build/gds/tesmo_*.gds)
 export ADDITIONAL_TYP_LIBS  = $(TESMO)/lib/tesmo_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(TESMO)/lib/tesmo_slow_1p08V_125C.lib
 
-# the platform's power grid needs a core of about 54 um across for its TopMetal
-# straps (PDN-0185); its ring takes the 17.5 um margin
+# the core must hold tile 0's row of slices (61.44 um) and the platform's power
+# grid (53.6 um across for its TopMetal straps); its ring takes the 17.5 um margin
 export DIE_AREA  = 0 0 100 100
 export CORE_AREA = 17.5 17.5 82.5 82.5
 export PLACE_DENSITY = 0.35

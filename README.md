@@ -117,7 +117,8 @@ Metal2 to Metal5. The hook `block/post_floorplan.tcl` fixes each tile's
 slices abutted in one core row, in the fabric's order (edge tap, footers,
 gated slices, footers, edge tap), so that the router only closes the VGND
 seams between them; the kit cells are left to the placer. The die is 100 um
-square: the platform's power grid needs a core of about 54 um across.
+square: the platform's power grid needs a core at least 53.6 um across, and
+tile 0's row of slices is 61.44 um long.
 
 After the flow `make block` runs two checks, and fails when either fails:
 

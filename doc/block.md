@@ -43,8 +43,10 @@ that `make build` draws. Four points of the flow on this platform:
   `CORE_AREA = 17.5 17.5 72.0 72.0` the core's rows span 52.92 um, and
   floorplan stops with PDN-0185 on TopMetal2 (the block's flow to
   `floorplan` as `make block` calls it, with that `CORE_AREA` and an empty
-  `POST_FLOORPLAN_TCL`, at 212ebaa). The die is 100 um square, the core
-  65 um square inside a 17.5 um margin.
+  `POST_FLOORPLAN_TCL`, at 212ebaa). Tile 0's row of slices is 128 sites,
+  61.44 um, and `block/post_floorplan.tcl` stops on a shorter row. The die
+  is 100 um square and the core is set 65 um square inside a 17.5 um
+  margin; floorplan snaps it to 16 rows of 134 sites.
 - Floorplan's `eliminate_dead_logic` removes a footer: its VGND is a
   `pg_pin` in Liberty, so it has no output that reaches a port. The hook
   `block/pre_floorplan.tcl` sets `dont_touch` on every instance and on every
