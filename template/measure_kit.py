@@ -24,22 +24,24 @@ import yaml
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from tesmo import paths  # noqa: E402
 from tesmo.layout import lef  # noqa: E402
+from tesmo.qa import routed  # noqa: E402
 
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
-KIT = "ihp-sg13g2"
+KIT = paths.KIT
+PLATFORM = routed.PLATFORM
 HERE = Path(__file__).resolve().parent
 OUT = HERE / "kit_measured.yaml"
 COMMAND = "python3 template/measure_kit.py"
 
-# Sources, as named in the output (relative to $PDK_ROOT and $FLOW_HOME).
+# sources, as named in the output (relative to $PDK_ROOT and $FLOW_HOME)
 SOURCES = {
-    "gds": "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds",
-    "tech_lef": "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef",
-    "cell_lef": "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef",
-    "tracks": "$FLOW_HOME/platforms/ihp-sg13g2/make_tracks.tcl",
-    "rules": "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json",
+    "gds": f"$PDK_ROOT/{KIT}/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds",
+    "tech_lef": f"$PDK_ROOT/{KIT}/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef",
+    "cell_lef": f"$PDK_ROOT/{KIT}/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef",
+    "tracks": f"$FLOW_HOME/platforms/{PLATFORM}/make_tracks.tcl",
+    "rules": f"$PDK_ROOT/{KIT}/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json",
 }
-NOTES = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/doc/ReleaseNotes.txt"  # revision, if present
+NOTES = f"$PDK_ROOT/{KIT}/libs.ref/sg13g2_stdcell/doc/ReleaseNotes.txt"  # revision, if present
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)

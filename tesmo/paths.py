@@ -10,7 +10,7 @@ from __future__ import annotations
 import os
 from pathlib import Path
 
-KIT = "ihp-sg13g2"
+KIT = "ihp-sg13g2"      # the one place that names the kit
 MARKER = Path("template") / "sg13g2.yaml"
 
 
@@ -56,7 +56,7 @@ def kit_root(kit: str = KIT) -> Path:
     """$PDK_ROOT/<kit>; CheckoutError when PDK_ROOT is unset or the kit is not there."""
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise CheckoutError("PDK_ROOT is not set: tesmo reads the kit from $PDK_ROOT/ihp-sg13g2")
+        raise CheckoutError(f"PDK_ROOT is not set: tesmo reads the kit from $PDK_ROOT/{KIT}")
     path = Path(root) / kit
     if not path.is_dir():
         raise CheckoutError(f"no kit {kit!r} under PDK_ROOT={root}")

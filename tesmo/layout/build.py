@@ -74,7 +74,7 @@ def run_magic(cell: str, tcl: Path, out: Path) -> None:
         kit = paths.kit_root()
     except paths.CheckoutError as err:
         raise BuildError(str(err)) from None
-    magicrc = kit / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    magicrc = kit / "libs.tech" / "magic" / f"{paths.KIT}.magicrc"
     if not magicrc.is_file():
         raise BuildError(f"the kit's magicrc is missing: {magicrc}")
     run = out / "run" / cell

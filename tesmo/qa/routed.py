@@ -20,6 +20,7 @@ from pathlib import Path
 from tesmo import paths
 
 TIMEOUT_S = 300          # one OpenROAD read of a small block takes about a second
+PLATFORM = paths.KIT     # ORFS names the kit's platform after the kit
 
 DUMP_TCL = r"""
 proc tesmo_dump {out_path def_path} {
@@ -110,8 +111,8 @@ def default_lefs() -> list[Path]:
     flow = os.environ.get("FLOW_HOME")
     if not flow:
         raise RoutedError("FLOW_HOME is not set: the platform's LEF is read from "
-                          "$FLOW_HOME/platforms/ihp-sg13g2/lef")
-    plat = Path(flow) / "platforms" / "ihp-sg13g2" / "lef"
+                          f"$FLOW_HOME/platforms/{PLATFORM}/lef")
+    plat = Path(flow) / "platforms" / PLATFORM / "lef"
     lefs = [plat / "sg13g2_tech.lef", plat / "sg13g2_stdcell.lef"]
     lefs += sorted(paths.LEF.glob("tesmo_*.lef"))
     return lefs
