@@ -1,75 +1,23 @@
-* tesmo_foot1_hv footer bench: the rated tile's footer of 8 slices, active and asleep
-*
-* Signoff runs this deck at each corner on the extracted tesmo_foot1_hv (its footer device is
-* the template's cells.tesmo_foot1_hv.footer) and tesmo_rbuf_4; it supplies the models, the
-* temperature and {vdd}.
-* The tile's footer is k = 8 slices of tesmo_foot1_hv in parallel on one VGND and one SLEEP
-* (template cells.tesmo_foot1_hv.tile_footer_slices), the least slice count whose bounce
-* holds 5% of VDD at slow for the rated tile (Plain footers, Footer size).
-* (a) active, SLEEP = 0: the rated current forced into VGND of the 8 slices; VGND's voltage.
-*     irated = 0.97 mA: peak footer current of the rated tile (four tesmo_rbuf_4, each
-*     driving four sg13g2_buf_4 inputs, all switching at once) on 8 tesmo_foot1_hv slices
-*     at slow (python3 -m tesmo.study.footsize --flavour hv; Plain footers, Footer size); the same current
-*     for both footers and at every corner.
-* (b) sleep, SLEEP = VDD: VGND of the 8 slices held at VDD; the current through them, VGND
-*     to VSS. Normalised by the rated tile's twins: four tesmo_rbuf_4 with VGND tied to
-*     VSS, VDD current averaged over A = 0 and A = 1: the ratio's footer side.
-* (c) the rated tile, active: four tesmo_rbuf_4 on the 8 slices' VGND, each driving four
-*     sg13g2_buf_4 A inputs; the four A inputs fall together (X falls, the worst event of
-*     the sizing run) and rise again, ramp 96.6 ps 20-80% (the kit's second slew index).
-* (d) the rated tile asleep, SLEEP = VDD: the four tesmo_rbuf_4 on the 8 slices' VGND,
-*     A = 0 and A = 1 (A from its own source; no loads: the loads are not the tile's, and
-*     the twins carry none); the tile's VDD current (gated slices and the 8 slices'
-*     drivers, one supply) over the four twins' VDD current in the same state.
-* Figures:
-*   on_drop_mv       v(VGND) in (a), mV
-*   on_drop_pct      v(VGND) in (a), % of VDD
-*   ioff_pa          current into VGND in (b), the 8 slices, pA
-*   ivdd_pa          the 8 slices' VDD current in (b) (their drivers), pA
-*   twin_pa          one tesmo_rbuf_4 twin's VDD current, mean of A = 0 and A = 1, pA
-*   ioff_share       ioff over the four twins' current: ioff_pa / (4 twin_pa)
-*   tile0_pa         the sleeping tile's VDD current in (d), A = 0, pA
-*   tile1_pa         the same, A = 1, pA
-*   tile_ratio0      tile0_pa over the four twins' VDD current with A = 0
-*   tile_ratio1      tile1_pa over the four twins' VDD current with A = 1
-*   tile_ratio       the tile's sleep ratio: mean of tile_ratio0 and tile_ratio1
-*   tile_ratio_worst the higher of the two
-*   bounce_v         peak v(VGND) in (c), V
-*   bounce_mv        peak v(VGND) in (c), mV
-*   bounce_pct       peak v(VGND) in (c), % of VDD
-*   penalty_fall_pct, penalty_rise_pct, penalty_pct
-*                    delay A to X of a tesmo_rbuf_4 in (c) over its twin in (e), in % more
-*                    (fall, rise, and the mean of the two): the gated penalty
+* tesmo_foot1_hv footer bench: the rated tile's footer, active and asleep
 
-.param irated=0.97m slew=96.6p
+* signoff supplies the models, .temp, {vdd} and the extracted cells
+.include benches/rated_tile.inc
+* slew 20-80%, the kit's second slew index; tr the whole ramp
+.param slew=96.6p
 .param tr={slew/0.6}
 .csparam vdd={vdd}
 
-* (a) active
+* (a) active: the rated current forced into VGND
 Vsla SLEEPA 0 0
 Ia 0 VGNDA {irated}
 Vdda VDDA 0 {vdd}
-xfa1 SLEEPA VGNDA VDDA 0 tesmo_foot1_hv
-xfa2 SLEEPA VGNDA VDDA 0 tesmo_foot1_hv
-xfa3 SLEEPA VGNDA VDDA 0 tesmo_foot1_hv
-xfa4 SLEEPA VGNDA VDDA 0 tesmo_foot1_hv
-xfa5 SLEEPA VGNDA VDDA 0 tesmo_foot1_hv
-xfa6 SLEEPA VGNDA VDDA 0 tesmo_foot1_hv
-xfa7 SLEEPA VGNDA VDDA 0 tesmo_foot1_hv
-xfa8 SLEEPA VGNDA VDDA 0 tesmo_foot1_hv
+xfa SLEEPA VGNDA VDDA 0 tile_foot1_hv
 
-* (b) sleep
+* (b) sleep: VGND held at VDD
 Vsls SLEEPS 0 {vdd}
 Vvgs VGNDS 0 {vdd}
 Vdds VDDS 0 {vdd}
-xfs1 SLEEPS VGNDS VDDS 0 tesmo_foot1_hv
-xfs2 SLEEPS VGNDS VDDS 0 tesmo_foot1_hv
-xfs3 SLEEPS VGNDS VDDS 0 tesmo_foot1_hv
-xfs4 SLEEPS VGNDS VDDS 0 tesmo_foot1_hv
-xfs5 SLEEPS VGNDS VDDS 0 tesmo_foot1_hv
-xfs6 SLEEPS VGNDS VDDS 0 tesmo_foot1_hv
-xfs7 SLEEPS VGNDS VDDS 0 tesmo_foot1_hv
-xfs8 SLEEPS VGNDS VDDS 0 tesmo_foot1_hv
+xfs SLEEPS VGNDS VDDS 0 tile_foot1_hv
 
 * the twins: tesmo_rbuf_4 (A X VDD VSS VGND) with VGND on VSS, A = 0 and A = 1
 Vt0 VDDT0 0 {vdd}
@@ -78,18 +26,11 @@ Vt1 VDDT1 0 {vdd}
 Va1 AT1 0 {vdd}
 xt1 AT1 XT1 VDDT1 0 0 tesmo_rbuf_4
 
-* (c) the rated tile
+* (c) the rated tile, active: the four A inputs fall together and rise again
 Vslc SLEEPC 0 0
 Vddc VDDC 0 {vdd}
 Vac AC 0 PWL(0 {vdd} 1n {vdd} {1n+tr} 0 4n 0 {4n+tr} {vdd})
-xfc1 SLEEPC VGNDC VDDC 0 tesmo_foot1_hv
-xfc2 SLEEPC VGNDC VDDC 0 tesmo_foot1_hv
-xfc3 SLEEPC VGNDC VDDC 0 tesmo_foot1_hv
-xfc4 SLEEPC VGNDC VDDC 0 tesmo_foot1_hv
-xfc5 SLEEPC VGNDC VDDC 0 tesmo_foot1_hv
-xfc6 SLEEPC VGNDC VDDC 0 tesmo_foot1_hv
-xfc7 SLEEPC VGNDC VDDC 0 tesmo_foot1_hv
-xfc8 SLEEPC VGNDC VDDC 0 tesmo_foot1_hv
+xfc SLEEPC VGNDC VDDC 0 tile_foot1_hv
 xc1 AC XC1 VDDC 0 VGNDC tesmo_rbuf_4
 xc2 AC XC2 VDDC 0 VGNDC tesmo_rbuf_4
 xc3 AC XC3 VDDC 0 VGNDC tesmo_rbuf_4
@@ -111,36 +52,21 @@ xl41 o41 XC4 VDDC 0 sg13g2_buf_4
 xl42 o42 XC4 VDDC 0 sg13g2_buf_4
 xl43 o43 XC4 VDDC 0 sg13g2_buf_4
 
-* (d) the rated tile asleep, A = 0 and A = 1, with its 8 slices on the tile's supply
+* (d) the rated tile asleep, A = 0 and A = 1, its footer on the tile's supply
 Vsld SLEEPD 0 {vdd}
 Vdd0 VDDD0 0 {vdd}
-xfd0_1 SLEEPD VGNDD0 VDDD0 0 tesmo_foot1_hv
-xfd0_2 SLEEPD VGNDD0 VDDD0 0 tesmo_foot1_hv
-xfd0_3 SLEEPD VGNDD0 VDDD0 0 tesmo_foot1_hv
-xfd0_4 SLEEPD VGNDD0 VDDD0 0 tesmo_foot1_hv
-xfd0_5 SLEEPD VGNDD0 VDDD0 0 tesmo_foot1_hv
-xfd0_6 SLEEPD VGNDD0 VDDD0 0 tesmo_foot1_hv
-xfd0_7 SLEEPD VGNDD0 VDDD0 0 tesmo_foot1_hv
-xfd0_8 SLEEPD VGNDD0 VDDD0 0 tesmo_foot1_hv
+xfd0 SLEEPD VGNDD0 VDDD0 0 tile_foot1_hv
 xd0b1 0 XD01 VDDD0 0 VGNDD0 tesmo_rbuf_4
 xd0b2 0 XD02 VDDD0 0 VGNDD0 tesmo_rbuf_4
 xd0b3 0 XD03 VDDD0 0 VGNDD0 tesmo_rbuf_4
 xd0b4 0 XD04 VDDD0 0 VGNDD0 tesmo_rbuf_4
 Vdd1 VDDD1 0 {vdd}
 Vad1 AD1 0 {vdd}
-xfd1_1 SLEEPD VGNDD1 VDDD1 0 tesmo_foot1_hv
-xfd1_2 SLEEPD VGNDD1 VDDD1 0 tesmo_foot1_hv
-xfd1_3 SLEEPD VGNDD1 VDDD1 0 tesmo_foot1_hv
-xfd1_4 SLEEPD VGNDD1 VDDD1 0 tesmo_foot1_hv
-xfd1_5 SLEEPD VGNDD1 VDDD1 0 tesmo_foot1_hv
-xfd1_6 SLEEPD VGNDD1 VDDD1 0 tesmo_foot1_hv
-xfd1_7 SLEEPD VGNDD1 VDDD1 0 tesmo_foot1_hv
-xfd1_8 SLEEPD VGNDD1 VDDD1 0 tesmo_foot1_hv
+xfd1 SLEEPD VGNDD1 VDDD1 0 tile_foot1_hv
 xd1b1 AD1 XD11 VDDD1 0 VGNDD1 tesmo_rbuf_4
 xd1b2 AD1 XD12 VDDD1 0 VGNDD1 tesmo_rbuf_4
 xd1b3 AD1 XD13 VDDD1 0 VGNDD1 tesmo_rbuf_4
 xd1b4 AD1 XD14 VDDD1 0 VGNDD1 tesmo_rbuf_4
-
 
 * (e) the twin tile for the gated penalty: the same four tesmo_rbuf_4 and loads as (c),
 *     VGND on VSS and no footer; A is the same source as (c)

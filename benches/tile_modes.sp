@@ -1,30 +1,15 @@
 * tesmo tile modes bench: one tile's power in each mode and input state, for the Liberty sum check
-*
-* Template: tesmo/char/sumcheck.py puts the corner's model sections, .temp and .param vdd
-* (tesmo.spice.CORNERS) in place of @HEADER@, copies the extracted tesmo_rbuf_4 and
-* tesmo_foot1_hv (build/extracted/, from signoff extract) into the run folder and runs
-* the deck with tesmo.spice, one deck per corner.
-*
-* Eight separate tiles in one operating point. A tile is four tesmo_rbuf_4 (A X VDD VSS
-* VGND) on one VGND, with one A source and X open, and k tesmo_foot1_hv slices (SLEEP VGND
-* VDD VSS) on that VGND and one SLEEP; every tile has its own VDD, A and SLEEP sources,
-* VSS is node 0. The tiles are
-*   k = 8 (the rated tile's footer) and k = 4,
-*   active (SLEEP = 0) and sleep (SLEEP = vdd),
-*   A = 0 and A = vdd.
-* The options are the characteriser's (tesmo/char/measure.py), so that the tile and the
-* cells' Liberty figures are taken with the same convergence limits and gmin.
-* Figures, for each tile k<k>_<mode>_a<s>:
-*   tile_k<k>_<mode>_a<s>_pw     power delivered by the tile's VDD, A and SLEEP sources,
-*                                the sum of V x I, pW
-*   tile_k<k>_sleep_a<s>_vgnd_v  v(VGND) of a sleeping tile, V
 
+* tesmo sumcheck puts the corner's model sections, .temp and .param vdd on the next line
 @HEADER@
+* the characteriser's options, so that the tiles and the cells' Liberty figures share
+* their convergence limits and gmin
 .option reltol=1e-4 abstol=1e-14 gmin=1e-15
 .include tesmo_rbuf_4.spice
 .include tesmo_foot1_hv.spice
+.include benches/rated_tile.inc
 
-* k = 8, active, A = 0
+* k = 8 (the rated footer), active, A = 0
 Vdd_k8_active_a0 VDD_k8_active_a0 0 {vdd}
 Va_k8_active_a0 A_k8_active_a0 0 0
 Vsl_k8_active_a0 SLEEP_k8_active_a0 0 0
@@ -32,16 +17,9 @@ xb_k8_active_a0_1 A_k8_active_a0 X_k8_active_a0_1 VDD_k8_active_a0 0 VGND_k8_act
 xb_k8_active_a0_2 A_k8_active_a0 X_k8_active_a0_2 VDD_k8_active_a0 0 VGND_k8_active_a0 tesmo_rbuf_4
 xb_k8_active_a0_3 A_k8_active_a0 X_k8_active_a0_3 VDD_k8_active_a0 0 VGND_k8_active_a0 tesmo_rbuf_4
 xb_k8_active_a0_4 A_k8_active_a0 X_k8_active_a0_4 VDD_k8_active_a0 0 VGND_k8_active_a0 tesmo_rbuf_4
-xf_k8_active_a0_1 SLEEP_k8_active_a0 VGND_k8_active_a0 VDD_k8_active_a0 0 tesmo_foot1_hv
-xf_k8_active_a0_2 SLEEP_k8_active_a0 VGND_k8_active_a0 VDD_k8_active_a0 0 tesmo_foot1_hv
-xf_k8_active_a0_3 SLEEP_k8_active_a0 VGND_k8_active_a0 VDD_k8_active_a0 0 tesmo_foot1_hv
-xf_k8_active_a0_4 SLEEP_k8_active_a0 VGND_k8_active_a0 VDD_k8_active_a0 0 tesmo_foot1_hv
-xf_k8_active_a0_5 SLEEP_k8_active_a0 VGND_k8_active_a0 VDD_k8_active_a0 0 tesmo_foot1_hv
-xf_k8_active_a0_6 SLEEP_k8_active_a0 VGND_k8_active_a0 VDD_k8_active_a0 0 tesmo_foot1_hv
-xf_k8_active_a0_7 SLEEP_k8_active_a0 VGND_k8_active_a0 VDD_k8_active_a0 0 tesmo_foot1_hv
-xf_k8_active_a0_8 SLEEP_k8_active_a0 VGND_k8_active_a0 VDD_k8_active_a0 0 tesmo_foot1_hv
+xf_k8_active_a0 SLEEP_k8_active_a0 VGND_k8_active_a0 VDD_k8_active_a0 0 tile_foot1_hv
 
-* k = 8, active, A = 1
+* k = 8 (the rated footer), active, A = 1
 Vdd_k8_active_a1 VDD_k8_active_a1 0 {vdd}
 Va_k8_active_a1 A_k8_active_a1 0 {vdd}
 Vsl_k8_active_a1 SLEEP_k8_active_a1 0 0
@@ -49,16 +27,9 @@ xb_k8_active_a1_1 A_k8_active_a1 X_k8_active_a1_1 VDD_k8_active_a1 0 VGND_k8_act
 xb_k8_active_a1_2 A_k8_active_a1 X_k8_active_a1_2 VDD_k8_active_a1 0 VGND_k8_active_a1 tesmo_rbuf_4
 xb_k8_active_a1_3 A_k8_active_a1 X_k8_active_a1_3 VDD_k8_active_a1 0 VGND_k8_active_a1 tesmo_rbuf_4
 xb_k8_active_a1_4 A_k8_active_a1 X_k8_active_a1_4 VDD_k8_active_a1 0 VGND_k8_active_a1 tesmo_rbuf_4
-xf_k8_active_a1_1 SLEEP_k8_active_a1 VGND_k8_active_a1 VDD_k8_active_a1 0 tesmo_foot1_hv
-xf_k8_active_a1_2 SLEEP_k8_active_a1 VGND_k8_active_a1 VDD_k8_active_a1 0 tesmo_foot1_hv
-xf_k8_active_a1_3 SLEEP_k8_active_a1 VGND_k8_active_a1 VDD_k8_active_a1 0 tesmo_foot1_hv
-xf_k8_active_a1_4 SLEEP_k8_active_a1 VGND_k8_active_a1 VDD_k8_active_a1 0 tesmo_foot1_hv
-xf_k8_active_a1_5 SLEEP_k8_active_a1 VGND_k8_active_a1 VDD_k8_active_a1 0 tesmo_foot1_hv
-xf_k8_active_a1_6 SLEEP_k8_active_a1 VGND_k8_active_a1 VDD_k8_active_a1 0 tesmo_foot1_hv
-xf_k8_active_a1_7 SLEEP_k8_active_a1 VGND_k8_active_a1 VDD_k8_active_a1 0 tesmo_foot1_hv
-xf_k8_active_a1_8 SLEEP_k8_active_a1 VGND_k8_active_a1 VDD_k8_active_a1 0 tesmo_foot1_hv
+xf_k8_active_a1 SLEEP_k8_active_a1 VGND_k8_active_a1 VDD_k8_active_a1 0 tile_foot1_hv
 
-* k = 8, sleep, A = 0
+* k = 8 (the rated footer), sleep, A = 0
 Vdd_k8_sleep_a0 VDD_k8_sleep_a0 0 {vdd}
 Va_k8_sleep_a0 A_k8_sleep_a0 0 0
 Vsl_k8_sleep_a0 SLEEP_k8_sleep_a0 0 {vdd}
@@ -66,16 +37,9 @@ xb_k8_sleep_a0_1 A_k8_sleep_a0 X_k8_sleep_a0_1 VDD_k8_sleep_a0 0 VGND_k8_sleep_a
 xb_k8_sleep_a0_2 A_k8_sleep_a0 X_k8_sleep_a0_2 VDD_k8_sleep_a0 0 VGND_k8_sleep_a0 tesmo_rbuf_4
 xb_k8_sleep_a0_3 A_k8_sleep_a0 X_k8_sleep_a0_3 VDD_k8_sleep_a0 0 VGND_k8_sleep_a0 tesmo_rbuf_4
 xb_k8_sleep_a0_4 A_k8_sleep_a0 X_k8_sleep_a0_4 VDD_k8_sleep_a0 0 VGND_k8_sleep_a0 tesmo_rbuf_4
-xf_k8_sleep_a0_1 SLEEP_k8_sleep_a0 VGND_k8_sleep_a0 VDD_k8_sleep_a0 0 tesmo_foot1_hv
-xf_k8_sleep_a0_2 SLEEP_k8_sleep_a0 VGND_k8_sleep_a0 VDD_k8_sleep_a0 0 tesmo_foot1_hv
-xf_k8_sleep_a0_3 SLEEP_k8_sleep_a0 VGND_k8_sleep_a0 VDD_k8_sleep_a0 0 tesmo_foot1_hv
-xf_k8_sleep_a0_4 SLEEP_k8_sleep_a0 VGND_k8_sleep_a0 VDD_k8_sleep_a0 0 tesmo_foot1_hv
-xf_k8_sleep_a0_5 SLEEP_k8_sleep_a0 VGND_k8_sleep_a0 VDD_k8_sleep_a0 0 tesmo_foot1_hv
-xf_k8_sleep_a0_6 SLEEP_k8_sleep_a0 VGND_k8_sleep_a0 VDD_k8_sleep_a0 0 tesmo_foot1_hv
-xf_k8_sleep_a0_7 SLEEP_k8_sleep_a0 VGND_k8_sleep_a0 VDD_k8_sleep_a0 0 tesmo_foot1_hv
-xf_k8_sleep_a0_8 SLEEP_k8_sleep_a0 VGND_k8_sleep_a0 VDD_k8_sleep_a0 0 tesmo_foot1_hv
+xf_k8_sleep_a0 SLEEP_k8_sleep_a0 VGND_k8_sleep_a0 VDD_k8_sleep_a0 0 tile_foot1_hv
 
-* k = 8, sleep, A = 1
+* k = 8 (the rated footer), sleep, A = 1
 Vdd_k8_sleep_a1 VDD_k8_sleep_a1 0 {vdd}
 Va_k8_sleep_a1 A_k8_sleep_a1 0 {vdd}
 Vsl_k8_sleep_a1 SLEEP_k8_sleep_a1 0 {vdd}
@@ -83,14 +47,7 @@ xb_k8_sleep_a1_1 A_k8_sleep_a1 X_k8_sleep_a1_1 VDD_k8_sleep_a1 0 VGND_k8_sleep_a
 xb_k8_sleep_a1_2 A_k8_sleep_a1 X_k8_sleep_a1_2 VDD_k8_sleep_a1 0 VGND_k8_sleep_a1 tesmo_rbuf_4
 xb_k8_sleep_a1_3 A_k8_sleep_a1 X_k8_sleep_a1_3 VDD_k8_sleep_a1 0 VGND_k8_sleep_a1 tesmo_rbuf_4
 xb_k8_sleep_a1_4 A_k8_sleep_a1 X_k8_sleep_a1_4 VDD_k8_sleep_a1 0 VGND_k8_sleep_a1 tesmo_rbuf_4
-xf_k8_sleep_a1_1 SLEEP_k8_sleep_a1 VGND_k8_sleep_a1 VDD_k8_sleep_a1 0 tesmo_foot1_hv
-xf_k8_sleep_a1_2 SLEEP_k8_sleep_a1 VGND_k8_sleep_a1 VDD_k8_sleep_a1 0 tesmo_foot1_hv
-xf_k8_sleep_a1_3 SLEEP_k8_sleep_a1 VGND_k8_sleep_a1 VDD_k8_sleep_a1 0 tesmo_foot1_hv
-xf_k8_sleep_a1_4 SLEEP_k8_sleep_a1 VGND_k8_sleep_a1 VDD_k8_sleep_a1 0 tesmo_foot1_hv
-xf_k8_sleep_a1_5 SLEEP_k8_sleep_a1 VGND_k8_sleep_a1 VDD_k8_sleep_a1 0 tesmo_foot1_hv
-xf_k8_sleep_a1_6 SLEEP_k8_sleep_a1 VGND_k8_sleep_a1 VDD_k8_sleep_a1 0 tesmo_foot1_hv
-xf_k8_sleep_a1_7 SLEEP_k8_sleep_a1 VGND_k8_sleep_a1 VDD_k8_sleep_a1 0 tesmo_foot1_hv
-xf_k8_sleep_a1_8 SLEEP_k8_sleep_a1 VGND_k8_sleep_a1 VDD_k8_sleep_a1 0 tesmo_foot1_hv
+xf_k8_sleep_a1 SLEEP_k8_sleep_a1 VGND_k8_sleep_a1 VDD_k8_sleep_a1 0 tile_foot1_hv
 
 * k = 4, active, A = 0
 Vdd_k4_active_a0 VDD_k4_active_a0 0 {vdd}

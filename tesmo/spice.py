@@ -1,11 +1,12 @@
 """The ngspice runner every tesmo measurement uses.
 
 One run = one run folder (under build/), one deck, one ``ngspice -b``.  The
-folder gets tesmo's own ``.spiceinit`` with absolute $PDK_ROOT/ihp-sg13g2
-paths (the kit's own spiceinit builds its paths from $PDK, which is not set
-to this kit on every machine).  Figures are read from the lines the deck
-prints as ``name = value``; anything that looks like a failed run raises
-SpiceError, never a partial or zero result.
+folder gets tesmo's own ``.spiceinit`` with absolute paths into the kit (the
+kit's own spiceinit builds its paths from $PDK, which is not set to this kit
+on every machine) and the checkout's root last on the sourcepath, as signoff
+sets it, so that a deck's ``.include benches/...`` is found in both.  Figures
+are read from the lines the deck prints as ``name = value``; anything that
+looks like a failed run raises SpiceError, never a partial or zero result.
 """
 from __future__ import annotations
 
@@ -19,10 +20,10 @@ from pathlib import Path
 
 from tesmo import paths
 
-KIT = "ihp-sg13g2"
+KIT = paths.KIT
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-# Hang guard only: a run that reaches it FAILS.  The limits that bound a run
-# are ngspice's iteration counts (itl1/itl2/itl4) set in the spiceinit.
+# a hang guard only, and a run that reaches it fails; what bounds a run is
+# ngspice's iteration counts (itl1, itl2, itl4 in the spiceinit)
 HANG_GUARD_S = 1800
 
 
@@ -51,13 +52,13 @@ CORNERS = {
     "slow": Corner("slow", "mos_ss", 1.08, 125.0),
 }
 
-# Lines that mean the run (or part of it) did not do what the deck asked.
+# lines that mean the run, or part of it, did not do what the deck asked
 _BAD = re.compile(
     r"Error|ERROR|error:|could not find a valid modelname|no such vector"
     r"|is not available or has zero length|meas.*\bfailed\b"
     r"|[Tt]imestep too small|simulation\(s\) aborted"
 )
-# name = value [anything after], one identifier before the '='.
+# name = value [anything after], one identifier before the '='
 _FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)")
 
 
@@ -73,11 +74,11 @@ def kit_dir(kit: str = KIT) -> Path:
 
 
 def spiceinit_text(kit: str = KIT) -> str:
-    """tesmo's spiceinit: model and cell spice paths and OSDI lines, all absolute."""
+    """tesmo's spiceinit: model, cell spice and checkout paths and OSDI lines, all absolute."""
     root = kit_dir(kit)
     ng = root / "libs.tech" / "ngspice"
     spice = [ng / "models"] + [root / "libs.ref" / lib / "spice"
-                               for lib in ("sg13g2_stdcell", "sg13g2_io")]
+                               for lib in ("sg13g2_stdcell", "sg13g2_io")] + [paths.ROOT]
     lines = [
         f"* tesmo spiceinit for {kit}: absolute paths only",
         f"setcs sourcepath = ( $sourcepath {' '.join(str(p) for p in spice)} )",

@@ -1,4 +1,5 @@
-"""The row template (template/sg13g2.yaml): loading and its limits.
+"""The row template (template/sg13g2.yaml): loading and its limits, and the
+include that gives the benches the template's rated tile.
 
 A template that can't be read, names another kit, or gives a width that is
 not a whole number of sites is refused with TemplateError; nothing is
@@ -6,6 +7,7 @@ defaulted.
 """
 from __future__ import annotations
 
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -13,8 +15,8 @@ import yaml
 
 from . import paths
 
-KIT = "ihp-sg13g2"
 DEFAULT = paths.TEMPLATE
+RATED_TILE = paths.BENCHES / "rated_tile.inc"
 GRID = 0.005  # the kit's manufacturing grid (sg13g2_tech_default.json, "grid")
 
 
@@ -84,8 +86,8 @@ def load(path: Path | str = DEFAULT) -> Template:
         raise TemplateError(f"{path}: not YAML: {err}") from None
     if not isinstance(data, dict):
         raise TemplateError(f"{path}: not a mapping")
-    if data.get("kit") != KIT:
-        raise TemplateError(f"{path}: kit {data.get('kit')!r} is not {KIT!r}")
+    if data.get("kit") != paths.KIT:
+        raise TemplateError(f"{path}: kit {data.get('kit')!r} is not {paths.KIT!r}")
     for section, keys in REQUIRED.items():
         if not isinstance(data.get(section), dict):
             raise TemplateError(f"{path}: section {section!r} missing")
@@ -100,7 +102,8 @@ def load(path: Path | str = DEFAULT) -> Template:
         raise TemplateError(f"{path}: row.bit_pitch_sites must be a whole number of sites")
     gap = data["vgnd"]["side_gap"]
     if gap <= 0:
-        raise TemplateError(f"{path}: vgnd.side_gap must be above 0 (DR1: a full-width VGND shorts abutted islands)")
+        raise TemplateError(f"{path}: vgnd.side_gap must be above 0: a VGND track of full width "
+                            "shorts abutted islands")
     for name, cell in data["cells"].items():
         if not isinstance(cell, dict) or "width_sites" not in cell or "pins" not in cell:
             raise TemplateError(f"{path}: cell {name} needs width_sites and pins")
@@ -116,3 +119,76 @@ def load(path: Path | str = DEFAULT) -> Template:
             if not all(on_grid(v, GRID) for v in rect):
                 raise TemplateError(f"{path}: cell {name} pin {pin}: off the {GRID} um grid")
     return t
+
+
+# the rated tile for the benches
+def rated_current_ma(t: Template) -> float:
+    value = t["footer_profile"].get("rated_current_ma")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+        raise TemplateError(f"{t.path}: footer_profile.rated_current_ma {value!r} is not a current")
+    return value
+
+
+def tile_footer_slices(t: Template, name: str) -> int:
+    k = t.cell(name).get("tile_footer_slices")
+    if isinstance(k, bool) or not isinstance(k, int) or k < 1:
+        raise TemplateError(f"{t.path}: cell {name}: tile_footer_slices {k!r} is not a count")
+    return k
+
+
+def footer_cells(t: Template) -> list[str]:
+    """The footer slices that a tile's footer is made of, in the template's order."""
+    return [name for name, cell in t["cells"].items() if "tile_footer_slices" in cell]
+
+
+def tile_footer(name: str) -> str:
+    """The subcircuit of the rated include that holds a tile's footer of name."""
+    return "tile_" + name.removeprefix("tesmo_")
+
+
+def subckt_ports(cdl: Path, name: str) -> list[str]:
+    try:
+        text = cdl.read_text()
+    except OSError as err:
+        raise TemplateError(f"{cdl}: can't read: {err}") from None
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].upper() == ".SUBCKT" and words[1] == name:
+            return words[2:]
+    raise TemplateError(f"{cdl}: no .SUBCKT {name}")
+
+
+def rated_tile(t: Template, slices: Path = paths.SLICES) -> str:
+    """benches/rated_tile.inc: the rated current and, for each footer slice, the
+    rated tile's footer as a subcircuit of tile_footer_slices slices in parallel,
+    with the slice's own ports in the slice's order."""
+    lines = ["* written by python3 -m tesmo.template; do not edit",
+             f"* the rated tile's current and footers, from {paths.MARKER}",
+             f".param irated={rated_current_ma(t):g}m"]
+    for name in footer_cells(t):
+        ports = " ".join(subckt_ports(slices / name / f"{name}.cdl", name))
+        lines += ["", f".subckt {tile_footer(name)} {ports}"]
+        lines += [f"x{i} {ports} {name}" for i in range(1, tile_footer_slices(t, name) + 1)]
+        lines.append(f".ends {tile_footer(name)}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None) -> int:
+    import argparse
+
+    ap = argparse.ArgumentParser(prog="python3 -m tesmo.template",
+                                 description="write the benches' rated tile include")
+    ap.add_argument("--template", default=str(DEFAULT))
+    ap.add_argument("--out", default=str(RATED_TILE))
+    a = ap.parse_args(argv)
+    try:
+        Path(a.out).write_text(rated_tile(load(a.template)))
+    except (TemplateError, OSError) as err:
+        print(f"tesmo template: {err}", file=sys.stderr)
+        return 2
+    print(f"wrote {a.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

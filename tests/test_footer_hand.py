@@ -40,12 +40,12 @@ def runs(tmp_path_factory):
 
 
 def irated():
-    """The rated current the bench forces in (its .param irated, mA)."""
-    text = (paths.BENCHES / "foot_hv.sp").read_text()
+    """The rated current the bench forces in (the .param irated of its include, mA)."""
+    text = template.RATED_TILE.read_text()
     for line in text.splitlines():
         if line.startswith(".param irated="):
             return float(line.split("=")[1].split()[0].rstrip("m")) * 1e-3
-    raise AssertionError("no .param irated in benches/foot_hv.sp")
+    raise AssertionError(f"no .param irated in {template.RATED_TILE}")
 
 
 def test_on_drop_by_hand(runs):

@@ -171,13 +171,19 @@ def test_hv_l_is_the_ioff_choice():
 
 @pytest.mark.parametrize("flavour", sorted(footsize.FLAVOURS))
 def test_benches_hold_k_slices(flavour):
-    """benches/foot_<flavour>.sp instantiates the template's tile_footer_slices in each of
-    its five circuits, and the lv bench takes the hv count (equal-area tile footers)."""
+    """benches/foot_<flavour>.sp places the tile footer of its include, the template's
+    tile_footer_slices in parallel, in each of its five circuits, and the lv bench takes
+    the hv count (equal-area tile footers)."""
     t = template.load()
     k = t.cell("tesmo_foot1_hv")["tile_footer_slices"]
-    assert t.cell(f"tesmo_foot1_{flavour}")["tile_footer_slices"] == k
+    cell = f"tesmo_foot1_{flavour}"
+    assert t.cell(cell)["tile_footer_slices"] == k
     deck = (paths.BENCHES / f"foot_{flavour}.sp").read_text()
-    for part in ("a", "s", "c", "d0_", "d1_"):
-        got = re.findall(rf"^xf{part}\d+ \S+ \S+ \S+ 0 tesmo_foot1_{flavour}$", deck, re.M)
-        assert len(got) == k, f"part {part}: {len(got)} slices"
-    assert f"k = {k} slices" in deck
+    assert ".include benches/rated_tile.inc" in deck.splitlines()
+    assert not re.findall(rf"^x\S* .* {cell}$", deck, re.M)
+    for part in ("a", "s", "c", "d0", "d1"):
+        got = re.findall(rf"^xf{part} \S+ \S+ \S+ 0 {template.tile_footer(cell)}$", deck, re.M)
+        assert len(got) == 1, f"part {part}: {len(got)} tile footers"
+    body = template.RATED_TILE.read_text().split(f".subckt {template.tile_footer(cell)} ")[1]
+    got = re.findall(rf"^x\d+ \S+ \S+ \S+ \S+ {cell}$", body.split(".ends")[0], re.M)
+    assert len(got) == k, f"{len(got)} slices in {template.tile_footer(cell)}"

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from tesmo import template
 from tesmo.study import footsize
 from tesmo.char import libread, sumcheck
 from tesmo.char.sumcheck import KS, MODES, STATES, Row, SumCheckError
@@ -249,7 +250,7 @@ def test_main_with_pending(tmp_path, capsys, monkeypatch, off, code, says):
 
 # the tile deck
 
-TILE = re.compile(r"^(xb|xf)_(k\d+_\w+_a\d)_\d+ (.*)$")
+TILE = re.compile(r"^(xb|xf)_(k\d+_\w+_a\d)(?:_\d+)? (.*)$")
 
 
 def test_deck_holds_eight_tiles():
@@ -265,11 +266,18 @@ def test_deck_holds_eight_tiles():
             seen.setdefault(m.group(2), []).append((m.group(1), m.group(3)))
     tiles = [f"k{k}_{m}_a{s}" for k in KS for m in MODES for s in STATES]
     assert sorted(seen) == sorted(tiles)
+    rated = template.tile_footer(sumcheck.FOOTER)
+    slices = template.tile_footer_slices(template.load(), sumcheck.FOOTER)
     for k in KS:
         for m in MODES:
             for s in STATES:
                 t = f"k{k}_{m}_a{s}"
-                feet = [rest for kind, rest in seen[t] if kind == "xf"]
+                feet = []
+                for kind, rest in seen[t]:
+                    if kind == "xf" and rest.endswith(f" {rated}"):
+                        feet += [rest.removesuffix(rated) + sumcheck.FOOTER] * slices
+                    elif kind == "xf":
+                        feet.append(rest)
                 gated = [rest for kind, rest in seen[t] if kind == "xb"]
                 assert feet == [f"SLEEP_{t} VGND_{t} VDD_{t} 0 tesmo_foot1_hv"] * k
                 assert [g.split()[0] for g in gated] == [f"A_{t}"] * 4
