@@ -18,6 +18,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from tesmo import template as tpl
+from tesmo.char.cells import CELLS
 
 ROWS = 4
 TILES = 4
@@ -27,7 +28,6 @@ GATED = ("tesmo_rbuf_4", "tesmo_rbuf_4", "tesmo_cfglat_1", "tesmo_rbuf_4", "tesm
 TILE = "tesmo_tile"
 TOP = "tesmo_fabric"
 TEXT = {"Metal1": (8, 25), "Metal2": (10, 25)}     # label layers
-INPUTS = {"tesmo_rbuf_4": ("A",), "tesmo_cfglat_1": ("D", "G")}     # the gated slices' inputs
 PG_SPEC = "tests/cases/pg_spec.yaml"
 
 
@@ -230,9 +230,10 @@ def pg_spec(t: tpl.Template, rows: int = ROWS, tiles: int = TILES, out: str = PG
     for slot in slots:
         if slot.cell in GATED:
             gated[slot.cell] = gated.get(slot.cell, 0) + 1
-    missing = sorted(set(gated) - set(INPUTS))
+    missing = sorted(set(gated) - set(CELLS))
     if missing:
         raise FabricError(f"{', '.join(missing)}: no inputs named for the pg spec")
+    inputs = {cell: CELLS[cell].inputs for cell in gated}
     controls = [pin for pin in t.cell(FOOTER).get("pins", {}) if pin != "VGND"]
     command = f"python3 -m tesmo.layout.fabric --pg-spec {out}"
     if (rows, tiles) != (ROWS, TILES):
@@ -247,7 +248,7 @@ def pg_spec(t: tpl.Template, rows: int = ROWS, tiles: int = TILES, out: str = PG
              "input_limit: 12",
              "search_limit: 200000",
              "cells:"]
-    lines += [f"  {cell}: {{role: gated, inputs: [{', '.join(INPUTS[cell])}]}}" for cell in gated]
+    lines += [f"  {cell}: {{role: gated, inputs: [{', '.join(inputs[cell])}]}}" for cell in gated]
     lines += [f"  {FOOTER}:",
               "    role: footer",
               f"    controls: [{', '.join(controls)}]",
