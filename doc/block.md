@@ -58,7 +58,7 @@ wires of 0.39 um and wider). The rule is set in the hook, and the router
 draws the wires; nothing is drawn by hand. Worked figures on Metal2 (0.103 ohm
 per square, technology LEF): at the rule's width 0.129 ohm/um, at the
 minimum width 0.515 ohm/um; 10 um at the minimum width carrying the rated
-tile's peak footer current (0.97 mA at slow) drop 5.0 mV, 0.46% of VDD.
+current (Plain footers, Sign-off benches) drop 5.0 mV, 0.46% of VDD.
 
 ## Checks
 

@@ -232,7 +232,13 @@ k = 8, the hv count, so that both tile footers have equal area.
 `benches/foot_hv.sp` and `benches/foot_lv.sp`, one deck per footer, are run
 by signoff on the extracted netlists (the footer, `tesmo_rbuf_4`, and the
 kit's `sg13g2_buf_4`, which signoff supplies). Each deck places the tile's
-footer as 8 slices on one VGND and one SLEEP in each of its parts. Each
+footer in each of its parts as one instance of `tile_foot1_hv` or
+`tile_foot1_lv`: the template's `tile_footer_slices` slices in parallel on one
+VGND and one SLEEP. Both subcircuits and the rated current (`.param irated`)
+are in `benches/rated_tile.inc`, which `python3 -m tesmo.template` writes
+from the template; `tests/test_facts.py` fails when the committed file is not
+that output. The decks include it by its path from the project's root, which
+signoff and tesmo's ngspice runner put on ngspice's `sourcepath`. Each
 footer's `[[cell]]` names its bench in place of logic and arcs, because a
 footer has no logic output.
 
@@ -246,14 +252,15 @@ footer has no logic output.
 
 The rated current is 0.97 mA, the peak footer current of the rated tile on 8
 `tesmo_foot1_hv` at slow in the sizing run; both footers and both corners
-take the same current.
+take the same current. The template holds it as
+`footer_profile.rated_current_ma`.
 
 `signoff sim signoff/tesmo.toml foot_hv --corner typ,slow` (and `foot_lv`) at
 6667078, extracted netlists:
 
 | figure | hv typ | hv slow | lv typ | lv slow | row |
 |---|---|---|---|---|---|
-| on_drop_mv (0.97 mA) | 24.46 | 53.82 | 1.09 | 1.65 | |
+| on_drop_mv (rated current) | 24.46 | 53.82 | 1.09 | 1.65 | |
 | on_drop_pct | 2.04 | 4.98 | 0.091 | 0.153 | `foot1_hv_on_drop`, `foot1_lv_on_drop`: at most 5 |
 | ioff_pa (8 slices, VGND = VDD) | 2.35 | 582.2 | 17830 | 137700 | |
 | ivdd_pa (8 drivers, sleep) | 0.294 | 64.1 | 0.294 | 64.1 | |
@@ -277,8 +284,8 @@ and against the sizing run at k = 8 (schematic, a deck written apart):
 
 | figure | hand or second run | extracted (`signoff sim`) |
 |---|---|---|
-| on-drop, hv slow | 0.97 mA x 14339 / 248.4 = 56.0 mV | 53.82 mV (-4%) |
-| on-drop, hv typ | 0.97 mA x 6860 / 248.4 = 26.8 mV | 24.46 mV (-9%) |
+| on-drop, hv slow | rated current x 14339 / 248.4 = 56.0 mV | 53.82 mV (-4%) |
+| on-drop, hv typ | rated current x 6860 / 248.4 = 26.8 mV | 24.46 mV (-9%) |
 | on-drop, lv slow / typ | 1.91 / 1.23 mV | 1.65 / 1.09 mV (-14% / -11%) |
 | off current, hv slow | 248.4 um x 2.339 pA = 581.0 pA | 582.2 pA (+0.2%) |
 | off current, hv typ | 248.4 um x 0.00949 pA = 2.36 pA | 2.35 pA (-0.2%) |

@@ -273,6 +273,31 @@ as they do at slow for the rated tile, the miss stands on `signoff/pending`
   `sg13g2_and2_1` clamp, enabled by the tile's own ISO_N, serves in the
   routed block (Routed block, What it holds).
 
+## Adding a slice
+
+A slice is written in these places; the template holds what every other
+place needs of it, and a test holds each copy that cannot read the template
+to it.
+
+| what | where | read or held by |
+|---|---|---|
+| width, pins and `gated`; for a footer, its `footer` device and `tile_footer_slices` | `template/sg13g2.yaml`, `cells` | the one place: `tesmo build`, `tesmo pitch`, the fabric and `python3 -m tesmo.template` read it |
+| drawing, schematic and Verilog model | `slices/<cell>/layout.py`, `<cell>.cdl`, `<cell>.v` | `tesmo build` draws every folder from its template entry; signoff's lvs and logic |
+| function, arcs and latch, for a cell with a signal pin | `tesmo/char/cells.py`, `CELLS` | `tests/test_facts.py`: names, kinds and inputs against the template |
+| sign-off | `signoff/tesmo.toml`: `[library] cells`, and a `[[cell]]` entry where the cell needs ports, a fixture or a bench | `tests/test_facts.py`: the list against the template |
+| role for `tesmo pg` | `tests/cases/pg_spec_slices.yaml` | `tests/test_facts.py` |
+| datasheet row | this document, Built | `tests/test_facts.py` |
+
+Then `make build` writes its GDS and LEF, and the LEF is copied from
+`build/lef/` into `lef/`; `make lib-commit` writes its Liberty into `lib/`
+and the models' `specify` delays. signoff's rebuilt check compares both
+committed folders with a fresh build. A footer slice with
+`tile_footer_slices` gets its tile footer in `benches/rated_tile.inc` when
+`python3 -m tesmo.template` is run again. A slice placed in the fabric's
+tile is also named in `tesmo/layout/fabric.py` (`EDGE`, `FOOTER` or
+`GATED`), which takes its pins from the template and its inputs from
+`CELLS` (Fabric, The tile).
+
 ## Parts built to the reviews' rules
 
 The design reviews set rules for parts before they existed (Design reviews,
