@@ -1,4 +1,5 @@
 * tesmo_cfglat_1 through sleep in the rated tile
+.include benches/rated_tile.inc
 
 .param slew=96.6p
 .param tr={slew/0.6}
@@ -25,16 +26,9 @@
 .option method=gear
 
 * the rated tile: four tesmo_rbuf_4, each driving four sg13g2_buf_4, and the latch on the
-* VGND of 8 tesmo_foot1_hv slices
+* VGND of the tile's footer
 vdd VDD 0 {vdd}
-xf1 SLEEP VGND VDD 0 tesmo_foot1_hv
-xf2 SLEEP VGND VDD 0 tesmo_foot1_hv
-xf3 SLEEP VGND VDD 0 tesmo_foot1_hv
-xf4 SLEEP VGND VDD 0 tesmo_foot1_hv
-xf5 SLEEP VGND VDD 0 tesmo_foot1_hv
-xf6 SLEEP VGND VDD 0 tesmo_foot1_hv
-xf7 SLEEP VGND VDD 0 tesmo_foot1_hv
-xf8 SLEEP VGND VDD 0 tesmo_foot1_hv
+xf SLEEP VGND VDD 0 tile_foot1_hv
 xdut D G Q QN VDD 0 VGND tesmo_cfglat_1
 
 * A = 1, the input state in which VGND rises slower in sleep at typ

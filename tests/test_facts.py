@@ -127,7 +127,7 @@ def test_rated_benches_hold_the_tile_footer(t, bench):
     assert bench_findings(read("benches", bench), t) == []
 
 
-@pytest.mark.parametrize("bench", ("foot_hv.sp", "foot_lv.sp"))
+@pytest.mark.parametrize("bench", RATED_BENCHES)
 def test_footer_benches_include_the_rated_tile(bench):
     assert ".include benches/rated_tile.inc" in read("benches", bench).splitlines()
 
@@ -136,7 +136,8 @@ def test_footer_benches_include_the_rated_tile(bench):
     ("foot_hv.sp", "xfc SLEEPC VGNDC VDDC 0 tile_foot1_hv",
      "xfc SLEEPC VGNDC VDDC 0 tile_foot1_hv\nxfc9 SLEEPC VGNDC VDDC 0 tesmo_foot1_hv"),
     ("foot_lv.sp", ".include benches/rated_tile.inc", ".param irated=0.98m"),
-    ("cfglat_sleep.sp", "xf8 SLEEP VGND VDD 0 tesmo_foot1_hv\n", ""),
+    ("cfglat_sleep.sp", "xf SLEEP VGND VDD 0 tile_foot1_hv",
+     "xf SLEEP VGND VDD 0 tile_foot1_hv\nxf9 SLEEP VGND VDD 0 tesmo_foot1_hv"),
 ))
 def test_changed_bench_fails(t, bench, old, new):
     assert bench_findings(changed(read("benches", bench), old, new), t) != []

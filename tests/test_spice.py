@@ -42,7 +42,7 @@ def test_op_empty_home(tmp_path, monkeypatch):
     home = tmp_path / "home"
     home.mkdir()
     monkeypatch.setenv("HOME", str(home))
-    monkeypatch.setenv("PDK", "sky130A")  # the runner must not depend on $PDK
+    monkeypatch.setenv("PDK", "nokit")  # the runner must not depend on $PDK
     fig = spice.run(ON_DECK, tmp_path / "run", expect=["id"])
     assert 2e-4 < fig["id"] < 1.5e-3, fig  # A, for W = 1 um
     assert not any(home.iterdir())
