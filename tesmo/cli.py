@@ -2,7 +2,9 @@
 1 (a finding) or 2 (it could not run)."""
 from __future__ import annotations
 
+import importlib
 import sys
+import traceback
 
 from . import paths
 
@@ -23,47 +25,40 @@ tesmo COMMAND --help prints the command's own options.
 """
 
 
+COMMANDS = {
+    "build": "tesmo.layout.build",
+    "char": "tesmo.char.characterise",
+    "sumcheck": "tesmo.char.sumcheck",
+    "specify": "tesmo.char.verilog",
+    "routed": "tesmo.qa.routed",
+    "isolation": "tesmo.qa.isolation",
+    "pitch": "tesmo.qa.pitch",
+    "pg": "tesmo.qa.pg.command",
+    "ioff": "tesmo.study.ioff",
+}
+
+
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     if not argv or argv[0] in ("-h", "--help", "help"):
         print(USAGE)
         return 0 if argv else 2
     cmd, rest = argv[0], argv[1:]
+    if cmd not in COMMANDS:
+        print(f"tesmo: unknown command {cmd!r}\n{USAGE}", file=sys.stderr)
+        return 2
     try:
         paths.require_checkout()
     except paths.CheckoutError as err:
         print(f"tesmo: {err}", file=sys.stderr)
         return 2
-    if cmd == "build":
-        from .layout import build
-        return build.main(rest)
-    if cmd == "char":
-        from .char import characterise
-        return characterise.main(rest)
-    if cmd == "sumcheck":
-        from .char import sumcheck
-        return sumcheck.main(rest)
-    if cmd == "specify":
-        from .char import verilog
-        return verilog.main(rest)
-    if cmd == "routed":
-        from .qa import routed
-        return routed.main(rest)
-    if cmd == "isolation":
-        from .qa import isolation
-        return isolation.main(rest)
-    if cmd == "pitch":
-        from .qa import pitch
-        return pitch.main(rest)
-    if cmd == "pg":
-        from .qa.pg import command
-        return command.main(rest)
-    if cmd == "ioff":
-        from .study import ioff
-        return ioff.main(rest)
-    print(f"tesmo: unknown command {cmd!r}\n{USAGE}", file=sys.stderr)
-    return 2
-
+    try:
+        return importlib.import_module(COMMANDS[cmd]).main(rest)
+    except Exception:
+        # a crash exits 2, not 1: 1 is a finding
+        traceback.print_exc()
+        print(f"{cmd}: could not run: crashed", file=sys.stderr)
+        return 2
 
 if __name__ == "__main__":
     sys.exit(main())

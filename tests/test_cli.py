@@ -1,6 +1,7 @@
 """Every command answers --help and refuses an unknown option, and does nothing else."""
 from __future__ import annotations
 
+import importlib
 import os
 import shutil
 import subprocess
@@ -83,3 +84,23 @@ def test_tesmo_alone(checkout, argv, code):
     assert proc.returncode == code
     assert "usage: tesmo COMMAND" in proc.stdout + proc.stderr
     assert files(checkout) == [Path("template"), Path("template/sg13g2.yaml")]
+
+
+@pytest.mark.parametrize("name", [n for n in COMMANDS if "." not in n])
+def test_crash_exits_2_not_1(monkeypatch, capsys, name):
+    module = importlib.import_module(cli.COMMANDS[name])
+
+    def crash(argv):
+        raise ZeroDivisionError("a deliberate crash")
+
+    monkeypatch.setattr(module, "main", crash)
+    assert cli.main([name]) == 2
+    err = capsys.readouterr().err
+    assert "ZeroDivisionError" in err and f"{name}: could not run: crashed" in err
+
+
+@pytest.mark.parametrize("name", [n for n in COMMANDS if "." not in n])
+def test_module_runs_through_the_command_line(checkout, name):
+    proc = run(checkout, ["-m", cli.COMMANDS[name], *COMMANDS[name][1], "--no-such-option"])
+    assert proc.returncode == 2
+    assert "unrecognized arguments: --no-such-option" in proc.stderr

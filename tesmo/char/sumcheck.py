@@ -255,10 +255,11 @@ def main(argv=None) -> int:
     print(text, end="")
     report = Path(a.run_dir) / "sumcheck.md"
     report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(f"# Liberty sum check, python3 -m tesmo.char.sumcheck --corner "
+    report.write_text(f"# Liberty sum check, tesmo sumcheck --corner "
                       f"{','.join(corners)}\n\n" + text)
     return code
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    from tesmo import cli
+    sys.exit(cli.main(["sumcheck", *sys.argv[1:]]))

@@ -110,4 +110,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    from tesmo import cli
+    sys.exit(cli.main(["specify", *sys.argv[1:]]))

@@ -166,3 +166,8 @@ def main(argv: list[str]) -> int:
         print(f"{fabric.TOP:<20} {out}/fabric.gds: {fabric.ROWS} rows x {fabric.TILES} tiles, "
               f"{fabric_info['width_um']} x {fabric_info['height_um']} um")
     return 0
+
+
+if __name__ == "__main__":
+    from tesmo import cli
+    sys.exit(cli.main(["build", *sys.argv[1:]]))

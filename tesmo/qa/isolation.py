@@ -87,4 +87,5 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    from tesmo import cli
+    sys.exit(cli.main(["isolation", *sys.argv[1:]]))

@@ -5,7 +5,6 @@ from __future__ import annotations
 
 import argparse
 import sys
-import traceback
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -229,14 +228,10 @@ def main(argv=None) -> int:
     except PitchError as err:
         print(f"pitch: could not run: {err}", file=sys.stderr)
         return 2
-    except Exception:
-        # a crash exits 2, not 1: 1 is a finding
-        traceback.print_exc()
-        print("pitch: could not run: crashed", file=sys.stderr)
-        return 2
     print(text, end="")
     return code
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    from tesmo import cli
+    sys.exit(cli.main(["pitch", *sys.argv[1:]]))

@@ -146,4 +146,5 @@ def main(argv=()) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))
+    from tesmo import cli
+    sys.exit(cli.main(["ioff", *sys.argv[1:]]))

@@ -4,7 +4,6 @@ from __future__ import annotations
 import argparse
 import sys
 import time
-import traceback
 from pathlib import Path
 
 from tesmo import paths
@@ -122,14 +121,10 @@ def main(argv=None) -> int:
     except (PgError, OSError) as err:
         print(f"pg: could not run: {err}", file=sys.stderr)
         return 2
-    except Exception:
-        # a crash exits 2, not 1: 1 is a finding
-        traceback.print_exc()
-        print("pg: could not run: crashed", file=sys.stderr)
-        return 2
     print(text, end="")
     return 1 if found else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    from tesmo import cli
+    sys.exit(cli.main(["pg", *sys.argv[1:]]))
