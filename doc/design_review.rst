@@ -2,8 +2,8 @@
 Design reviews: DR1 to DR14, R2.1 to R2.5, R3.1 to R3.5, and cases 1 to 6
 =========================================================================
 
-tesmo's design has been reviewed in four rounds. Each round is named here
-by its findings, and the project's documents use these names:
+The design review of tesmo has four rounds. Each round is named here by
+its findings, and the project's documents use these names:
 
 .. list-table::
    :header-rows: 1
