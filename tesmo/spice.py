@@ -165,6 +165,18 @@ def run(deck: str, run_dir: str | Path, expect=(), *, kit: str = KIT,
     return parse_figures(proc.stdout, expect)
 
 
+_SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE)
+
+
+def subckt_ports(text: str, name: str) -> list[str] | None:
+    """Port order of subcircuit name in a netlist's text; None when it has none."""
+    for line in text.splitlines():
+        m = _SUBCKT.match(line)
+        if m and m.group(1) == name:
+            return m.group(2).split()
+    return None
+
+
 _MLINE = re.compile(r"^(\s*)([Mm]\S*)(\s+.*\b(sg13_(?:lv|hv)_[np]mos)\b.*)$")
 
 

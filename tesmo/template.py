@@ -14,6 +14,7 @@ from pathlib import Path
 import yaml
 
 from . import paths
+from .spice import subckt_ports
 
 DEFAULT = paths.TEMPLATE
 RATED_TILE = paths.BENCHES / "rated_tile.inc"
@@ -146,16 +147,14 @@ def tile_footer(name: str) -> str:
     return "tile_" + name.removeprefix("tesmo_")
 
 
-def subckt_ports(cdl: Path, name: str) -> list[str]:
+def cdl_ports(cdl: Path, name: str) -> list[str]:
     try:
-        text = cdl.read_text()
+        order = subckt_ports(cdl.read_text(), name)
     except OSError as err:
         raise TemplateError(f"{cdl}: can't read: {err}") from None
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) > 2 and words[0].upper() == ".SUBCKT" and words[1] == name:
-            return words[2:]
-    raise TemplateError(f"{cdl}: no .SUBCKT {name}")
+    if order is None:
+        raise TemplateError(f"{cdl}: no .SUBCKT {name}")
+    return order
 
 
 def rated_tile(t: Template, slices: Path = paths.SLICES) -> str:
@@ -166,7 +165,7 @@ def rated_tile(t: Template, slices: Path = paths.SLICES) -> str:
              f"* the rated tile's current and footers, from {paths.MARKER}",
              f".param irated={rated_current_ma(t):g}m"]
     for name in footer_cells(t):
-        ports = " ".join(subckt_ports(slices / name / f"{name}.cdl", name))
+        ports = " ".join(cdl_ports(slices / name / f"{name}.cdl", name))
         lines += ["", f".subckt {tile_footer(name)} {ports}"]
         lines += [f"x{i} {ports} {name}" for i in range(1, tile_footer_slices(t, name) + 1)]
         lines.append(f".ends {tile_footer(name)}")

@@ -103,7 +103,7 @@ def slices_on_vgnd(text: str, t) -> dict[str, int]:
     footer counting as its slices."""
     counts: dict[str, int] = {}
     for name in template.footer_cells(t):
-        ports = template.subckt_ports(paths.SLICES / name / f"{name}.cdl", name)
+        ports = template.cdl_ports(paths.SLICES / name / f"{name}.cdl", name)
         at = ports.index("VGND")
         for master, k in ((name, 1), (template.tile_footer(name), template.tile_footer_slices(t, name))):
             for line in re.findall(rf"^x\S* (.*) {master}$", text, re.M | re.I):

@@ -7,12 +7,12 @@ a tesmo cell can be read beside its kit counterpart.
 from __future__ import annotations
 
 import itertools
-import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from tesmo import paths
+from tesmo.spice import subckt_ports
 from tesmo.layout import lef
 
 CONFIG = paths.CONFIG
@@ -113,20 +113,16 @@ def fixture(name: str, config: Path = CONFIG) -> list[str]:
     return []
 
 
-_SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE)
-
-
 def ports(netlist: Path, name: str) -> list[str]:
     """Port order of the extracted subcircuit (signoff keeps the schematic's)."""
     try:
         text = Path(netlist).read_text()
     except OSError as err:
         raise CellError(f"{netlist}: {err}; run `signoff extract signoff/tesmo.toml`") from None
-    for line in text.splitlines():
-        m = _SUBCKT.match(line)
-        if m and m.group(1) == name:
-            return m.group(2).split()
-    raise CellError(f"{netlist}: no .subckt {name}")
+    order = subckt_ports(text, name)
+    if order is None:
+        raise CellError(f"{netlist}: no .subckt {name}")
+    return order
 
 
 def area_um2(path: Path) -> float:
