@@ -236,7 +236,7 @@ class RuleNet:
 _POINT = re.compile(r"\(\s*([-\d*]+)\s+([-\d*]+)(?:\s+-?\d+)?\s*\)")
 
 
-def _section(text: str, name: str) -> str:
+def def_section(text: str, name: str) -> str:
     m = re.search(rf"^\s*{name}\b.*?;(.*?)^\s*END\s+{name}\b", text, re.S | re.M)
     return m.group(1) if m else ""
 
@@ -244,7 +244,7 @@ def _section(text: str, name: str) -> str:
 def rule_widths(def_text: str) -> dict[str, dict[str, int]]:
     """NONDEFAULTRULES: rule -> layer -> width (dbu)."""
     rules: dict[str, dict[str, int]] = {}
-    for stmt in _section(def_text, "NONDEFAULTRULES").split(";"):
+    for stmt in def_section(def_text, "NONDEFAULTRULES").split(";"):
         m = re.match(r"\s*-\s+(\S+)(.*)", stmt, re.S)
         if not m:
             continue
@@ -257,7 +257,7 @@ def rule_nets(def_text: str, dbu: int) -> list[RuleNet]:
     """Routed length per layer of every net with a non-default rule: at the rule's
     width, and tapered (TAPER: the layer's default width) near pins. A segment is two
     points on one layer; a via or a RECT patch adds no length."""
-    nets_text = _section(def_text, "NETS")
+    nets_text = def_section(def_text, "NETS")
     if not nets_text.strip():
         raise RoutedError("the routed block's DEF has no NETS section")
     out = []

@@ -18,7 +18,7 @@ _PLACED = re.compile(r"\+\s*(?:PLACED|FIXED)\s*\(\s*(-?\d+)\s+(-?\d+)\s*\)\s*(\S
 
 def components(def_text: str, dbu: int) -> dict[tuple[str, int, int], str]:
     """(master, x nm, y nm) of each placed component's lower left -> its name."""
-    body = routed._section(def_text, "COMPONENTS")
+    body = routed.def_section(def_text, "COMPONENTS")
     if not body.strip():
         raise PgError("the routed block's DEF has no COMPONENTS section")
     out = {}
