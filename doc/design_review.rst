@@ -233,7 +233,9 @@ Findings
      - medium
      - The per-slice ratio is the slice's own VDD current in the sleeping
        tile over its twin's; the tile ratio is given beside it.
-     - Bench ``foot_hv`` prints the tile ratio. Open:
+     - Bench ``foot_hv`` prints the tile ratio, and the per-slice ratio of
+       ``tesmo_rbuf_4`` is worked from its figures (Plain footers, Per-slice
+       ratio of tesmo_rbuf_4): missed at slow. Open:
        ``plan:spec:ratio_gated_slices``.
    * - R2.1
      - The multimodal footer as the lead paper wires it keeps MS on in

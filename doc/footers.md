@@ -22,13 +22,18 @@ which both slices share), `<cell>.cdl`, `<cell>.v`.
 
 A tile's footer is k footer slices in parallel on the tile's one VGND and
 one SLEEP, as a power-gated domain is switched by several switch cells. Each
-slice keeps its own driver. k is the least count whose bounce holds 5% of
-VDD at slow for the tile's worst switching event (Footer size), 8
-`tesmo_foot1_hv` for the rated tile. The template carries it as
-`cells.tesmo_foot1_hv.tile_footer_slices`, which the fabric's tiler places,
-four on each side of the gated slices (Fabric, The tile). `tesmo_foot1_lv`
-carries the same count, so that the two flavours' tile footers have equal
-area.
+slice keeps its own driver. k is the least count that holds the bounce to 5%
+of VDD at slow for the rated tile's event (Footer size): four `tesmo_rbuf_4`
+switching together, each X into four `sg13g2_buf_4` inputs (4 x 3.70 fF in
+the kit's typ Liberty) and no wire. For the rated tile k is 8
+`tesmo_foot1_hv`. A heavier load on X, within the range of `tesmo_rbuf_4`'s
+Liberty (`max_capacitance` 0.72 pF), bounces more than 5% at slow and fails
+the budget. The stage-2 pull-downs stay in saturation over the whole of a
+slower edge, and the peak footer current grows with the load. The template
+carries k as `cells.tesmo_foot1_hv.tile_footer_slices`, which the fabric's
+tiler places, four on each side of the gated slices (Fabric, The tile).
+`tesmo_foot1_lv` carries the same count, so that the two flavours' tile
+footers have equal area.
 
 ## The footers' L
 
@@ -130,8 +135,9 @@ logic and arcs each footer has its bench (Sign-off benches).
 
 ## Footer size
 
-Budget: the VGND bounce during the tile's worst switching event is at most
-5% of VDD at the slow corner (ss, 1.08 V, 125 C), 54.0 mV. Ratio: the tile's
+Budget: the VGND bounce during the rated tile's switching event (below) is
+at most 5% of VDD at the slow corner (ss, 1.08 V, 125 C), 54.0 mV. The
+footer is sized to that load only (The tile's footer). Ratio: the tile's
 sleep ratio (its VDD current asleep over that of its twins) is at most 0.1 at
 every corner.
 
@@ -276,6 +282,28 @@ take the same current. The template holds it as
 Bold figures miss their row. At slow the 8 drivers draw 64.1 pA of the
 sleeping tile's 644 to 665 pA, and the rest leaves through the footers.
 Without any driver current the ratio would still be above 0.1 (about 0.12).
+The same figures were printed again at fea40ed.
+
+### Per-slice ratio of `tesmo_rbuf_4`
+
+The specification holds every gated slice to a tenth of its twin: the
+slice's own VDD current in the sleeping tile over its twin's (Design
+reviews, DR14). Each buffer of the sleeping rated tile carries a quarter of
+the footer's off current, which the bounce sets. The figures below are
+worked from the table above and not run per slice: a buffer's current is
+the tile's (`tile0_pa`, `tile1_pa`) less the 8 drivers' (`ivdd_pa`), over
+four, and its twin's in the same state is the tile's current over four
+times that state's tile ratio.
+
+| figure | typ A = 0 | typ A = 1 | slow A = 0 | slow A = 1 |
+|---|---|---|---|---|
+| one buffer in the sleeping tile (pA) | 16.85 | 0.586 | 150.1 | 145.0 |
+| its twin (pA) | 293.0 | 170.0 | 1881 | 924 |
+| per-slice ratio | 0.0575 | 0.0035 | 0.0798 | **0.157** |
+| mean of A = 0 and A = 1 | 0.0305 | | **0.118** | |
+
+`tesmo_rbuf_4` as built meets the tenth at typ and misses it at slow, with
+A = 1 and on the mean of the two states.
 
 ### Second look at each figure
 
@@ -310,8 +338,17 @@ VGND is 0 when SLEEP = 0 and x otherwise. In sleep the footer is off and
 VGND rises through the gated slices' leakage until they hold nothing, so the
 model gives x, and every gated model reads a VGND that is not 0 as not
 active (`tesmo_rbuf_4`: X is x unless VGND === 0). k slices on one VGND
-drive the same value. A drowsy footer (`tesmo_footmm_*`, not drawn yet) will
-drive z in drowsy, where the latches keep their bits.
+drive the same value.
+
+The model drives VGND to 0 as soon as SLEEP falls, and the latch's model
+then takes a write at once. In the circuit VGND takes some nanoseconds to
+come back under 5% of VDD (Slices, tesmo_cfglat_1 beside sg13g2_dlhq_1,
+Sleep and wake), and a write of 1 made before then is lost. A write or read
+of the tile after SLEEP falls therefore waits until VGND is back under 5% of
+VDD, and the models do not show that wait.
+
+A drowsy footer (`tesmo_footmm_*`, not drawn yet) will drive z in drowsy,
+where the latches keep their bits.
 
 ## Misses
 
@@ -321,6 +358,7 @@ Each stands on `signoff/pending` with its figure; no budget was eased.
 |---|---|---|
 | `tesmo:spec:tile_hv_ratio` | `tile_ratio`, hv slow | the bounce needs 8 slices and the ratio allows about 6 (Footer size): at slow the rated tile cannot hold both on these footers |
 | `tesmo:spec:foot1_hv_ioff` | `ioff_share`, hv slow | the 8 slices' off current alone, at VGND = VDD: the same cause |
+| `plan:spec:ratio_gated_slices` | per-slice ratio of `tesmo_rbuf_4`, hv slow, worked from the bench's figures and not run per slice (Per-slice ratio of `tesmo_rbuf_4`) | each buffer carries a quarter of the footer's off current, which the bounce sets: the same cause |
 | `tesmo:spec:foot1_lv_ioff` | `ioff_share`, lv | the kit's lv NMOS leaks at any L (The footers' L): the expected miss |
 | `tesmo:spec:tile_lv_ratio` | `tile_ratio`, lv | the same: the expected miss |
 | `tesmo:logic:tesmo_foot1_hv/bench`, `tesmo:logic:tesmo_foot1_lv/bench` | the rows above | the bench that stands in for logic carries the misses above |

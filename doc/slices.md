@@ -237,6 +237,18 @@ is taken as lost after any sleep. The rows are `cfglat_1_sleep_loss` (S - SN
 for a written 1 and SN - S for a written 0, the lesser over VDD, at most 0),
 `cfglat_1_rewrite_1`, `cfglat_1_rewrite_0` and `cfglat_1_wake_vgnd`.
 
+After SLEEP falls, VGND takes some nanoseconds to come back under 5% of VDD,
+and until then the latch's input stage cannot pull its storage node low. A
+write or read of the tile therefore waits until VGND is back under 5% of
+VDD, and a write of 1 made earlier is lost (Rules every gated slice keeps).
+In `signoff sim signoff/tesmo.toml cfglat_sleep --corner typ,slow` at
+fea40ed (extracted, SLEEP of the 8 footer slices from an ideal source with a
+161 ps ramp), VGND passes 5% of VDD 5.84 ns after SLEEP passes half VDD at
+typ and 9.81 ns at slow, for either bit (`wake_settle1_ns`,
+`wake_settle0_ns`), and the bench's rewrite comes 300 ns after wake, past
+that wait. The wait with SLEEP driven by a cell, or in the fabric's tile
+extracted with wire resistance, was not run.
+
 **Retention (drowsy).** Keeping the bit through a drowsy interval needs the
 multimodal footer's drowsy mode and stays on `signoff/pending`
 (`plan:spec:retention`). Its bench will hang the full rated tile (every gated
@@ -260,8 +272,10 @@ the lv rows stay on `signoff/pending`.
 
 A tile's footer is k slices of `tesmo_foot1_hv` in parallel on one VGND and
 one SLEEP (template `tile_footer_slices`), where k is the least count that
-holds the tile's worst switching event to a VGND bounce of 5% of VDD at the
-slow corner. The bench `foot_hv` prints the bounce with the slices joined at
+holds the bounce to 5% of VDD at slow for the rated tile's event (four
+`sg13g2_buf_4` inputs on each X, no wire). A heavier load on X, within the
+Liberty's range, bounces more than 5% at slow (Plain footers, The tile's
+footer). The bench `foot_hv` prints the bounce with the slices joined at
 one node, and the sleep ratio, at both corners (Plain footers, Sign-off
 benches). In the fabric the slices sit half on each side of the gated
 slices, and the bench `tile_bounce` judges the bounce on the tile as tiled
@@ -282,6 +296,11 @@ as they do at slow for the rated tile, the miss stands on `signoff/pending`
   `tesmo_iso` (Design reviews, case 1; not built yet). Until it exists a kit
   `sg13g2_and2_1` clamp, enabled by the tile's own ISO_N, serves in the
   routed block (Routed block, What it holds).
+- After SLEEP falls, the tile is written or read only once VGND is back
+  under 5% of VDD (Slices, tesmo_cfglat_1 beside sg13g2_dlhq_1, Sleep and
+  wake), and a write of 1 made earlier is lost. The Verilog models show
+  VGND at 0 at once and do not show this wait (Plain footers, Verilog
+  model).
 
 ## Adding a slice
 

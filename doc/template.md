@@ -156,7 +156,7 @@ holds each of them to it, and fails when one differs by a finger.
 | `footer.finger_width` | 2.07 | 2.41 | the Activ height the footer profile allows: y 0.70..2.77 (hv), 0.48..2.89 (lv) (Plain footers, Footer profile, as drawn) |
 | `footer.fingers` | 15 | 30 | what 40 sites hold at the gate pitch, 0.16 cut + 2 x 0.11 (Cnt.f) + L: 0.98 um (hv), 0.51 um (lv) |
 | W, fingers x finger_width | 31.05 um | 72.30 um | derived |
-| `tile_footer_slices` | 8 | 8 | hv: the least count that holds the rated tile's bounce (Plain footers, Footer size); lv: the hv count, so that the two tile footers have equal area |
+| `tile_footer_slices` | 8 | 8 | hv: the least count that holds the rated tile's bounce (four `sg13g2_buf_4` inputs on each X, no wire) to 5% of VDD at slow, a heavier load bouncing more (Plain footers, The tile's footer); lv: the hv count, so that the two tile footers have equal area |
 | `psd_bands` | [[-0.18, 0.18]] | [[-0.18, 0.18]] | the ptap1 strip only: the PMOS band would put the footer under pSD |
 
 ## Edge tap
