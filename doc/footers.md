@@ -28,12 +28,11 @@ switching together, each X into four `sg13g2_buf_4` inputs (4 x 3.70 fF in
 the kit's typ Liberty) and no wire. For the rated tile k is 8
 `tesmo_foot1_hv`. A heavier load on X, within the range of `tesmo_rbuf_4`'s
 Liberty (`max_capacitance` 0.72 pF), bounces more than 5% at slow and fails
-the budget. The stage-2 pull-downs stay in saturation over the whole of a
-slower edge, and the peak footer current grows with the load. The template
-carries k as `cells.tesmo_foot1_hv.tile_footer_slices`, which the fabric's
-tiler places, four on each side of the gated slices (Fabric, The tile).
-`tesmo_foot1_lv` carries the same count, so that the two flavours' tile
-footers have equal area.
+the budget. The template carries k as
+`cells.tesmo_foot1_hv.tile_footer_slices`, which the fabric's tiler places,
+four on each side of the gated slices (Fabric, The tile). `tesmo_foot1_lv`
+carries the same count, so that the two flavours' tile footers have equal
+area.
 
 ## The footers' L
 

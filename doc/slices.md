@@ -274,8 +274,8 @@ A tile's footer is k slices of `tesmo_foot1_hv` in parallel on one VGND and
 one SLEEP (template `tile_footer_slices`), where k is the least count that
 holds the bounce to 5% of VDD at slow for the rated tile's event (four
 `sg13g2_buf_4` inputs on each X, no wire). A heavier load on X, within the
-Liberty's range, bounces more than 5% at slow (Plain footers, The tile's
-footer). The bench `foot_hv` prints the bounce with the slices joined at
+range of `tesmo_rbuf_4`'s Liberty, bounces more than 5% at slow (Plain
+footers, The tile's footer). The bench `foot_hv` prints the bounce with the slices joined at
 one node, and the sleep ratio, at both corners (Plain footers, Sign-off
 benches). In the fabric the slices sit half on each side of the gated
 slices, and the bench `tile_bounce` judges the bounce on the tile as tiled
